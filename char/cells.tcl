@@ -1,0 +1,141 @@
+# Cell facts: the cell list, LEF size, netlist ports, corners
+
+namespace eval char::cells {}
+
+# The list is a Tcl file that sets "library", so it is read in an interpreter of its own.
+proc char::cells::library {path} {
+    if {![file exists $path]} {
+        error "no cell list at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set reader [interp create]
+    try {
+        $reader eval $text
+        return [$reader eval {set library}]
+    } finally {
+        interp delete $reader
+    }
+}
+
+proc char::cells::entry {library name} {
+    if {![dict exists $library $name]} {
+        error "$name is not in the cell list"
+    }
+    set entry [dict get $library $name]
+    foreach {key default} {inputs {} outputs {} function {}} {
+        if {![dict exists $entry $key]} {
+            dict set entry $key $default
+        }
+    }
+    if {[dict get $entry kind] eq "logic"} {
+        foreach output [dict get $entry outputs] {
+            if {![dict exists [dict get $entry function] $output]} {
+                error "$name has no function for its output $output"
+            }
+        }
+    }
+    return $entry
+}
+
+# The trailing number of the name: camux_inv_4 drives four times camux_inv_1.
+proc char::cells::drive {name} {
+    if {![regexp {_(\d+)$} $name -> strength] || $strength == 0} {
+        error "$name does not end in its drive strength"
+    }
+    return [scan $strength %d]
+}
+
+proc char::cells::area {lef name} {
+    if {![file exists $lef]} {
+        error "no LEF for $name: $lef does not exist"
+    }
+    set channel [open $lef]
+    set text [read $channel]
+    close $channel
+    set pattern "MACRO\\s+$name\\s.*?\\sSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;"
+    if {![regexp $pattern $text -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height]} {
+        error "$lef has no SIZE for MACRO $name"
+    }
+    return [expr {$width * $height}]
+}
+
+# ports of the .subckt, in order, with continuation lines joined
+proc char::cells::ports {netlist name} {
+    if {![file exists $netlist]} {
+        error "no netlist for $name: $netlist does not exist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"
+                && [string equal -nocase [lindex $words 1] $name]} {
+            set found {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} break
+                lappend found $word
+            }
+            return $found
+        }
+    }
+    error "$netlist has no .subckt $name"
+}
+
+proc char::cells::supply {port} {
+    if {[regexp -nocase {^(VDD|VPWR|VCC)$} $port]} { return power }
+    if {[regexp -nocase {^(VSS|VGND|GND)$} $port]} { return ground }
+    return ""
+}
+
+# [[corner]] tables of the locked limits file. Only flat key = value lines are read.
+proc char::cells::corners {toml} {
+    set channel [open $toml]
+    set lines [split [read $channel] \n]
+    close $channel
+    set corners {}
+    set current ""
+    foreach line $lines {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[string index $line 0] eq "\["} {
+            if {$current ne ""} {
+                dict set corners [dict get $current name] $current
+            }
+            set current [expr {$line eq {[[corner]]} ? [dict create] : ""}]
+            continue
+        }
+        if {$current ne "" && [regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            dict set current $key [string trim $value \"]
+        }
+    }
+    if {$current ne ""} {
+        dict set corners [dict get $current name] $current
+    }
+    return $corners
+}
+
+proc char::cells::corner {toml name} {
+    set corners [corners $toml]
+    if {![dict exists $corners $name]} {
+        error "$toml has no corner $name (it has [join [dict keys $corners] {, }])"
+    }
+    set corner [dict get $corners $name]
+    foreach key {process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "corner $name in $toml has no $key"
+        }
+    }
+    return $corner
+}
+
+# camux_tt_1p20V_25C: process, supply with p for the point, temperature with m for minus
+proc char::cells::library_name {corner} {
+    set volts [string map {. p} [format %.2f [dict get $corner vdd]]]
+    set degrees [string map {- m} [format %g [dict get $corner temp]]]
+    return "camux_[dict get $corner name]_${volts}V_${degrees}C"
+}

@@ -1,0 +1,127 @@
+# Schematic reader: one .subckt of sg13_lv_nmos and sg13_lv_pmos devices
+
+namespace eval netlist {
+    variable models {sg13_lv_nmos n sg13_lv_pmos p}
+}
+
+# Value with a SPICE suffix, returned in um for lengths
+proc netlist::length {text where} {
+    set scale {u 1.0 n 1e-3 m 1e3 p 1e-6}
+    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([unmp]?)$} $text -> number suffix]} {
+        error "$where: cannot read length '$text'"
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix eq ""} {
+        # a bare number is in metres
+        return [expr {$number * 1e6}]
+    }
+    return [expr {$number * [dict get $scale $suffix]}]
+}
+
+# Returns a dict: name, ports, devices (list of dicts), classes (net -> class)
+proc netlist::read {file} {
+    variable models
+    if {![file readable $file]} {
+        error "netlist $file cannot be read"
+    }
+    set channel [open $file]
+    set text [::read $channel]
+    close $channel
+
+    # join continuation lines
+    regsub -all {\n\+} $text { } text
+
+    set cell ""
+    set ports {}
+    set devices {}
+    set classes {}
+    set ended 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where "[file tail $file]:$number"
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[regexp {^\*\s*camux:\s*(\S+)\s+(\S+)\s*$} $line -> class net]} {
+            dict set classes $net $class
+            continue
+        }
+        if {[string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            if {$cell ne ""} {
+                error "$where: a second .subckt; one cell per file"
+            }
+            if {[llength $words] < 2} {
+                error "$where: .subckt without a name"
+            }
+            set cell [lindex $words 1]
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set ended 1
+            continue
+        }
+        if {$cell eq "" || $ended} {
+            error "$where: line outside the .subckt: $line"
+        }
+        if {![string match -nocase {[xm]*} $keyword]} {
+            error "$where: only transistors are drawn, not '$line'"
+        }
+        # name drain gate source bulk model params
+        if {[llength $words] < 6} {
+            error "$where: a transistor needs drain, gate, source, bulk and a model: $line"
+        }
+        lassign $words name drain gate source bulk model
+        if {![dict exists $models $model]} {
+            error "$where: unknown device model '$model' (known: [dict keys $models])"
+        }
+        set device [dict create name $name drain $drain gate $gate source $source \
+            bulk $bulk type [dict get $models $model] model $model ng 1]
+        foreach parameter [lrange $words 6 end] {
+            if {![regexp {^([a-zA-Z]+)=(\S+)$} $parameter -> key value]} {
+                error "$where: cannot read parameter '$parameter'"
+            }
+            set key [string tolower $key]
+            switch -- $key {
+                w - l { dict set device $key [length $value $where] }
+                ng - m {
+                    if {![string is integer -strict $value] || $value < 1} {
+                        error "$where: $key must be a whole number, not '$value'"
+                    }
+                    dict set device $key $value
+                }
+                default { }
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $device $key]} {
+                error "$where: device $name has no $key"
+            }
+        }
+        if {[dict exists $device m] && [dict get $device m] != 1} {
+            error "$where: device $name has m != 1; draw it with ng instead"
+        }
+        lappend devices $device
+    }
+    if {$cell eq ""} {
+        error "[file tail $file]: no .subckt found"
+    }
+    if {!$ended} {
+        error "[file tail $file]: .subckt $cell has no .ends"
+    }
+    foreach port {VDD VSS} {
+        if {$port ni $ports} {
+            error "[file tail $file]: $cell has no $port port"
+        }
+    }
+    foreach device $devices {
+        set expected [expr {[dict get $device type] eq "n" ? "VSS" : "VDD"}]
+        if {[dict get $device bulk] ne $expected} {
+            error "[file tail $file]: [dict get $device name] has its bulk on [dict get $device bulk], not $expected"
+        }
+    }
+    return [dict create name $cell ports $ports devices $devices classes $classes]
+}
