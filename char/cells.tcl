@@ -97,24 +97,27 @@ proc char::cells::corners {toml} {
     set channel [open $toml]
     set lines [split [read $channel] \n]
     close $channel
-    set corners {}
-    set current ""
+    set tables {}
+    set inside 0
     foreach line $lines {
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
         if {[string index $line 0] eq "\["} {
-            if {$current ne ""} {
-                dict set corners [dict get $current name] $current
+            set inside [expr {$line eq {[[corner]]}}]
+            if {$inside} {
+                lappend tables {}
             }
-            set current [expr {$line eq {[[corner]]} ? [dict create] : ""}]
             continue
         }
-        if {$current ne "" && [regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            dict set current $key [string trim $value \"]
+        if {$inside && [regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            set table [lindex $tables end]
+            dict set table $key [string trim $value \"]
+            lset tables end $table
         }
     }
-    if {$current ne ""} {
-        dict set corners [dict get $current name] $current
+    set corners {}
+    foreach table $tables {
+        dict set corners [dict get $table name] $table
     }
     return $corners
 }

@@ -12,9 +12,9 @@ proc char::decks::node {port} {
     return [string tolower $port]
 }
 
-proc char::decks::header {title corner models netlist} {
+proc char::decks::header {title corner models netlist command} {
     variable options
-    set lines [list "* $title"]
+    set lines [list "* $title, made by: $command"]
     lappend lines ".lib \"$models/cornerMOSlv.lib\" mos_[dict get $corner process]"
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".option $options"
@@ -47,8 +47,19 @@ proc char::decks::power_source {ports} {
     error "no supply port among [join $ports]"
 }
 
+proc char::decks::ground_source {ports} {
+    foreach port $ports {
+        if {[char::cells::supply $port] eq "ground"} {
+            return "vsup_[node $port]"
+        }
+    }
+    error "no ground port among [join $ports]"
+}
+
+# ngspice takes a vector of one element as a scalar that cannot be indexed, so every
+# vector gets a spare last element that no loop reaches.
 proc char::decks::vector {name values} {
-    return [list "let $name = vector([llength $values])" "compose $name values [join $values]"]
+    return [list "compose $name values [join $values] 0"]
 }
 
 # The columns that a table deck echoes on each "point I J" line, in order.
@@ -57,18 +68,20 @@ proc char::decks::columns {outputs} {
     foreach output $outputs {
         lappend found delay_rise_in($output) slew_rise_in($output) delay_fall_in($output) slew_fall_in($output)
     }
-    lappend found energy_rise_in energy_fall_in charge_rise_in charge_fall_in
+    lappend found energy_rise_in energy_fall_in ground_rise_in ground_fall_in charge_rise_in charge_fall_in
     return $found
 }
 
 # table: cell, ports, netlist, pin, side (dict of other inputs and levels), outputs (dict of output and
 # {level with pin high} {level with pin low}), slews in ns, loads in pF, resistance (ohm) for the first wait
-proc char::decks::table {table corner models} {
+proc char::decks::table {table corner models command} {
     variable tries
     variable settle_share
     dict with table {}
     set vdd [dict get $corner vdd]
-    set lines [header "$cell, $pin switching, side state {$side}, corner [dict get $corner name]" $corner $models $netlist]
+    set held [join [lmap {other level} $side {string cat $other = $level}] " "]
+    set title "$cell, $pin switching[expr {$held eq "" ? "" : " with $held"}], corner [dict get $corner name]"
+    set lines [header $title $corner $models $netlist $command]
     lappend lines [instance $cell $ports]
     lappend lines {*}[supplies $ports $vdd]
     dict for {other level} $side {
@@ -102,7 +115,7 @@ proc char::decks::table {table corner models} {
     foreach output [dict keys $outputs] {
         lappend lines "alter cload_[node $output] = \$&load"
     }
-    lappend lines "tran 0.1p \$&tend 0 \$&tmax"
+    lappend lines "let tstop = 1.001 * tend + 1p" "tran 0.1p \$&tstop 0 \$&tmax"
     lappend lines "let settled = 1"
     set tolerance [expr {$settle_share * $vdd}]
     dict for {output levels} $outputs {
@@ -134,27 +147,31 @@ proc char::decks::table {table corner models} {
         incr index
     }
 
-    # supply energy and input charge of each half, less the standing current of the state it ends in
+    # Energy of each half as the supply gives it and as ground takes it, and the input's charge,
+    # each less the standing current of the state that the half ends in
+    set ground [ground_source $ports]
     foreach {edge from to} {a ta tb b tb tend} {
         lappend lines "meas tran qs$edge integ i($supply) from=\$&$from to=\$&$to"
         lappend lines "meas tran is$edge find i($supply) at=\$&$to"
+        lappend lines "meas tran qg$edge integ i($ground) from=\$&$from to=\$&$to"
+        lappend lines "meas tran ig$edge find i($ground) at=\$&$to"
+        lappend lines "let ground$edge = $vdd * (qg$edge - ig$edge * ($to - $from))"
         lappend lines "meas tran qi$edge integ i(vin_$in) from=\$&$from to=\$&$to"
         lappend lines "meas tran ii$edge find i(vin_$in) at=\$&$to"
         lappend lines "let energy$edge = -$vdd * (qs$edge - is$edge * ($to - $from))"
         lappend lines "let charge$edge = abs(qi$edge - ii$edge * ($to - $from))"
     }
-    append echoed { $&energya $&energyb $&chargea $&chargeb}
+    append echoed { $&energya $&energyb $&grounda $&groundb $&chargea $&chargeb}
     lappend lines "echo \"point $echoed\" >> results.txt"
     lappend lines "destroy all" "let j = j + 1" "end" "let i = i + 1" "end" "quit" ".endc" ".end"
     return [join $lines \n]\n
 }
 
 # leakage: cell, ports, netlist, inputs, outputs, states (list of dicts of input levels)
-proc char::decks::leakage {leakage corner models} {
-    variable options
+proc char::decks::leakage {leakage corner models command} {
     dict with leakage {}
     set vdd [dict get $corner vdd]
-    set lines [header "$cell, leakage by input state, corner [dict get $corner name]" $corner $models $netlist]
+    set lines [header "$cell, leakage by input state, corner [dict get $corner name]" $corner $models $netlist $command]
     lappend lines [instance $cell $ports]
     lappend lines {*}[supplies $ports $vdd]
     foreach input $inputs {
@@ -170,7 +187,12 @@ proc char::decks::leakage {leakage corner models} {
         set in [node $input]
         lappend lines "let now = level_$in\[k\]" "alter vin_$in dc = \$&now"
     }
+    # Gate leakage that an input at VDD feeds is the cell's too, so input sources count.
     lappend lines op "let power = -$vdd * i([power_source $ports])"
+    foreach input $inputs {
+        set in [node $input]
+        lappend lines "let power = power - level_$in\[k\] * i(vin_$in)"
+    }
     set echoed {$&k $&power}
     foreach output $outputs {
         lappend lines "let out_[node $output] = v([node $output])"

@@ -89,7 +89,7 @@ proc magic_out::write_lef {file cell width shapes ports directions} {
     set site [template::get site]
     set um {apply {{value} {format %.3f [expr {$value / 1000.0}]}}}
     set channel [open $file w]
-    puts $channel "# Written by gen/generate.tcl from cells/$cell.spice; do not edit"
+    puts $channel "# Made by: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc gen/generate.tcl, from cells/$cell.spice"
     puts $channel "VERSION 5.8 ;"
     puts $channel "BUSBITCHARS \"\[\]\" ;"
     puts $channel "DIVIDERCHAR \"/\" ;"
@@ -145,7 +145,7 @@ proc magic_out::write_lef {file cell width shapes ports directions} {
 proc magic_out::write_site_lef {file} {
     set um {apply {{value} {format %.3f $value}}}
     set channel [open $file w]
-    puts $channel "# Written by gen/generate.tcl from tech/template.tcl; do not edit"
+    puts $channel "# Made by: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc gen/generate.tcl, from tech/template.tcl"
     puts $channel "VERSION 5.8 ;"
     puts $channel ""
     puts $channel "SITE [template::get site]"

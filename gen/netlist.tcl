@@ -71,7 +71,7 @@ proc netlist::read {file} {
             error "$where: only transistors are drawn, not '$line'"
         }
         # name drain gate source bulk model params
-        if {[llength $words] < 6} {
+        if {[llength $words] < 6 || [string match *=* [join [lrange $words 0 5]]]} {
             error "$where: a transistor needs drain, gate, source, bulk and a model: $line"
         }
         lassign $words name drain gate source bulk model

@@ -49,7 +49,7 @@ proc template::m2_tracks {width} {
 proc template::tap_pitch {} {
     set reach [expr {min([rules::get LU.a], [rules::get LU.b])}]
     set sites [expr {int(floor(2.0 * $reach / [get site_width]))}]
-    return [expr {$sites * [get site_width]}]
+    return [expr {round($sites * [get site_width] * 1000) / 1000.0}]
 }
 
 # The n and p device bands that the NWell and pSD edges leave

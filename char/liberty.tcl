@@ -1,0 +1,232 @@
+# Liberty writer, and a reader for the files it writes
+
+namespace eval char::liberty {}
+
+proc char::liberty::number {value} {
+    set text [format %.6g $value]
+    return [expr {$text eq "-0" ? "0" : $text}]
+}
+
+proc char::liberty::row {values} {
+    return [join [lmap value $values {number $value}] ", "]
+}
+
+proc char::liberty::table {indent kind template slews loads rows} {
+    set lines [list "$indent$kind ($template) \{"]
+    lappend lines "$indent  index_1 (\"[row $slews]\");"
+    lappend lines "$indent  index_2 (\"[row $loads]\");"
+    set quoted [lmap values $rows {format {"%s"} [row $values]}]
+    lappend lines "$indent  values ( \\"
+    lappend lines "$indent    [join $quoted ", \\\n$indent    "] \\"
+    lappend lines "$indent  );"
+    lappend lines "$indent\}"
+    return $lines
+}
+
+# library: dict with name, command, corner, slews, loads, cells (dict of cell name and its data)
+proc char::liberty::write {path library} {
+    dict with library {}
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set lines [list "/* Made by: $command */"]
+    lappend lines "library ($name) \{"
+    lappend lines "  comment : \"camux, characterised with ngspice at process [dict get $corner process], [number $vdd] V, [number $temp] C\";"
+    lappend lines "  delay_model : table_lookup;"
+    lappend lines "  time_unit : \"1ns\";"
+    lappend lines "  voltage_unit : \"1V\";"
+    lappend lines "  current_unit : \"1uA\";"
+    lappend lines "  pulling_resistance_unit : \"1kohm\";"
+    lappend lines "  leakage_power_unit : \"1pW\";"
+    lappend lines "  capacitive_load_unit (1, pf);"
+    foreach edge {rise fall} {
+        lappend lines "  input_threshold_pct_$edge : 50;" "  output_threshold_pct_$edge : 50;"
+        lappend lines "  slew_lower_threshold_pct_$edge : 20;" "  slew_upper_threshold_pct_$edge : 80;"
+    }
+    lappend lines "  slew_derate_from_library : 1;"
+    lappend lines "  nom_process : 1;" "  nom_voltage : [number $vdd];" "  nom_temperature : [number $temp];"
+    lappend lines "  operating_conditions ($name) \{" "    process : 1;" "    voltage : [number $vdd];" \
+        "    temperature : [number $temp];" "  \}"
+    lappend lines "  default_operating_conditions : $name;"
+    lappend lines "  voltage_map (VDD, [number $vdd]);" "  voltage_map (VSS, 0);"
+    lappend lines "  default_max_transition : [number [lindex $slews end]];"
+    lappend lines "  default_input_pin_cap : 0;" "  default_output_pin_cap : 0;" "  default_inout_pin_cap : 0;"
+    lappend lines "  default_fanout_load : 1;" "  default_leakage_power_density : 0;" "  default_cell_leakage_power : 0;"
+    lappend lines "  lu_table_template (delay_template_7x7) \{" "    variable_1 : input_net_transition;" \
+        "    variable_2 : total_output_net_capacitance;" "    index_1 (\"[row $slews]\");" \
+        "    index_2 (\"[row $loads]\");" "  \}"
+    lappend lines "  power_lut_template (energy_template_7x7) \{" "    variable_1 : input_transition_time;" \
+        "    variable_2 : total_output_net_capacitance;" "    index_1 (\"[row $slews]\");" \
+        "    index_2 (\"[row $loads]\");" "  \}"
+    dict for {cell data} $cells {
+        lappend lines {*}[Cell $cell $data $slews]
+    }
+    lappend lines "\}"
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc char::liberty::Cell {cell data slews} {
+    set lines [list "  cell ($cell) \{" "    area : [number [dict get $data area]];"]
+    if {[dict get $data kind] in {tap fill}} {
+        if {[dict get $data kind] eq "fill"} {
+            lappend lines "    cell_footprint : \"fill\";" "    is_filler_cell : true;"
+        }
+        lappend lines "    cell_leakage_power : 0;" "    dont_touch : true;" "    dont_use : true;" "  \}"
+        return $lines
+    }
+    if {[dict exists $data netlist]} {
+        lappend lines "    /* netlist [dict get $data netlist] */"
+    }
+    lappend lines "    cell_leakage_power : [number [dict get $data leakage_mean]];"
+    foreach {when watts} [dict get $data leakage] {
+        lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : [number $watts];" "    \}"
+    }
+    dict for {supply type} [dict get $data supplies] {
+        lappend lines "    pg_pin ($supply) \{" "      pg_type : primary_$type;" \
+            "      voltage_name : [expr {$type eq "power" ? "VDD" : "VSS"}];" "    \}"
+    }
+    dict for {pin capacitance} [dict get $data inputs] {
+        lassign $capacitance rise fall
+        lappend lines "    pin ($pin) \{" "      direction : input;" {*}[Related $data "      "]
+        lappend lines "      capacitance : [number [expr {($rise + $fall) / 2.0}]];"
+        lappend lines "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];"
+        lappend lines "      max_transition : [number [lindex $slews end]];" "    \}"
+    }
+    dict for {pin output} [dict get $data outputs] {
+        lappend lines "    pin ($pin) \{" "      direction : output;" {*}[Related $data "      "]
+        lappend lines "      function : \"[dict get $output function]\";"
+        if {[dict get $output arcs] ne {}} {
+            lappend lines "      max_capacitance : [number [lindex [dict get $output loads] end]];"
+        }
+        foreach arc [dict get $output arcs] {
+            set loads [dict get $output loads]
+            lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related]\";"
+            lappend lines "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
+            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                lappend lines {*}[table "        " $kind delay_template_7x7 $slews $loads [dict get $arc $kind]]
+            }
+            lappend lines "      \}"
+        }
+        foreach arc [dict get $output arcs] {
+            set loads [dict get $output loads]
+            lappend lines "      internal_power () \{" "        related_pin : \"[dict get $arc related]\";"
+            foreach kind {rise_power fall_power} {
+                lappend lines {*}[table "        " $kind energy_template_7x7 $slews $loads [dict get $arc $kind]]
+            }
+            lappend lines "      \}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return $lines
+}
+
+proc char::liberty::Related {data indent} {
+    set lines {}
+    dict for {supply type} [dict get $data supplies] {
+        lappend lines "${indent}related_${type}_pin : $supply;"
+    }
+    return $lines
+}
+
+# A small reader: returns a tree of groups {kind name attributes groups}, where attributes
+# is a list of key and value pairs in file order (values are lists of words).
+proc char::liberty::read {path} {
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {\\\n} $text " " text
+    set tokens [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
+    set position 0
+    lassign [Groups $tokens position] groups
+    if {[llength $groups] != 1} {
+        error "$path holds [llength $groups] top-level groups"
+    }
+    return [lindex $groups 0]
+}
+
+proc char::liberty::Groups {tokens positionName} {
+    upvar 1 $positionName position
+    set groups {}
+    set attributes {}
+    while {$position < [llength $tokens]} {
+        set word [lindex $tokens $position]
+        if {$word eq "\}"} {
+            incr position
+            break
+        }
+        set next [lindex $tokens [expr {$position + 1}]]
+        if {$next eq ":"} {
+            set value [string trim [lindex $tokens [expr {$position + 2}]] \"]
+            lappend attributes $word [list $value]
+            incr position 3
+            if {[lindex $tokens $position] eq ";"} { incr position }
+            continue
+        }
+        if {$next ne "("} {
+            error "cannot read Liberty near \"$word $next\""
+        }
+        set arguments {}
+        incr position 2
+        while {[lindex $tokens $position] ne ")"} {
+            set token [lindex $tokens $position]
+            if {$token ne ","} {
+                lappend arguments [string trim $token \"]
+            }
+            incr position
+            if {$position >= [llength $tokens]} {
+                error "unbalanced parentheses in Liberty"
+            }
+        }
+        incr position
+        if {[lindex $tokens $position] eq "\{"} {
+            incr position
+            lassign [Groups $tokens position] inner innerAttributes
+            lappend groups [list $word [lindex $arguments 0] $innerAttributes $inner]
+        } else {
+            lappend attributes $word $arguments
+            if {[lindex $tokens $position] eq ";"} { incr position }
+        }
+    }
+    return [list $groups $attributes]
+}
+
+proc char::liberty::attribute {group key} {
+    foreach {name value} [lindex $group 2] {
+        if {$name eq $key} {
+            return $value
+        }
+    }
+    return {}
+}
+
+proc char::liberty::children {group kind} {
+    set found {}
+    foreach child [lindex $group 3] {
+        if {[lindex $child 0] eq $kind} {
+            lappend found $child
+        }
+    }
+    return $found
+}
+
+proc char::liberty::child {group kind name} {
+    foreach child [children $group $kind] {
+        if {[lindex $child 1] eq $name} {
+            return $child
+        }
+    }
+    error "no $kind ($name) in [lindex $group 0] ([lindex $group 1])"
+}
+
+# numbers of a table attribute such as values or index_1, as one flat list
+proc char::liberty::numbers {group key} {
+    set words {}
+    foreach text [attribute $group $key] {
+        lappend words {*}[split [string map {, " "} $text]]
+    }
+    return [lmap word $words {if {$word eq ""} continue; set word}]
+}

@@ -1,0 +1,139 @@
+#!/usr/bin/env tclsh
+# Writes a Verilog model of each cell of the typical Liberty library.
+
+set char_folder [file dirname [file normalize [info script]]]
+foreach part {logic liberty} {
+    source [file join $char_folder $part.tcl]
+}
+
+namespace eval char::verilog {
+    # The specify delays are the tables' entries at this grid point (0-based row and column),
+    # a 40 ps input edge into 10 fF per unit of drive with the standard index.
+    variable row 1
+    variable column 2
+}
+
+proc char::verilog::usage {} {
+    return "usage: verilog.tcl -lib TYPICAL.lib \[-out DIR\] \[-cells \"CELL ...\"\]"
+}
+
+# {delay as printed in Liberty, its slew, its load} of a table at the typical point
+proc char::verilog::entry {table} {
+    variable row
+    variable column
+    set slews [char::liberty::numbers $table index_1]
+    set loads [char::liberty::numbers $table index_2]
+    set values [char::liberty::numbers $table values]
+    if {$row >= [llength $slews] || $column >= [llength $loads]} {
+        error "[lindex $table 0] has [llength $slews] by [llength $loads] entries, too few for the typical point"
+    }
+    return [list [lindex $values [expr {$row * [llength $loads] + $column}]] \
+        [lindex $slews $row] [lindex $loads $column]]
+}
+
+proc char::verilog::module {cell library command} {
+    variable row
+    variable column
+    set name [lindex $cell 1]
+    set inputs {}
+    set outputs {}
+    foreach pin [char::liberty::children $cell pin] {
+        switch -- [char::liberty::attribute $pin direction] {
+            input { lappend inputs [lindex $pin 1] }
+            output { lappend outputs $pin }
+            default { error "$name: pin [lindex $pin 1] is neither input nor output" }
+        }
+    }
+    set lines [list "// Made by: $command" "`timescale 1ns / 1ps" ""]
+    set names [concat $inputs [lmap pin $outputs {lindex $pin 1}]]
+    if {[llength $names]} {
+        lappend lines "module $name ([join $names {, }]);"
+    } else {
+        lappend lines "module $name;"
+    }
+    foreach pin $inputs {
+        lappend lines "    input $pin;"
+    }
+    foreach pin $outputs {
+        lappend lines "    output [lindex $pin 1];"
+    }
+    if {[llength $outputs]} {
+        lappend lines ""
+    }
+    set paths {}
+    foreach pin $outputs {
+        if {[char::liberty::attribute $pin three_state] ne ""} {
+            error "$name: three-state outputs are not modelled yet"
+        }
+        set function [lindex [char::liberty::attribute $pin function] 0]
+        set tree [char::logic::parse $function]
+        lappend lines "    assign [lindex $pin 1] = [char::logic::verilog $tree];"
+        foreach timing [char::liberty::children $pin timing] {
+            set related [lindex [char::liberty::attribute $timing related_pin] 0]
+            set tables {}
+            foreach kind {cell_rise cell_fall} {
+                set table [lindex [char::liberty::children $timing $kind] 0]
+                if {$table eq ""} {
+                    error "$name: the arc from $related to [lindex $pin 1] has no $kind"
+                }
+                lappend tables $table
+            }
+            lassign [entry [lindex $tables 0]] rise slew load
+            lassign [entry [lindex $tables 1]] fall
+            lappend paths "        ($related => [lindex $pin 1]) = ($rise, $fall);"
+            set point "input slew $slew ns (index_1 entry [expr {$row + 1}]), load $load pF (index_2 entry [expr {$column + 1}])"
+        }
+    }
+    if {[llength $paths]} {
+        lappend lines "" "    // cell_rise and cell_fall of $library at $point" "    specify" {*}$paths "    endspecify"
+    }
+    lappend lines endmodule
+    return [join $lines \n]\n
+}
+
+proc char::verilog::main {arguments} {
+    set options [dict create -out build/verilog -cells {}]
+    if {[llength $arguments] % 2} {
+        error [usage]
+    }
+    foreach {key value} $arguments {
+        if {$key ni {-lib -out -cells}} {
+            error "unknown option $key\n[usage]"
+        }
+        dict set options $key $value
+    }
+    if {![dict exists $options -lib]} {
+        error "-lib is needed\n[usage]"
+    }
+    set command "tclsh char/verilog.tcl [join [lmap word $arguments {
+        expr {[regexp {^[\w./-]+$} $word] ? $word : "\"$word\""}
+    }]]"
+    set library [char::liberty::read [dict get $options -lib]]
+    set wanted [dict get $options -cells]
+    set cells [char::liberty::children $library cell]
+    set found [lmap cell $cells {lindex $cell 1}]
+    foreach name $wanted {
+        if {$name ni $found} {
+            error "[dict get $options -lib] has no cell $name"
+        }
+    }
+    file mkdir [dict get $options -out]
+    set written 0
+    foreach cell $cells {
+        if {[llength $wanted] && [lindex $cell 1] ni $wanted} continue
+        set path [file join [dict get $options -out] [lindex $cell 1].v]
+        set text [module $cell [lindex $library 1] $command]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        incr written
+    }
+    puts "wrote $written Verilog models in [dict get $options -out]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::verilog::main $argv} message]} {
+        puts stderr "verilog: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,174 @@
+Design review
+=============
+
+This table holds the findings from the reviews of the plan in the camuxgen
+architecture, each with its fix and the test or run that covers it. R1 to R9
+come from the design review of the camuxgen plan, and the plan was changed for
+every one of them except R9. S1 to S5 come from a second review, which worked
+from the plan alone and simulated nothing. None of the parts they concern is
+built yet, so each is entered as a case that holds against the plan.
+
+So far only the foundation is built (the template, the rule reader, the
+generator, ``camux_inv_1``, ``camux_tap_1``, ``camux_fill_1``,
+``camux_fill_2``, characterisation at tt and ss, and signoff). Most of the
+covering tests therefore do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The SSPD cell was modelled as a rising-edge flip-flop, but it evaluates
+       for the whole high phase. A selected D0 rising 150 ps after CLK makes Z
+       rise mid-cycle, and after Case 3 a late 1 fights M1 and leaves DYN1
+       between the rails.
+     - high
+     - D and S must be stable from a setup time before the rising edge to a
+       hold time after the falling edge. Constraints are judged on the value
+       stored after CLK falls.
+     - Not built yet: the late-data cases of the mux bench after Case 3 and
+       Case 4, and signoff ``logic`` and ``arcs`` on ``camux_sspdmux8_1``.
+   * - R2
+     - Nothing kept the paths of the footless peer off during precharge. One
+       path on against a 1 um precharge pMOS at tt leaves DYN at 0.48 V and Z
+       at 1.18 V with 173 uA of crowbar current. Its Liberty also lacked the D
+       and S to Z arcs.
+     - high
+     - No path may be on while CLK is low. Selects are return-to-zero in the
+       block and in the power stimulus, and the D and S to Z arcs are
+       characterised.
+     - Not built yet: signoff ``logic``, ``liberty`` and ``arcs`` on
+       ``camux_dynmux8_1``, and the test of the power bench stimulus.
+   * - R3
+     - Full constraint searches need about 4,600 transients per clocked cell
+       and corner, or 18,400 at tt and ss. That is hours on two cores against
+       a 15 minute share of CI.
+     - high
+     - Only the slowest D and S paths get a full search, started from the
+       neighbouring point. The other pins get a two-run confirmation at each
+       point, and one SSPD search is timed before the tables are sized.
+     - Not built yet: the constraint searches of the clocked cells with their
+       CI time per step, and signoff ``arcs`` on every pin.
+   * - R4
+     - The 0.32 um rail first planned is wide metal, so a track 1 wire needs
+       M1.e's 0.22 um. A Via1 pad centred on track 1 lies 0.155 um from it,
+       under M1.b's 0.18 um.
+     - medium
+     - Rails are 0.26 um wide. The template check at load covers M1.b, M1.e
+       and a Via1 pad on tracks 1 and 7.
+     - ``tests/template.test``, cases ``template-rail-0.26`` (passes),
+       ``template-rail-0.28`` (Via1 pad under M1.b) and
+       ``template-rail-0.31`` (track 1 wire under M1.e).
+   * - R5
+     - No corner had slow n and fast p, where the keeper and M1 fight the
+       pull-down hardest. At sf 125 C a K of 0.8 out-drives a path and DYN1
+       stalls at 0.84 V in Case 1. K was also defined without M5 in the path.
+     - high
+     - Corners sf_hot and sf_cold (1.08 V at 125 C and -40 C) are added for
+       the function and Monte Carlo rows. K is measured against M5 in series
+       with one path.
+     - Not built yet: the ``sspd_cases`` and ``dyn_cases`` rows at six
+       corners with 50 samples, and the keeper sweep report.
+   * - R6
+     - Nothing bounded M1 during the equal-delay bisection. At K = 0.3 an M1
+       of 0.79 um holds DYN1 at 0.62 V in Case 2 at sf -40 C, above the
+       threshold of G1, and Z ends high.
+     - medium
+     - Every bisection step runs Case 1 and Case 2 at sf_hot, sf_cold and ff
+       and keeps the Case 2 peak 100 mV below the threshold of G1. A K with no
+       such M1 is reported as infeasible.
+     - Not built yet: the keeper sweep report and the unit test of the
+       infeasibility rule.
+   * - R7
+     - The synthesis step of the flow ends in ``check -assert``, which refuses
+       the shared three-state bus as conflicting drivers. The block would never
+       reach routing.
+     - high
+     - The block netlist is instantiated by hand and enters through
+       ``SYNTH_NETLIST_FILES``, which skips Yosys.
+     - Not built yet: the readport block and signoff ``routed``.
+   * - R8
+     - A fault that runs plain ``make`` rebuilds the library and the block in
+       its copy, and a one-seed fault running the 500-sample study would run
+       it twice.
+     - medium
+     - Each fault rebuilds only what its patch touches. The one-seed fault runs
+       five samples at tt.
+     - Not built yet: the three planted faults and the CI time of signoff
+       ``faults``.
+   * - R9
+     - A corner with no Liberty (fs_hot) was said to fail the Liberty items of
+       signoff for every cell.
+     - rejected
+     - None needed. The Liberty check of signoff only notes such a corner for
+       cells, so fs_hot stays as planned.
+     - None needed.
+   * - S1
+     - A discharged DYN2 flips a stored 0. With Z = 0, DYN1 high and CLK low, a
+       D0 pulse under S0 = 1 before setup empties DYN2 while M5 is off, and a
+       long low phase leaks to the same state. At the next rising edge with no
+       path on, M5 shares DYN1 with DYN2 (towards VDD/3 at the specification's
+       50% limit on C(DYN1)). No pulse comes because DYN1 was high, so Z rises
+       and M6 latches the wrong 1.
+     - high
+     - A weak pMOS keeper on DYN2, gated by Z, will be added and counted in K,
+       with its recovery inside the setup time. The mux bench will get the D0
+       pulse and a long low phase.
+     - Not built yet: ``camux_sspdmux8_1`` and the mux bench. Listed in
+       ``signoff/pending`` as ``cell:camux_sspdmux8_1:dyn2_recharge``.
+   * - S2
+     - The setup criterion accepts data long after the clock edge. D0 rising
+       300 ps after CLK still leaves Z correct with no glitch, so a search
+       judged on the stored value gives a setup near -300 ps while Z arrives
+       about 250 ps later than the Liberty CLK to Z delay.
+     - high
+     - The search will also require CLK to Z within a stated push-out of its
+       delay with early data. It will start from both previous values of Z and
+       keep the worse.
+     - Not built yet: constraint characterisation of the clocked cells. Listed
+       in ``signoff/pending`` as ``cell:camux_sspdmux8_1:setup_pushout``.
+   * - S3
+     - The noise-match row passes for unequal keepers when both gates are
+       immune to the specified pulse. Both then print 1200 mV and
+       ``dyn_over_sspd`` is 1.00 whatever the keeper of the peer, which can
+       oversize it and flatter the power saving rows.
+     - medium
+     - The specified pulse stays for the 600 mV row. For the match, the same
+       pulse will be lengthened on both cells until both give a finite result,
+       and the ratio fails if either saturates.
+     - Not built yet: the ung bench. Listed in ``signoff/pending`` as
+       ``cell:camux_dynmux8_1:ung_saturation``.
+   * - S4
+     - One clock gate with a matched delay cannot keep the selects of the peer
+       inside its clock pulse. The rising edge needs a gate delay g above the
+       clock delay d and the falling edge needs g below d, so neither edge has
+       margin (g = 100 ps and d = 120 ps turn S on 20 ps before precharge
+       ends).
+     - high
+     - Each select will be gated by the AND of two clock taps, one earlier and
+       one later than the clock tap of the peer. Both edges will be checked in
+       OpenSTA on the routed block.
+     - Not built yet: the readport block with ``camux_dynmux8_1``. Listed in
+       ``signoff/pending`` as ``block:readport:select_window``.
+   * - S5
+     - No minimum clock pulse width is characterised. In Case 3 at a slow
+       corner M1 needs about 350 ps to raise DYN1, so a 30% high phase at
+       1 GHz releases B early, M3 and M4 pull DYN1 back, and Z stays 1 where
+       OpenSTA sees no violation.
+     - medium
+     - Minimum CLK high and low widths will be characterised over the four
+       DYN1 cases at each Liberty corner and published as
+       ``min_pulse_width`` in Liberty and in the datasheets.
+     - Not built yet: the Liberty of the clocked cells. Listed in
+       ``signoff/pending`` as ``cell:camux_sspdmux8_1:min_pulse_width``.
+
+For R4, the rail reasoning in the Template section of the camuxgen
+architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader
+shows that M1.e is the 0.22 um spacing and that 0.30 um is M1.e_w, the width
+above which that spacing applies, and the template check uses the two values
+that way.

@@ -1,0 +1,5 @@
+* char_broken_1, a device with no model
+.subckt char_broken_1 A Y VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos_none w=0.74u l=0.13u ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends

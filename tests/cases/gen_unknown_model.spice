@@ -1,0 +1,5 @@
+* camux_bad: a device of a model the generator does not draw
+.subckt camux_bad A Y VDD VSS
+XN0 Y A VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends

@@ -1,0 +1,44 @@
+# camuxgen
+
+camuxgen draws the `camux` standard-cell library for IHP SG13G2. Its first purpose is the read port of a register file: wide dynamic multiplexers (a static-switching pulse domino multiplexer and its footless domino peer) with tri-state drivers beside them. The generator runs inside Magic with the kit's tech file, takes each cell from a hand-written transistor netlist in `cells/`, reads every width, spacing and enclosure from the kit's Magic DRC tech, KLayout rule table and technology LEF, and writes the layout, GDS and LEF. Each cell is then extracted, characterised with our own ngspice runs, and signed off.
+
+Today the library holds `camux_inv_1`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2` on the eight-track `camux8t` template (see `doc/template.rst`). Everything not built yet is listed in `signoff/pending`.
+
+## Use
+
+```
+make          # draw, extract and characterise every cell into build/
+make test     # unit tests; the last line reads "N passed, N failed"
+make signoff  # signoff run signoff/camux.toml on what make built
+make views    # copy the built LEF, Liberty and Verilog over lef/, lib/ and verilog/
+```
+
+`PDK_ROOT` defaults to `/opt/pdk`, where the kit is `ihp-sg13g2`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 with the kit's `ihp-sg13g2.magicrc` | drawing, GDS, extraction |
+| netgen | LVS, through signoff |
+| ngspice 45 with the kit's PSP models | characterisation and benches |
+| KLayout with the kit's DRC deck | DRC, through signoff |
+| OpenROAD and its flow scripts, OpenSTA | the read-port block and Liberty reading |
+| Yosys, Icarus Verilog | Liberty reading and gate-level tests |
+| tclsh 8.6 with tcllib | the generator's rule reader, characteriser and tests |
+| `signoff` | sign-off of the library |
+
+`signoff` is the project's sign-off command, installed on the machine (`signoff help`). CI runs `signoff run signoff/camux.toml` whole on what it has just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `cells/` | each cell's schematic, written by hand, and `library.tcl` with kinds, pins and functions |
+| `tech/` | `rules.tcl` (the rule reader) and `template.tcl` (the template numbers) |
+| `gen/` | the generator |
+| `char/` | characteriser, Liberty and Verilog writers |
+| `lef/`, `lib/`, `verilog/` | committed views, compared with freshly built ones by signoff |
+| `signoff/` | `camux.toml`, the locked `camux.limits.toml`, and `pending` |
+| `tests/` | tcltest suites, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches) |
+| `doc/` | template, design review and budget |
