@@ -2,6 +2,8 @@
 # This stands in for signoff's spec area rows, which measure the bounding
 # box of the whole GDS (NWell and rails reach past the cell edge).
 
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+
 namespace eval area {}
 
 proc area::read_file {path} {
@@ -41,28 +43,14 @@ proc area::rows {limits} {
     return $rows
 }
 
-# Width and height from a LEF's SIZE line
-proc area::size {lef cell} {
-    set text [read_file $lef]
-    if {![regexp "MACRO\\s+$cell\\s.*?\\mSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
-        error "$lef: no SIZE for $cell"
-    }
-    foreach value [list $width $height] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$lef: SIZE of $cell is not a positive size"
-        }
-    }
-    return [list $width $height]
-}
-
 # Each built cell's area row: {name cell area max pass}
 proc area::check {limits lef_dir cells} {
     set result {}
     foreach row [rows $limits] {
         lassign $row name cell max
         if {$cell ni $cells} continue
-        lassign [size [file join $lef_dir $cell.lef] $cell] width height
-        set value [expr {round($width * $height * 1e6) / 1e6}]
+        set value [char::cells::area [file join $lef_dir $cell.lef] $cell]
+        set value [expr {round($value * 1e6) / 1e6}]
         lappend result [list $name $cell $value $max [expr {$value <= $max + 1e-9}]]
     }
     return $result

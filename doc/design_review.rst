@@ -89,7 +89,7 @@ covering tests therefore do not exist yet.
        the shared three-state bus as conflicting drivers. The block would never
        reach routing.
      - high
-     - The block netlist is instantiated by hand and enters through
+     - The block netlist instantiates each cell by name and enters through
        ``SYNTH_NETLIST_FILES``, which skips Yosys.
      - Not built yet: the readport block and signoff ``routed``.
    * - R8

@@ -179,9 +179,6 @@ proc draw::logic {cell devices ports} {
     set cut [R Cnt.a]
     set to_gate [R Cnt.f]
     set enclosure [R Cnt.c]
-    set m1_end [R M1.c1]
-    set rail_top [expr {[T rail_width] / 2}]
-    set height [T height]
 
     lassign [template::n_band] n_bottom n_top
     lassign [template::p_band] p_bottom p_top

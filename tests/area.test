@@ -35,11 +35,11 @@ test area-past-limit {a cell 5 nm wider than its row fails} -body {
 
 test area-missing-lef {a built cell with no LEF fails} -body {
     area::check [file join $cases area_limits.toml] [file join $cases area_over] {camux_fill_1 camux_inv_1}
-} -returnCodes error -match glob -result {*camux_inv_1.lef cannot be read}
+} -returnCodes error -match glob -result {no LEF for camux_inv_1*}
 
 test area-garbled-lef {a SIZE line that does not parse fails} -body {
     area::check [file join $cases area_limits.toml] [file join $cases area_garbled] camux_fill_1
-} -returnCodes error -match glob -result {*no SIZE for camux_fill_1}
+} -returnCodes error -match glob -result {*has no SIZE for MACRO camux_fill_1}
 
 test area-no-max {an area row with no max fails} -body {
     area::rows [file join $cases area_no_max.toml]

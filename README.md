@@ -34,7 +34,7 @@ make views    # copy the built LEF, Liberty and Verilog over lef/, lib/ and veri
 
 | path | contents |
 |---|---|
-| `cells/` | each cell's schematic, written by hand, and `library.tcl` with kinds, pins and functions |
+| `cells/` | each cell's schematic, which is never derived from the layout, and `library.tcl` with kinds, pins and functions |
 | `tech/` | `rules.tcl` (the rule reader) and `template.tcl` (the template numbers) |
 | `gen/` | the generator |
 | `char/` | characteriser, Liberty and Verilog writers |
