@@ -6,36 +6,22 @@ source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 namespace eval area {}
 
-proc area::read_file {path} {
-    if {![file readable $path]} {
-        error "$path cannot be read"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Rows {name cell max} of every [[spec]] whose figure is CELL.area_um2
 proc area::rows {limits} {
     set rows {}
-    set text [read_file $limits]
-    set starts [lmap match [regexp -all -inline -indices {\[\[[a-z]+\]\]|\[[a-z.]+\]} $text] {lindex $match 0}]
-    lappend starts [string length $text]
-    for {set i 0} {$i < [llength $starts] - 1} {incr i} {
-        set block [string range $text [lindex $starts $i] [expr {[lindex $starts [expr {$i + 1}]] - 1}]]
-        if {![string match {\[\[spec\]\]*} $block]} continue
-        if {![regexp -line {^figure\s*=\s*"([^"]*)"\s*$} $block -> figure]} {
+    foreach table [char::cells::tables $limits spec] {
+        if {![dict exists $table figure]} {
             error "$limits: a spec row has no figure"
         }
-        if {![regexp {^(\S+)\.area_um2$} $figure -> cell]} continue
-        if {![regexp -line {^name\s*=\s*"([^"]+)"\s*$} $block -> name]} {
+        if {![regexp {^(\S+)\.area_um2$} [dict get $table figure] -> cell]} continue
+        if {![dict exists $table name]} {
             error "$limits: the area row of $cell has no name"
         }
-        if {![regexp -line {^max\s*=\s*(\S+)\s*$} $block -> max] || ![string is double -strict $max]} {
+        set name [dict get $table name]
+        if {![dict exists $table max] || ![string is double -strict [dict get $table max]]} {
             error "$limits: area row $name has no numeric max"
         }
-        lappend rows [list $name $cell $max]
+        lappend rows [list $name $cell [dict get $table max]]
     }
     if {![llength $rows]} {
         error "$limits: no area rows found"

@@ -4,12 +4,7 @@ namespace eval char::cells {}
 
 # The list is a Tcl file that sets "library", so it is read in an interpreter of its own.
 proc char::cells::library {path} {
-    if {![file exists $path]} {
-        error "no cell list at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [text $path "cell list"]
     set reader [interp create]
     try {
         $reader eval $text
@@ -48,12 +43,7 @@ proc char::cells::drive {name} {
 }
 
 proc char::cells::area {lef name} {
-    if {![file exists $lef]} {
-        error "no LEF for $name: $lef does not exist"
-    }
-    set channel [open $lef]
-    set text [read $channel]
-    close $channel
+    set text [text $lef "LEF for $name"]
     set pattern "MACRO\\s+$name\\s.*?\\sSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;"
     if {![regexp $pattern $text -> width height]
             || ![string is double -strict $width] || ![string is double -strict $height]} {
@@ -64,12 +54,7 @@ proc char::cells::area {lef name} {
 
 # ports of the .subckt, in order, with continuation lines joined
 proc char::cells::ports {netlist name} {
-    if {![file exists $netlist]} {
-        error "no netlist for $name: $netlist does not exist"
-    }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+    set text [text $netlist "netlist for $name"]
     regsub -all {\n\+} $text " " text
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -92,18 +77,26 @@ proc char::cells::supply {port} {
     return ""
 }
 
-# [[corner]] tables of the locked limits file. Only flat key = value lines are read.
-proc char::cells::corners {toml} {
-    set channel [open $toml]
-    set lines [split [read $channel] \n]
+# Whole text of a file, or an error that names what was missing
+proc char::cells::text {path what} {
+    if {![file readable $path]} {
+        error "no $what: $path cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
     close $channel
+    return $text
+}
+
+# The [[KIND]] tables of a TOML file, each a dict. Only flat key = value lines are read.
+proc char::cells::tables {toml kind} {
     set tables {}
     set inside 0
-    foreach line $lines {
+    foreach line [split [text $toml "limits file"] \n] {
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
         if {[string index $line 0] eq "\["} {
-            set inside [expr {$line eq {[[corner]]}}]
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
             if {$inside} {
                 lappend tables {}
             }
@@ -115,8 +108,12 @@ proc char::cells::corners {toml} {
             lset tables end $table
         }
     }
+    return $tables
+}
+
+proc char::cells::corners {toml} {
     set corners {}
-    foreach table $tables {
+    foreach table [tables $toml corner] {
         dict set corners [dict get $table name] $table
     }
     return $corners

@@ -126,20 +126,20 @@ proc char::run::log_faults {log} {
     return {}
 }
 
-# Reads the "point I J value ..." lines of a table run. Every line must parse, every
-# point must come exactly once, and every value must be a number.
-proc char::run::read_points {path rows columns names} {
+# Result lines of a run: each starts with its keyword and holds exactly count numbers.
+# Returns the lines as lists of words, keyword dropped.
+proc char::run::read_lines {path keyword count} {
     if {![file exists $path]} {
         error "no results at $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set points {}
     set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    set found {}
     foreach line [split [string trimright $text \n] \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] ne "point" || [llength $words] != 3 + [llength $names]} {
+        if {[lindex $words 0] ne $keyword || [llength $words] != 1 + $count} {
             error "unparsed result line in $path: \"$line\""
         }
         foreach word [lrange $words 1 end] {
@@ -147,16 +147,25 @@ proc char::run::read_points {path rows columns names} {
                 error "unparsed result line in $path: \"$line\""
             }
         }
-        set row [scan [lindex $words 1] %d]
-        set column [scan [lindex $words 2] %d]
+        lappend found [lrange $words 1 end]
+    }
+    return $found
+}
+
+# Reads the "point I J value ..." lines of a table run. Every point must come exactly once.
+proc char::run::read_points {path rows columns names} {
+    set points {}
+    foreach words [read_lines $path point [expr {2 + [llength $names]}]] {
+        set row [scan [lindex $words 0] %d]
+        set column [scan [lindex $words 1] %d]
         if {$row < 0 || $row >= $rows || $column < 0 || $column >= $columns} {
-            error "result line in $path is off the table: \"$line\""
+            error "result line in $path is off the table: \"point [join $words]\""
         }
         if {[dict exists $points "$row $column"]} {
             error "point $row $column comes twice in $path"
         }
         set values {}
-        foreach name $names word [lrange $words 3 end] {
+        foreach name $names word [lrange $words 2 end] {
             dict set values $name [expr {double($word)}]
         }
         dict set points "$row $column" $values
@@ -173,33 +182,17 @@ proc char::run::read_points {path rows columns names} {
 
 # Reads the "state K power level ..." lines of a leakage run.
 proc char::run::read_states {path count outputs} {
-    if {![file exists $path]} {
-        error "no results at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set states {}
-    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
-    foreach line [split [string trimright $text \n] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] ne "state" || [llength $words] != 3 + [llength $outputs]} {
-            error "unparsed result line in $path: \"$line\""
-        }
-        foreach word [lrange $words 1 end] {
-            if {![regexp "^$number\$" $word]} {
-                error "unparsed result line in $path: \"$line\""
-            }
-        }
-        set state [scan [lindex $words 1] %d]
+    foreach words [read_lines $path state [expr {2 + [llength $outputs]}]] {
+        set state [scan [lindex $words 0] %d]
         if {$state < 0 || $state >= $count || [dict exists $states $state]} {
-            error "result line in $path names a state twice or out of range: \"$line\""
+            error "result line in $path names a state twice or out of range: \"state [join $words]\""
         }
         set levels {}
-        foreach output $outputs word [lrange $words 3 end] {
+        foreach output $outputs word [lrange $words 2 end] {
             dict set levels $output [expr {double($word)}]
         }
-        dict set states $state [dict create power [expr {double([lindex $words 2])}] levels $levels]
+        dict set states $state [dict create power [expr {double([lindex $words 1])}] levels $levels]
     }
     for {set state 0} {$state < $count} {incr state} {
         if {![dict exists $states $state]} {

@@ -12,7 +12,7 @@ source [file join $root char area.tcl]
 # the built cells of signoff/camux.toml
 proc built_cells {} {
     global root
-    set text [area::read_file [file join $root signoff camux.toml]]
+    set text [char::cells::text [file join $root signoff camux.toml] configuration]
     if {![regexp {cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
         error "signoff/camux.toml lists no cells"
     }

@@ -225,4 +225,17 @@ test char-corner-1.0 {corners come from the locked limits file} -body {
     list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] [char::cells::library_name $corner]
 } -result {ss 1.08 125 camux_ss_1p08V_125C}
 
+# worst and mean over side states
+source [file join $root char characterise.tcl]
+
+test char-combine-1.0 {the slowest side state is taken entry by entry, in both orders} -body {
+    set first [dict create cell_rise {{1.0 3.0}}]
+    set second [dict create cell_rise {{2.0 2.5}}]
+    list [char::Combine [list $first $second] cell_rise max] [char::Combine [list $second $first] cell_rise max]
+} -result {{{2.0 3.0}} {{2.0 3.0}}}
+
+test char-combine-1.1 {energy is the mean of the side states} -body {
+    char::Combine [list [dict create rise_power {{1.0 4.0}}] [dict create rise_power {{3.0 2.0}}]] rise_power mean
+} -result {{2.0 3.0}}
+
 cleanupTests
