@@ -8,7 +8,7 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
 CONFIG   := signoff/camux.toml
 
-LOGIC_CELLS := camux_inv_1
+LOGIC_CELLS := camux_inv_1 camux_mux2_1 camux_ebufn_2
 OTHER_CELLS := camux_tap_1 camux_fill_1 camux_fill_2
 CELLS       := $(LOGIC_CELLS) $(OTHER_CELLS)
 CORNERS     := tt_1p20V_25C ss_1p08V_125C
@@ -22,7 +22,7 @@ VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 GENERATOR := tech/rules.tcl tech/template.tcl cells/library.tcl $(wildcard gen/*.tcl)
 CHARACTERISER := cells/library.tcl $(wildcard char/*.tcl)
 
-.PHONY: all cells extract liberty verilog test signoff views clean
+.PHONY: all cells extract liberty verilog test signoff views compare clean
 
 all: cells extract liberty verilog
 
@@ -35,6 +35,14 @@ $(GDS) $(LEF) &: $(GENERATOR) $(CELLS:%=cells/%.spice)
 	    magic -dnull -noconsole -rcfile $(MAGICRC) gen/generate.tcl < /dev/null > $(BUILD)/generate.log 2>&1 \
 	    || { tail -20 $(BUILD)/generate.log; exit 1; }
 	@grep '^generate:' $(BUILD)/generate.log
+
+# one cell alone, drawn and extracted, for a planted fault that touches only it
+cell-%:
+	@mkdir -p $(BUILD)
+	CAMUX_BUILD=$(BUILD) CAMUX_CELLS=$* \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) gen/generate.tcl < /dev/null > $(BUILD)/generate-$*.log 2>&1 \
+	    || { tail -20 $(BUILD)/generate-$*.log; exit 1; }
+	signoff extract $(CONFIG) $*
 
 extract: $(EXTRACTED)
 

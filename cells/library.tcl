@@ -8,6 +8,19 @@ set library {
         outputs {Y}
         function {Y "!A"}
     }
+    camux_mux2_1 {
+        kind logic
+        inputs {A0 A1 S}
+        outputs {X}
+        function {X "(A0&!S)|(A1&S)"}
+    }
+    camux_ebufn_2 {
+        kind logic
+        inputs {A TE_B}
+        tristate {Z}
+        function {Z "A"}
+        three_state {Z "TE_B"}
+    }
     camux_tap_1 {
         kind tap
         sites 2

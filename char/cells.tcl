@@ -19,15 +19,25 @@ proc char::cells::entry {library name} {
         error "$name is not in the cell list"
     }
     set entry [dict get $library $name]
-    foreach {key default} {inputs {} outputs {} function {}} {
+    foreach {key default} {inputs {} outputs {} tristate {} function {} three_state {}} {
         if {![dict exists $entry $key]} {
             dict set entry $key $default
         }
     }
     if {[dict get $entry kind] eq "logic"} {
-        foreach output [dict get $entry outputs] {
+        foreach output [concat [dict get $entry outputs] [dict get $entry tristate]] {
             if {![dict exists [dict get $entry function] $output]} {
                 error "$name has no function for its output $output"
+            }
+        }
+        foreach output [dict get $entry tristate] {
+            if {![dict exists [dict get $entry three_state] $output]} {
+                error "$name has no three_state for its three-state output $output"
+            }
+        }
+        foreach output [dict keys [dict get $entry three_state]] {
+            if {$output ni [dict get $entry tristate]} {
+                error "$name has a three_state for $output, which is not among its three-state outputs"
             }
         }
     }

@@ -15,6 +15,12 @@ namespace eval char {
     # The first wait after an edge is 200 ps, two ramps and this resistance times the load,
     # over the drive. It only has to be long enough most of the time, since a short wait is doubled.
     variable wait_ohms 40e3
+    # A three-state output is timed as it is released against a pull of this resistance, over the
+    # drive, to the other rail. Against it the ebufn_2 driver holds its output within 5% of the
+    # rail at ss.
+    variable pull_ohms 100e3
+    # A floating output held at a rail draws leakage only, so more than this means it is driven.
+    variable most_floating_amperes 1e-6
     # Side states per pin and leakage states per cell are capped, and spread evenly over all states.
     variable most_side_states 8
     variable most_leakage_states 64
@@ -90,10 +96,70 @@ proc char::nearest {values wanted} {
     return $best
 }
 
-# The runs that one logic cell needs: a table for each input in each side state that
-# lets it switch an output, and one leakage run.
+# Level of an output for a dict of input levels: 0, 1, or z where its three_state holds
+proc char::level {functions enables output levels} {
+    if {[dict exists $enables $output] && [char::logic::value [dict get $enables $output] $levels]} {
+        return z
+    }
+    return [char::logic::value [dict get $functions $output] $levels]
+}
+
+# What the pin does in each state of the other inputs: a list of {side kind outputs enable}. Kind
+# logic switches the outputs, which map to their levels {with the pin high, with it low}. Kind
+# three_state drives them when the pin is at the enable level, and lets them float otherwise,
+# and they map to the level that they are driven to.
+proc char::side_states {cell pin inputs outputs functions enables} {
+    set others [lsearch -all -inline -exact -not $inputs $pin]
+    set found {}
+    foreach side [char::logic::states $others] {
+        set switched {}
+        set driven {}
+        set enabling {}
+        foreach output $outputs {
+            set high [level $functions $enables $output [dict merge $side [list $pin 1]]]
+            set low [level $functions $enables $output [dict merge $side [list $pin 0]]]
+            if {$high eq $low} continue
+            if {$high ne "z" && $low ne "z"} {
+                dict set switched $output [list $high $low]
+            } else {
+                dict set driven $output [expr {$high eq "z" ? $low : $high}]
+                lappend enabling [expr {$high eq "z" ? 0 : 1}]
+            }
+        }
+        set where "with [char::logic::when $side], $pin"
+        if {[dict size $switched] && [dict size $driven]} {
+            error "$cell: $where both switches and enables outputs, which is not characterised yet"
+        }
+        if {[llength [lsort -unique $enabling]] > 1} {
+            error "$cell: $where enables some outputs as it disables others, which is not characterised yet"
+        }
+        if {[dict size $switched]} {
+            lappend found [list $side logic $switched {}]
+        } elseif {[dict size $driven]} {
+            lappend found [list $side three_state $driven [lindex $enabling 0]]
+        }
+    }
+    return $found
+}
+
+# each output of a side state and the sense of its arc from the pin
+proc char::senses {item} {
+    lassign $item side kind outputs enable
+    set found {}
+    dict for {output levels} $outputs {
+        set high [expr {$kind eq "logic" ? [lindex $levels 0] : $enable}]
+        lappend found $output [expr {$high ? "positive" : "negative"}]
+    }
+    return $found
+}
+
+# The runs that one logic cell needs: a table for each input in each side state that lets it
+# switch, enable or disable an output, one leakage run, and one capacitance run for each
+# three-state output.
 proc char::plan {cell entry options corner command} {
     variable wait_ohms
+    variable pull_ohms
+    variable capacitance_slew
     variable most_side_states
     variable most_leakage_states
     set netlist [file normalize [file join [dict get $options -netlists] $cell.spice]]
@@ -103,7 +169,8 @@ proc char::plan {cell entry options corner command} {
     }
     set ports [char::cells::ports $netlist $cell]
     set inputs [dict get $entry inputs]
-    set outputs [dict get $entry outputs]
+    set tristate [dict get $entry tristate]
+    set outputs [concat [dict get $entry outputs] $tristate]
     foreach port $ports {
         if {$port ni $inputs && $port ni $outputs && [char::cells::supply $port] eq ""} {
             error "$cell: the netlist port $port is no pin in the cell list and no supply"
@@ -115,14 +182,18 @@ proc char::plan {cell entry options corner command} {
         }
     }
     set functions {}
+    set enables {}
     foreach output $outputs {
-        set tree [char::logic::parse [dict get $entry function $output]]
-        foreach name [char::logic::names $tree] {
-            if {$name ni $inputs} {
-                error "$cell: the function of $output reads $name, which is no input"
+        foreach {key trees} {function functions three_state enables} {
+            if {$key eq "three_state" && $output ni $tristate} continue
+            set tree [char::logic::parse [dict get $entry $key $output]]
+            foreach name [char::logic::names $tree] {
+                if {$name ni $inputs} {
+                    error "$cell: the $key of $output reads $name, which is no input"
+                }
             }
+            dict set $trees $output $tree
         }
-        dict set functions $output $tree
     }
 
     set drive [char::cells::drive $cell]
@@ -133,46 +204,196 @@ proc char::plan {cell entry options corner command} {
     }]
     set work [file join [dict get $options -work] [dict get $corner name] $cell]
     set tables {}
+    set sides {}
     foreach pin $inputs {
-        set others [lsearch -all -inline -exact -not $inputs $pin]
-        set found {}
-        foreach side [char::logic::states $others] {
-            set switched {}
-            foreach output $outputs {
-                set high [char::logic::value [dict get $functions $output] [dict merge $side [list $pin 1]]]
-                set low [char::logic::value [dict get $functions $output] [dict merge $side [list $pin 0]]]
-                if {$high != $low} {
-                    dict set switched $output [list $high $low]
-                }
+        set groups {}
+        foreach item [side_states $cell $pin $inputs $outputs $functions $enables] {
+            lassign $item side kind
+            foreach {output sense} [senses $item] {
+                dict lappend sides [list $output $pin $kind $sense] $side
             }
-            if {[dict size $switched]} {
-                lappend found [list $side $switched]
-            }
+            dict lappend groups [list $kind [senses $item]] $item
         }
-        foreach item [spread $found $most_side_states] {
-            lassign $item side switched
-            set name "${pin}_[join [lmap {other level} $side {string cat $other $level}] _]"
-            set name [string trimright $name _]
-            set table [dict create cell $cell ports $ports netlist $netlist pin $pin side $side \
-                outputs $switched slews $slews loads $loads \
-                resistance [format %g [expr {$wait_ohms / $drive}]]]
-            lappend tables [dict create name $name folder [file join $work $name] \
-                table $table deck [char::decks::table $table $corner [Models] $command]]
+
+        # The cap on side states holds for each kind and set of senses, so that every arc is simulated.
+        dict for {group items} $groups {
+            foreach item [spread $items $most_side_states] {
+                lassign $item side kind switched enable
+                set name "${pin}_[join [lmap {other level} $side {string cat $other $level}] _]"
+                set name [string trimright $name _]
+                set table [dict create cell $cell ports $ports netlist $netlist pin $pin side $side kind $kind \
+                    outputs $switched slews $slews loads $loads \
+                    resistance [format %g [expr {$wait_ohms / $drive}]]]
+                if {$kind eq "logic"} {
+                    set deck [char::decks::table $table $corner [Models] $command]
+                } else {
+                    dict set table enable $enable
+                    dict set table pull [format %g [expr {$pull_ohms / $drive}]]
+                    set deck [char::decks::three_state $table $corner [Models] $command]
+                }
+                lappend tables [dict create name $name folder [file join $work $name] table $table deck $deck]
+            }
         }
     }
+
+    # A floating output is held at each rail in turn for its leakage.
     set states [spread [char::logic::states $inputs] $most_leakage_states]
-    set leakage [dict create cell $cell ports $ports netlist $netlist inputs $inputs outputs $outputs states $states]
+    set rows {}
+    for {set at 0} {$at < [llength $states]} {incr at} {
+        set state [lindex $states $at]
+        set floating [lmap output $tristate {
+            if {[level $functions $enables $output $state] ne "z"} continue
+            set output
+        }]
+        if {![llength $floating]} {
+            lappend rows [dict create state $at levels $state holds {}]
+            continue
+        }
+        foreach level {0 1} {
+            set holds [concat {*}[lmap output $floating {list $output $level}]]
+            lappend rows [dict create state $at levels $state holds $holds]
+        }
+    }
+    set leakage [dict create cell $cell ports $ports netlist $netlist inputs $inputs outputs $outputs \
+        tristate $tristate states $states rows $rows]
     set leak [dict create name leakage folder [file join $work leakage] leakage $leakage \
         deck [char::decks::leakage $leakage $corner [Models] $command]]
+
+    set capacitances {}
+    foreach output $tristate {
+        set floating [lmap state [char::logic::states $inputs] {
+            if {[level $functions $enables $output $state] ne "z"} continue
+            set state
+        }]
+        if {![llength $floating]} {
+            error "$cell: by its three_state, $output never floats"
+        }
+        set capacitance [dict create cell $cell ports $ports netlist $netlist inputs $inputs outputs $outputs \
+            output $output states [spread $floating $most_side_states] slew $capacitance_slew]
+        set name capacitance_$output
+        lappend capacitances [dict create name $name folder [file join $work $name] capacitance $capacitance \
+            deck [char::decks::off_capacitance $capacitance $corner [Models] $command]]
+    }
     return [dict create netlist [file join [dict get $options -netlists] $cell.spice] ports $ports \
-        functions $functions slews $slews loads $loads tables $tables leakage $leak]
+        functions $functions enables $enables sides $sides slews $slews loads $loads tables $tables \
+        leakage $leak capacitances $capacitances]
 }
 
 proc char::Models {} {
     return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 }
 
-# Turns the points of one cell's table runs into its Liberty data.
+# one column of a run over the grid, from seconds to ns
+proc char::Grid {points rows columns name} {
+    set table {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend line [expr {[dict get $points "$row $column" $name] * 1e9}]
+        }
+        lappend table $line
+    }
+    return $table
+}
+
+# Internal energy (pJ) of one half of a run, shared evenly by the count outputs. The supply alone
+# puts the load's whole CV2 in a rise and leaves the fall negative, so it is taken as the mean of
+# what the supply gives and what ground takes, less half the load's CV2 where the outputs move.
+proc char::Energy {points rows columns loads vdd half count moving} {
+    set table {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line {}
+        for {set column 0} {$column < $columns} {incr column} {
+            set values [dict get $points "$row $column"]
+            set energy [expr {([dict get $values energy_$half] + [dict get $values ground_$half]) / 2.0}]
+            if {$moving} {
+                set energy [expr {$energy - $count * [lindex $loads $column] * 1e-12 * $vdd * $vdd / 2.0}]
+            }
+            lappend line [expr {$energy / $count * 1e12}]
+        }
+        lappend table $line
+    }
+    return $table
+}
+
+# Liberty arcs and internal power from a pin to an output, from the states of its simulated side
+# states. These are grouped by kind and sense. Where a kind has both senses (the select of a
+# multiplexer), each group gets a when and an sdf_cond naming every side state of its sense, from
+# sides; otherwise no when is needed. Delays and slews are the group's slowest, energies its mean.
+proc char::Arcs {output pin states sides} {
+    set arcs {}
+    set powers {}
+    foreach kind {logic three_state} {
+        set found [lmap state $states {
+            if {[dict get $state kind] ne $kind} continue
+            set state
+        }]
+        set senses [lsort -unique [lmap state $found {dict get $state sense}]]
+        foreach sense $senses {
+            set group [lmap state $found {
+                if {[dict get $state sense] ne $sense} continue
+                set state
+            }]
+            set arc [dict create related $pin]
+            if {[llength $senses] > 1} {
+                set all [dict get $sides [list $output $pin $kind $sense]]
+                dict set arc when [char::logic::any_when $all]
+            }
+            set power $arc
+            if {[dict exists $arc when]} {
+                dict set arc sdf_cond [char::logic::sdf_cond $all]
+            }
+            if {$kind eq "logic"} {
+                set tables {}
+                foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                    dict set tables $name [Combine $group $name max]
+                }
+                lappend arcs [dict merge $arc [dict create type combinational sense ${sense}_unate tables $tables]]
+                dict set power tables [dict create rise_power [Combine $group rise_power mean] \
+                    fall_power [Combine $group fall_power mean]]
+                lappend powers $power
+                continue
+            }
+
+            # Enabled towards 1 the output rises, and disabled from 0 it makes Liberty's 0Z, which is
+            # a rise too. A released output makes no edge of its own, so the disable arc's slews are
+            # zero: OpenSTA wants them, and takes the largest slew at a pin, so these leave the
+            # output's slew to the arcs that drive it.
+            set enabled {}
+            set disabled {}
+            set energies {}
+            foreach level {1 0} edge {rise fall} other {fall rise} {
+                set driven [lmap state $group {
+                    if {[dict get $state level] != $level} continue
+                    set state
+                }]
+                if {![llength $driven]} continue
+                dict set enabled cell_$edge [Combine $driven enable_delay max]
+                dict set enabled ${edge}_transition [Combine $driven enable_slew max]
+                set delays [Combine $driven disable_delay max]
+                dict set disabled cell_$other $delays
+                dict set disabled ${other}_transition [lmap row $delays {lmap value $row {expr 0}}]
+                dict set energies ${edge}_power [Combine $driven energy mean]
+            }
+            set opposite [expr {$sense eq "positive" ? "negative" : "positive"}]
+            lappend arcs [dict merge $arc [dict create type three_state_enable sense ${sense}_unate tables $enabled]]
+            lappend arcs [dict merge $arc [dict create type three_state_disable sense ${opposite}_unate tables $disabled]]
+            dict set power tables $energies
+            lappend powers $power
+        }
+    }
+    return [list $arcs $powers]
+}
+
+proc char::check_floating {cell state output volts amperes folder} {
+    variable most_floating_amperes
+    if {abs($amperes) > $most_floating_amperes} {
+        error "$cell: in state [char::logic::when $state] $output should float, yet held at $volts V\
+            it takes [format %.3g $amperes] A; see $folder"
+    }
+}
+
+# Turns the points of one cell's runs into its Liberty data.
 proc char::collect {cell entry plan corner area} {
     variable capacitance_slew
     set vdd [dict get $corner vdd]
@@ -180,14 +401,20 @@ proc char::collect {cell entry plan corner area} {
     set loads [dict get $plan loads]
     set rows [llength $slews]
     set columns [llength $loads]
-    set inputs {}
-    set arcs {}
+    set charges {}
+    set states {}
     foreach job [dict get $plan tables] {
         set table [dict get $job table]
         set pin [dict get $table pin]
+        set kind [dict get $table kind]
         set switched [dict get $table outputs]
         set results [file join [dict get $job folder] results.txt]
-        set points [char::run::read_points $results $rows $columns [char::decks::columns [dict keys $switched]]]
+        if {$kind eq "logic"} {
+            set names [char::decks::columns [dict keys $switched]]
+        } else {
+            set names [char::decks::three_state_columns [dict keys $switched]]
+        }
+        set points [char::run::read_points $results $rows $columns $names]
         dict for {at values} $points {
             if {![dict get $values settled]} {
                 lassign $at row column
@@ -197,101 +424,118 @@ proc char::collect {cell entry plan corner area} {
         }
 
         # pin capacitance, charge over swing
-        set at "[nearest $slews $capacitance_slew] 0"
-        dict lappend inputs $pin [list \
-            [expr {[dict get $points $at charge_rise_in] / $vdd * 1e12}] \
-            [expr {[dict get $points $at charge_fall_in] / $vdd * 1e12}]]
+        set values [dict get $points "[nearest $slews $capacitance_slew] 0"]
+        if {$kind eq "logic"} {
+            set edges {charge_rise_in charge_fall_in}
+        } elseif {[dict get $table enable]} {
+            set edges {charge_enable charge_disable}
+        } else {
+            set edges {charge_disable charge_enable}
+        }
+        dict lappend charges $pin [lmap edge $edges {expr {[dict get $values $edge] / $vdd * 1e12}}]
 
-        # Each output's edges. The supply alone puts the load's whole CV2 in the rise and leaves the
-        # fall negative, so internal energy is taken as the mean of what the supply gives and what
-        # ground takes, less half the load's CV2. The sum of rise and fall is the same either way.
-        # Where several outputs switch, they share it evenly.
         set count [dict size $switched]
         dict for {output levels} $switched {
-            lassign $levels after_rise after_fall
-            set state [dict create sense [expr {$after_rise ? "positive" : "negative"}]]
-            foreach edge {rise fall} {
-                set from [expr {($after_rise == ($edge eq "rise")) ? "rise_in" : "fall_in"}]
-                set delays {}
-                set transitions {}
-                set energies {}
-                for {set row 0} {$row < $rows} {incr row} {
-                    set delay_row {}
-                    set transition_row {}
-                    set energy_row {}
-                    for {set column 0} {$column < $columns} {incr column} {
-                        set values [dict get $points "$row $column"]
-                        lappend delay_row [expr {[dict get $values delay_${from}($output)] * 1e9}]
-                        lappend transition_row [expr {[dict get $values slew_${from}($output)] * 1e9}]
-                        set load [expr {[lindex $loads $column] * 1e-12}]
-                        set energy [expr {([dict get $values energy_$from] + [dict get $values ground_$from]) / 2.0}]
-                        set energy [expr {$energy - $count * $load * $vdd * $vdd / 2.0}]
-                        lappend energy_row [expr {$energy / $count * 1e12}]
-                    }
-                    lappend delays $delay_row
-                    lappend transitions $transition_row
-                    lappend energies $energy_row
+            if {$kind eq "logic"} {
+                lassign $levels after_rise after_fall
+                set state [dict create kind logic sense [expr {$after_rise ? "positive" : "negative"}]]
+                foreach edge {rise fall} {
+                    set from [expr {($after_rise == ($edge eq "rise")) ? "rise_in" : "fall_in"}]
+                    dict set state cell_$edge [Grid $points $rows $columns delay_${from}($output)]
+                    dict set state ${edge}_transition [Grid $points $rows $columns slew_${from}($output)]
+                    dict set state ${edge}_power [Energy $points $rows $columns $loads $vdd $from $count 1]
                 }
-                dict set state cell_$edge $delays
-                dict set state ${edge}_transition $transitions
-                dict set state ${edge}_power $energies
+            } else {
+                set enable [dict get $table enable]
+                set energy [lmap on [Energy $points $rows $columns $loads $vdd enable $count 1] \
+                    off [Energy $points $rows $columns $loads $vdd disable $count 0] {
+                    lmap first $on second $off {expr {$first + $second}}
+                }]
+                set state [dict create kind three_state sense [expr {$enable ? "positive" : "negative"}] \
+                    level $levels energy $energy \
+                    enable_delay [Grid $points $rows $columns enable_delay($output)] \
+                    enable_slew [Grid $points $rows $columns enable_slew($output)] \
+                    disable_delay [Grid $points $rows $columns disable_delay($output)]]
             }
-            dict lappend arcs "$output $pin" $state
+            dict lappend states "$output $pin" $state
         }
     }
 
-    # per arc: the slowest side state for delay and slew, the mean for energy
     set outputs {}
-    foreach output [dict get $entry outputs] {
-        set found {}
+    foreach output [concat [dict get $entry outputs] [dict get $entry tristate]] {
+        set arcs {}
+        set powers {}
         foreach pin [dict get $entry inputs] {
-            if {![dict exists $arcs "$output $pin"]} continue
-            set states [dict get $arcs "$output $pin"]
-            set senses [lsort -unique [lmap state $states {dict get $state sense}]]
-            set arc [dict create related $pin sense [expr {[llength $senses] > 1 ? "non_unate" : "[lindex $senses 0]_unate"}]]
-            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                dict set arc $kind [Combine $states $kind max]
-            }
-            foreach kind {rise_power fall_power} {
-                dict set arc $kind [Combine $states $kind mean]
-            }
-            lappend found $arc
+            if {![dict exists $states "$output $pin"]} continue
+            lassign [Arcs $output $pin [dict get $states "$output $pin"] [dict get $plan sides]] found powered
+            lappend arcs {*}$found
+            lappend powers {*}$powered
         }
-        dict set outputs $output [dict create function [dict get $entry function $output] loads $loads arcs $found]
+        dict set outputs $output [dict create function [dict get $entry function $output] loads $loads \
+            arcs $arcs powers $powers]
     }
+
+    # three-state outputs: capacitance with the driver off, the mean over floating states
+    foreach job [dict get $plan capacitances] {
+        set capacitance [dict get $job capacitance]
+        set output [dict get $capacitance output]
+        set count [llength [dict get $capacitance states]]
+        set found [char::run::read_states [file join [dict get $job folder] results.txt] $count {rise fall}]
+        set pair {}
+        foreach edge {rise fall} {
+            set total [tcl::mathop::+ {*}[lmap {at values} $found {dict get $values $edge}]]
+            lappend pair [expr {$total / $count / $vdd * 1e12}]
+        }
+        dict set outputs $output three_state [dict get $entry three_state $output]
+        dict set outputs $output capacitance $pair
+    }
+
     set capacitances {}
     foreach pin [dict get $entry inputs] {
-        if {![dict exists $inputs $pin]} {
+        if {![dict exists $charges $pin]} {
             error "$cell: the input $pin switches no output, so its capacitance is not measured"
         }
-        set pairs [dict get $inputs $pin]
+        set pairs [dict get $charges $pin]
         set count [llength $pairs]
         set rise [expr {[tcl::mathop::+ {*}[lmap pair $pairs {lindex $pair 0}]] / $count}]
         set fall [expr {[tcl::mathop::+ {*}[lmap pair $pairs {lindex $pair 1}]] / $count}]
         dict set capacitances $pin [list $rise $fall]
     }
 
-    # leakage by input state, with the outputs checked against the function
+    # leakage by input state, with driven outputs checked against the function, and floating ones
+    # against their hold; a state whose outputs float is the mean of its rows
     set job [dict get $plan leakage]
     set leakage [dict get $job leakage]
-    set states [dict get $leakage states]
-    set found [char::run::read_states [file join [dict get $job folder] results.txt] [llength $states] \
-        [dict get $leakage outputs]]
-    set listed {}
-    set total 0.0
-    for {set at 0} {$at < [llength $states]} {incr at} {
-        set state [lindex $states $at]
+    set tristate [dict get $leakage tristate]
+    set rows [dict get $leakage rows]
+    set names [concat power [dict get $leakage outputs] [lmap output $tristate {string cat fed( $output )}]]
+    set found [char::run::read_states [file join [dict get $job folder] results.txt] [llength $rows] $names]
+    set watts {}
+    for {set at 0} {$at < [llength $rows]} {incr at} {
+        set row [lindex $rows $at]
+        set state [dict get $row levels]
         set result [dict get $found $at]
-        dict for {output volts} [dict get $result levels] {
-            set wanted [expr {[char::logic::value [dict get $plan functions $output] $state] * $vdd}]
+        foreach output [dict get $leakage outputs] {
+            if {[dict exists $row holds $output]} {
+                check_floating $cell $state $output [expr {[dict get $row holds $output] * $vdd}] \
+                    [dict get $result fed($output)] [dict get $job folder]
+                continue
+            }
+            set volts [dict get $result $output]
+            set wanted [expr {[level [dict get $plan functions] [dict get $plan enables] $output $state] * $vdd}]
             if {abs($volts - $wanted) > 0.1 * $vdd} {
                 error "$cell: in state [char::logic::when $state] the operating point has $output at\
                     [format %.3g $volts] V; see [dict get $job folder]"
             }
         }
-        set watts [expr {[dict get $result power] * 1e12}]
-        lappend listed [char::logic::when $state] $watts
-        set total [expr {$total + $watts}]
+        dict lappend watts [dict get $row state] [expr {[dict get $result power] * 1e12}]
+    }
+    set listed {}
+    set total 0.0
+    dict for {at values} $watts {
+        set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        lappend listed [char::logic::when [lindex [dict get $leakage states] $at]] $mean
+        set total [expr {$total + $mean}]
     }
     set supplies {}
     foreach port [dict get $plan ports] {
@@ -302,7 +546,7 @@ proc char::collect {cell entry plan corner area} {
     }
     return [dict create kind logic area $area netlist [dict get $plan netlist] supplies $supplies \
         inputs $capacitances outputs $outputs leakage $listed \
-        leakage_mean [expr {$total / [llength $states]}]]
+        leakage_mean [expr {$total / [dict size $watts]}]]
 }
 
 proc char::Combine {states kind how} {
@@ -358,7 +602,7 @@ proc char::main {arguments} {
 
     set jobs {}
     dict for {cell plan} $plans {
-        lappend jobs {*}[dict get $plan tables] [dict get $plan leakage]
+        lappend jobs {*}[dict get $plan tables] [dict get $plan leakage] {*}[dict get $plan capacitances]
     }
     set statuses [char::run::pool $jobs [dict get $options -jobs]]
 

@@ -6,6 +6,15 @@ namespace eval char::decks {
     # An output that has not settled after this many doublings of the wait fails the run.
     variable tries 5
     variable settle_share 0.01
+    # A three-state output is held at the other rail through this conductance until just before it is
+    # enabled. A floating output in the leakage run is held through the first resistance, and a
+    # driven one is left free behind the second.
+    variable hold_siemens 1e-3
+    variable hold_ohms 1
+    variable open_ohms 1e15
+    # Disable delay ends where the output has moved this share of the supply away from where the
+    # driver held it against the pull.
+    variable released_share 0.1
 }
 
 proc char::decks::node {port} {
@@ -62,6 +71,35 @@ proc char::decks::vector {name values} {
     return [list "compose $name values [join $values] 0"]
 }
 
+# Title, models, the cell, its supplies and the side inputs of a table deck
+proc char::decks::Start {table doing corner models command} {
+    dict with table {}
+    set vdd [dict get $corner vdd]
+    set held [join [lmap {other level} $side {string cat $other = $level}] " "]
+    set title "$cell, $pin $doing[expr {$held eq "" ? "" : " with $held"}], corner [dict get $corner name]"
+    set lines [header $title $corner $models $netlist $command]
+    lappend lines [instance $cell $ports]
+    lappend lines {*}[supplies $ports $vdd]
+    dict for {other level} $side {
+        lappend lines "vin_[node $other] [node $other] 0 [expr {$level * $vdd}]"
+    }
+    return $lines
+}
+
+proc char::decks::Sweep {slews loads} {
+    concat [vector slews [lmap slew $slews {expr {$slew * 1e-9}}]] [vector loads [lmap load $loads {expr {$load * 1e-12}}]]
+}
+
+# The loops over slew and load, and the retry loop that doubles the wait. The ramp is a
+# straight 0-100% edge of slew / 0.6, so that 20-80% takes the index slew.
+proc char::decks::Loops {slews loads resistance} {
+    variable tries
+    return [list "let i = 0" "while i lt [llength $slews]" "let j = 0" "while j lt [llength $loads]" \
+        "let slew = slews\[i\]" "let load = loads\[j\]" "let ramp = slew / 0.6" \
+        "let wait = 200p + 2 * ramp + $resistance * load" "let tries = 0" "let settled = 0" \
+        "while (settled eq 0) and (tries lt $tries)"]
+}
+
 # The columns that a table deck echoes on each "point I J" line, in order.
 proc char::decks::columns {outputs} {
     set found {tries settled}
@@ -79,35 +117,19 @@ proc char::decks::table {table corner models command} {
     variable settle_share
     dict with table {}
     set vdd [dict get $corner vdd]
-    set held [join [lmap {other level} $side {string cat $other = $level}] " "]
-    set title "$cell, $pin switching[expr {$held eq "" ? "" : " with $held"}], corner [dict get $corner name]"
-    set lines [header $title $corner $models $netlist $command]
-    lappend lines [instance $cell $ports]
-    lappend lines {*}[supplies $ports $vdd]
-    dict for {other level} $side {
-        lappend lines "vin_[node $other] [node $other] 0 [expr {$level * $vdd}]"
-    }
+    set lines [Start $table switching $corner $models $command]
     set in [node $pin]
     lappend lines "vin_$in $in 0 pwl(0 0 1 0)"
     foreach output [dict keys $outputs] {
         lappend lines "cload_[node $output] [node $output] 0 1f"
     }
 
-    lappend lines .control
-    lappend lines {*}[vector slews [lmap slew $slews {expr {$slew * 1e-9}}]]
-    lappend lines {*}[vector loads [lmap load $loads {expr {$load * 1e-12}}]]
+    lappend lines .control {*}[Sweep $slews $loads]
     set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
     set supply [power_source $ports]
-    lappend lines "let i = 0" "while i lt [llength $slews]" "let j = 0" "while j lt [llength $loads]"
-    lappend lines "let slew = slews\[i\]" "let load = loads\[j\]"
-
-    # ramp: a straight 0-100% edge of slew / 0.6, so that 20-80% takes the index slew
-    lappend lines "let ramp = slew / 0.6"
-    lappend lines "let wait = 200p + 2 * ramp + $resistance * load"
-    lappend lines "let tries = 0" "let settled = 0"
-    lappend lines "while (settled eq 0) and (tries lt $tries)"
+    lappend lines {*}[Loops $slews $loads $resistance]
     lappend lines "let ta = 20p" "let tb = ta + ramp + wait" "let tend = tb + ramp + wait"
     lappend lines "let ta2 = ta + ramp" "let tb2 = tb + ramp" "let tmax = ramp / 10"
     lappend lines "if tmax gt 20p" "let tmax = 20p" "end"
@@ -149,8 +171,116 @@ proc char::decks::table {table corner models command} {
 
     # Energy of each half as the supply gives it and as ground takes it, and the input's charge,
     # each less the standing current of the state that the half ends in
+    lappend lines {*}[Halves $ports $vdd $in $supply {a ta tb b tb tend}]
+    return [TableEnd $lines $echoed]
+}
+
+# The columns that a three-state deck echoes on each "point I J" line, in order. The enable
+# half runs from the edge that drives the outputs, and the disable half from the edge that lets go.
+proc char::decks::three_state_columns {outputs} {
+    set found {tries settled}
+    foreach output $outputs {
+        lappend found enable_delay($output) enable_slew($output) disable_delay($output)
+    }
+    lappend found energy_enable energy_disable ground_enable ground_disable charge_enable charge_disable
+    return $found
+}
+
+# table: as for a table deck, but outputs maps each three-state output to the level that the pin
+# drives it to, enable is the pin level that drives them, and pull (ohm) times the disable.
+#
+# Each point makes four edges of the pin. The first enables the outputs from the other rail, where
+# a hold has kept them until 1 ps before, and gives enable delay, slew and energy. The second
+# disables them with nothing but the load on them, for the disable energy. The third enables them
+# again, the pull to the other rail is then connected, and the fourth disables them against it.
+# Disable delay runs from the pin's 50% to where the output has moved released_share of the supply
+# from the level it held, as tPHZ and tPLZ are measured into a resistive load in logic data sheets.
+proc char::decks::three_state {table corner models command} {
+    variable tries
+    variable settle_share
+    variable hold_siemens
+    variable released_share
+    dict with table {}
+    set vdd [dict get $corner vdd]
+    set lines [Start $table "enabling and disabling" $corner $models $command]
+    set in [node $pin]
+    set on [expr {$enable * $vdd}]
+    set off [expr {(1 - $enable) * $vdd}]
+    lappend lines "vin_$in $in 0 pwl(0 $off 1 $off)"
+    dict for {output level} $outputs {
+        set out [node $output]
+        lappend lines "cload_$out $out 0 1f" "vfix_$out fix_$out 0 pwl(0 $hold_siemens 1 $hold_siemens)"
+        lappend lines "bfix_$out $out 0 i=v(fix_$out)*(v($out)-[expr {(1 - $level) * $vdd}])"
+    }
+
+    lappend lines .control {*}[Sweep $slews $loads]
+    set half [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set moved [expr {$released_share * $vdd}]
+    set pull_siemens [expr {1.0 / $pull}]
+    set supply [power_source $ports]
+    lappend lines {*}[Loops $slews $loads $resistance]
+    lappend lines "let ta = 20p" "let tb = ta + ramp + wait" "let tc = tb + ramp + wait" "let td = tc + ramp + wait" \
+        "let tend = td + ramp + wait"
+    lappend lines "let ta2 = ta + ramp" "let tb2 = tb + ramp" "let tc2 = tc + ramp" "let td2 = td + ramp" \
+        "let free = ta - 1p" "let joined = tc2 + 5p" "let tmax = ramp / 10"
+    lappend lines "if tmax gt 20p" "let tmax = 20p" "end"
+    lappend lines "alter @vin_$in\[pwl\] = \[ 0 $off \$&ta $off \$&ta2 $on \$&tb $on \$&tb2 $off \$&tc $off \$&tc2 $on \$&td $on \$&td2 $off \]"
+    foreach output [dict keys $outputs] {
+        set out [node $output]
+        lappend lines "alter @vfix_$out\[pwl\] = \[ 0 $hold_siemens 1e-11 $hold_siemens \$&free 0 \$&tc2 0 \$&joined $pull_siemens \]"
+        lappend lines "alter cload_$out = \$&load"
+    }
+    lappend lines "let tstop = 1.001 * tend + 1p" "tran 0.1p \$&tstop 0 \$&tmax"
+    lappend lines "let settled = 1"
+    set tolerance [expr {$settle_share * $vdd}]
+    dict for {output level} $outputs {
+        set out [node $output]
+        lappend lines "meas tran at_b_$out find v($out) at=\$&tb" "meas tran held_$out find v($out) at=\$&td" \
+            "meas tran at_end_$out find v($out) at=\$&tend"
+        lappend lines "if abs(at_b_$out - [expr {$level * $vdd}]) gt $tolerance" "let settled = 0" "end"
+        lappend lines "if abs(at_end_$out - held_$out) lt [expr {$moved + $tolerance}]" "let settled = 0" "end"
+    }
+    lappend lines "let tries = tries + 1"
+    lappend lines "if (settled eq 0) and (tries lt $tries)" "let wait = 2 * wait" "destroy all" "end"
+    lappend lines "end"
+
+    # enable delay and slew after ta, disable delay after td
+    set echoed {$&i $&j $&tries $&settled}
+    set index 0
+    set enabling [expr {$enable ? "rise" : "fall"}]
+    set disabling [expr {$enable ? "fall" : "rise"}]
+    dict for {output level} $outputs {
+        set out [node $output]
+        set goes [expr {$level ? "rise" : "fall"}]
+        lappend lines "meas tran e$index trig v($in) val=$half td=\$&ta $enabling=1 targ v($out) val=$half td=\$&ta $goes=1"
+        if {$goes eq "rise"} {
+            lappend lines "meas tran s$index trig v($out) val=$low td=\$&ta rise=1 targ v($out) val=$high td=\$&ta rise=1"
+            lappend lines "let released = held_$out - $moved"
+            set leaves fall
+        } else {
+            lappend lines "meas tran s$index trig v($out) val=$high td=\$&ta fall=1 targ v($out) val=$low td=\$&ta fall=1"
+            lappend lines "let released = held_$out + $moved"
+            set leaves rise
+        }
+        lappend lines "meas tran x$index trig v($in) val=$half td=\$&td $disabling=1 targ v($out) val=\$&released td=\$&td $leaves=1"
+        append echoed " \$&e$index \$&s$index \$&x$index"
+        incr index
+    }
+
+    # energy and the pin's charge of the enable and disable halves, each less the standing current
+    # of the state that it ends in
+    lappend lines {*}[Halves $ports $vdd $in $supply {a ta tb b tb tc}]
+    return [TableEnd $lines $echoed]
+}
+
+# Charge of the supply, ground and input over each half {edge from to ...}, each less the
+# standing current at the half's end
+proc char::decks::Halves {ports vdd in supply halves} {
     set ground [ground_source $ports]
-    foreach {edge from to} {a ta tb b tb tend} {
+    set lines {}
+    foreach {edge from to} $halves {
         lappend lines "meas tran qs$edge integ i($supply) from=\$&$from to=\$&$to"
         lappend lines "meas tran is$edge find i($supply) at=\$&$to"
         lappend lines "meas tran qg$edge integ i($ground) from=\$&$from to=\$&$to"
@@ -161,14 +291,22 @@ proc char::decks::table {table corner models command} {
         lappend lines "let energy$edge = -$vdd * (qs$edge - is$edge * ($to - $from))"
         lappend lines "let charge$edge = abs(qi$edge - ii$edge * ($to - $from))"
     }
+    return $lines
+}
+
+# The echo of one table point and the close of the two loops
+proc char::decks::TableEnd {lines echoed} {
     append echoed { $&energya $&energyb $&grounda $&groundb $&chargea $&chargeb}
     lappend lines "echo \"point $echoed\" >> results.txt"
     lappend lines "destroy all" "let j = j + 1" "end" "let i = i + 1" "end" "quit" ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# leakage: cell, ports, netlist, inputs, outputs, states (list of dicts of input levels)
+# leakage: cell, ports, netlist, inputs, outputs, tristate (the three-state outputs), rows (dicts
+# of levels, an input state, and holds, each floating output and the level it is held at)
 proc char::decks::leakage {leakage corner models command} {
+    variable hold_ohms
+    variable open_ohms
     dict with leakage {}
     set vdd [dict get $corner vdd]
     set lines [header "$cell, leakage by input state, corner [dict get $corner name]" $corner $models $netlist $command]
@@ -177,27 +315,98 @@ proc char::decks::leakage {leakage corner models command} {
     foreach input $inputs {
         lappend lines "vin_[node $input] [node $input] 0 dc 0"
     }
+    foreach output $tristate {
+        set out [node $output]
+        lappend lines "rhold_$out $out hold_$out $open_ohms" "vhold_$out hold_$out 0 dc 0"
+    }
     lappend lines .control "option gmin=1e-15"
     foreach input $inputs {
-        set levels [lmap state $states {expr {[dict get $state $input] * $vdd}}]
+        set levels [lmap row $rows {expr {[dict get $row levels $input] * $vdd}}]
         lappend lines {*}[vector level_[node $input] $levels]
     }
-    lappend lines "let k = 0" "while k lt [llength $states]"
+    foreach output $tristate {
+        set out [node $output]
+        lappend lines {*}[vector ohms_$out [lmap row $rows {
+            expr {[dict exists $row holds $output] ? $hold_ohms : $open_ohms}
+        }]]
+        lappend lines {*}[vector volts_$out [lmap row $rows {
+            expr {[dict exists $row holds $output] ? [dict get $row holds $output] * $vdd : 0}
+        }]]
+    }
+    lappend lines "let k = 0" "while k lt [llength $rows]"
     foreach input $inputs {
         set in [node $input]
         lappend lines "let now = level_$in\[k\]" "alter vin_$in dc = \$&now"
     }
-    # Gate leakage that an input at VDD feeds is the cell's too, so input sources count.
+    foreach output $tristate {
+        set out [node $output]
+        lappend lines "let now = ohms_$out\[k\]" "alter rhold_$out = \$&now"
+        lappend lines "let now = volts_$out\[k\]" "alter vhold_$out dc = \$&now"
+    }
+    # Gate leakage that an input at VDD feeds is the cell's too, so input sources count, and so
+    # does what a hold source feeds into a floating output.
     lappend lines op "let power = -$vdd * i([power_source $ports])"
     foreach input $inputs {
         set in [node $input]
         lappend lines "let power = power - level_$in\[k\] * i(vin_$in)"
+    }
+    foreach output $tristate {
+        set out [node $output]
+        lappend lines "let power = power - volts_$out\[k\] * i(vhold_$out)"
     }
     set echoed {$&k $&power}
     foreach output $outputs {
         lappend lines "let out_[node $output] = v([node $output])"
         append echoed " \$&out_[node $output]"
     }
+    foreach output $tristate {
+        lappend lines "let fed_[node $output] = i(vhold_[node $output])"
+        append echoed " \$&fed_[node $output]"
+    }
     lappend lines "echo \"state $echoed\" >> results.txt" "destroy all" "let k = k + 1" "end" "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# capacitance: cell, ports, netlist, inputs, outputs, output (a three-state output), states (input
+# states in which it floats), slew (ns). The output is driven up and back down by a source,
+# and each edge's charge, less the standing current, is echoed on a "state K RISE FALL" line.
+proc char::decks::off_capacitance {capacitance corner models command} {
+    dict with capacitance {}
+    set vdd [dict get $corner vdd]
+    set lines [header "$cell, capacitance of $output with its driver off, corner [dict get $corner name]" \
+        $corner $models $netlist $command]
+    lappend lines [instance $cell $ports]
+    lappend lines {*}[supplies $ports $vdd]
+    foreach input $inputs {
+        lappend lines "vin_[node $input] [node $input] 0 dc 0"
+    }
+    foreach other $outputs {
+        if {$other ne $output} {
+            lappend lines "cload_[node $other] [node $other] 0 1f"
+        }
+    }
+    set out [node $output]
+    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set wait [expr {200e-12 + 2 * $ramp}]
+    set ta 20e-12
+    set tb [expr {$ta + $ramp + $wait}]
+    set tend [expr {$tb + $ramp + $wait}]
+    lappend lines "vout_$out $out 0 pwl(0 0 $ta 0 [expr {$ta + $ramp}] $vdd $tb $vdd [expr {$tb + $ramp}] 0)"
+    lappend lines .control
+    foreach input $inputs {
+        lappend lines {*}[vector level_[node $input] [lmap state $states {expr {[dict get $state $input] * $vdd}}]]
+    }
+    lappend lines "let k = 0" "while k lt [llength $states]"
+    foreach input $inputs {
+        set in [node $input]
+        lappend lines "let now = level_$in\[k\]" "alter vin_$in dc = \$&now"
+    }
+    lappend lines "tran 0.1p [expr {1.001 * $tend}] 0 [expr {min($ramp / 10, 20e-12)}]"
+    foreach {edge from to} [list rise $ta $tb fall $tb $tend] {
+        lappend lines "meas tran q$edge integ i(vout_$out) from=$from to=$to" "meas tran i$edge find i(vout_$out) at=$to"
+        lappend lines "let charge_$edge = abs(q$edge - i$edge * [expr {$to - $from}])"
+    }
+    lappend lines "echo \"state \$&k \$&charge_rise \$&charge_fall\" >> results.txt"
+    lappend lines "destroy all" "let k = k + 1" "end" "quit" ".endc" ".end"
     return [join $lines \n]\n
 }

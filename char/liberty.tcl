@@ -97,29 +97,49 @@ proc char::liberty::Cell {cell data slews} {
     dict for {pin output} [dict get $data outputs] {
         lappend lines "    pin ($pin) \{" "      direction : output;" {*}[Related $data "      "]
         lappend lines "      function : \"[dict get $output function]\";"
+        if {[dict exists $output three_state]} {
+            lassign [dict get $output capacitance] rise fall
+            lappend lines "      three_state : \"[dict get $output three_state]\";"
+            lappend lines "      capacitance : [number [expr {($rise + $fall) / 2.0}]];"
+            lappend lines "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];"
+        }
+        set loads [dict get $output loads]
         if {[dict get $output arcs] ne {}} {
-            lappend lines "      max_capacitance : [number [lindex [dict get $output loads] end]];"
+            lappend lines "      max_capacitance : [number [lindex $loads end]];"
         }
         foreach arc [dict get $output arcs] {
-            set loads [dict get $output loads]
-            lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related]\";"
-            lappend lines "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
+            lappend lines "      timing () \{" {*}[Condition $arc "        "]
+            lappend lines "        timing_sense : [dict get $arc sense];" "        timing_type : [dict get $arc type];"
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                lappend lines {*}[table "        " $kind delay_template_7x7 $slews $loads [dict get $arc $kind]]
+                if {[dict exists $arc tables $kind]} {
+                    lappend lines {*}[table "        " $kind delay_template_7x7 $slews $loads [dict get $arc tables $kind]]
+                }
             }
             lappend lines "      \}"
         }
-        foreach arc [dict get $output arcs] {
-            set loads [dict get $output loads]
-            lappend lines "      internal_power () \{" "        related_pin : \"[dict get $arc related]\";"
+        foreach power [dict get $output powers] {
+            lappend lines "      internal_power () \{" {*}[Condition $power "        "]
             foreach kind {rise_power fall_power} {
-                lappend lines {*}[table "        " $kind energy_template_7x7 $slews $loads [dict get $arc $kind]]
+                if {[dict exists $power tables $kind]} {
+                    lappend lines {*}[table "        " $kind energy_template_7x7 $slews $loads [dict get $power tables $kind]]
+                }
             }
             lappend lines "      \}"
         }
         lappend lines "    \}"
     }
     lappend lines "  \}"
+    return $lines
+}
+
+# related_pin, and when and sdf_cond where the arc has them
+proc char::liberty::Condition {arc indent} {
+    set lines [list "${indent}related_pin : \"[dict get $arc related]\";"]
+    foreach key {when sdf_cond} {
+        if {[dict exists $arc $key]} {
+            lappend lines "$indent$key : \"[dict get $arc $key]\";"
+        }
+    }
     return $lines
 }
 

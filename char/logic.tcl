@@ -146,3 +146,22 @@ proc char::logic::when {levels} {
     }
     return [join $terms &]
 }
+
+# "when" text for any of several states, such as "(A&!B)|(!A&B)"
+proc char::logic::any_when {states} {
+    if {[llength $states] == 1} {
+        return [when [lindex $states 0]]
+    }
+    return [join [lmap state $states {string cat ( [when $state] )}] |]
+}
+
+# the same as an SDF condition, such as "A == 1'b1 && B == 1'b0"
+proc char::logic::sdf_cond {states} {
+    set terms [lmap state $states {
+        join [lmap {pin level} $state {string cat $pin " == 1'b" $level}] " && "
+    }]
+    if {[llength $terms] == 1} {
+        return [lindex $terms 0]
+    }
+    return [join [lmap term $terms {string cat ( $term )}] " || "]
+}

@@ -180,19 +180,20 @@ proc char::run::read_points {path rows columns names} {
     return $points
 }
 
-# Reads the "state K power level ..." lines of a leakage run.
-proc char::run::read_states {path count outputs} {
+# Reads the "state K value ..." lines of a leakage or capacitance run, as a dict of each
+# state and its values by name. Every state must come exactly once.
+proc char::run::read_states {path count names} {
     set states {}
-    foreach words [read_lines $path state [expr {2 + [llength $outputs]}]] {
+    foreach words [read_lines $path state [expr {1 + [llength $names]}]] {
         set state [scan [lindex $words 0] %d]
         if {$state < 0 || $state >= $count || [dict exists $states $state]} {
             error "result line in $path names a state twice or out of range: \"state [join $words]\""
         }
-        set levels {}
-        foreach output $outputs word [lrange $words 2 end] {
-            dict set levels $output [expr {double($word)}]
+        set values {}
+        foreach name $names word [lrange $words 1 end] {
+            dict set values $name [expr {double($word)}]
         }
-        dict set states $state [dict create power [expr {double([lindex $words 1])}] levels $levels]
+        dict set states $state $values
     }
     for {set state 0} {$state < $count} {incr state} {
         if {![dict exists $states $state]} {

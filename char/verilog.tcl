@@ -61,31 +61,85 @@ proc char::verilog::module {cell library command} {
         lappend lines ""
     }
     set paths {}
+    set combinational 0
     foreach pin $outputs {
-        if {[char::liberty::attribute $pin three_state] ne ""} {
-            error "$name: three-state outputs are not modelled yet"
+        set output [lindex $pin 1]
+        set function [char::logic::verilog [char::logic::parse [lindex [char::liberty::attribute $pin function] 0]]]
+        set enable [lindex [char::liberty::attribute $pin three_state] 0]
+        if {$enable eq ""} {
+            lappend lines "    assign $output = $function;"
+        } else {
+            set tree [char::logic::parse $enable]
+            lappend lines "    assign $output = [char::logic::Operand $tree] ? 1'bz : $function;"
         }
-        set function [lindex [char::liberty::attribute $pin function] 0]
-        set tree [char::logic::parse $function]
-        lappend lines "    assign [lindex $pin 1] = [char::logic::verilog $tree];"
+
+        # the slowest entry of each kind of arc from each related pin
+        set related {}
+        set worst {}
         foreach timing [char::liberty::children $pin timing] {
-            set related [lindex [char::liberty::attribute $timing related_pin] 0]
-            set tables {}
+            set from [lindex [char::liberty::attribute $timing related_pin] 0]
+            set type [lindex [char::liberty::attribute $timing timing_type] 0]
+            if {$type eq ""} {
+                set type combinational
+            }
+            if {$type ni {combinational three_state_enable three_state_disable}} {
+                error "$name: the $type arc from $from to $output is not modelled"
+            }
+            if {$from ni $related} {
+                lappend related $from
+            }
             foreach kind {cell_rise cell_fall} {
                 set table [lindex [char::liberty::children $timing $kind] 0]
-                if {$table eq ""} {
-                    error "$name: the arc from $related to [lindex $pin 1] has no $kind"
+                if {$table eq ""} continue
+                lassign [entry $table] delay slew load
+                set key [list $from $type $kind]
+                if {![dict exists $worst $key] || $delay > [dict get $worst $key]} {
+                    dict set worst $key $delay
                 }
-                lappend tables $table
+                set point "input slew $slew ns (index_1 entry [expr {$row + 1}]), load $load pF (index_2 entry [expr {$column + 1}])"
             }
-            lassign [entry [lindex $tables 0]] rise slew load
-            lassign [entry [lindex $tables 1]] fall
-            lappend paths "        ($related => [lindex $pin 1]) = ($rise, $fall);"
-            set point "input slew $slew ns (index_1 entry [expr {$row + 1}]), load $load pF (index_2 entry [expr {$column + 1}])"
+        }
+        foreach from $related {
+            set delays {}
+            foreach {type kind} {combinational cell_rise combinational cell_fall three_state_disable cell_rise
+                    three_state_enable cell_rise three_state_disable cell_fall three_state_enable cell_fall} {
+                set key [list $from $type $kind]
+                lappend delays [expr {[dict exists $worst $key] ? [dict get $worst $key] : ""}]
+            }
+            lassign $delays rise fall off_low on_high off_high on_low
+            if {$off_low eq "" && $on_high eq "" && $off_high eq "" && $on_low eq ""} {
+                foreach kind {cell_rise cell_fall} value [list $rise $fall] {
+                    if {$value eq ""} {
+                        error "$name: the arc from $from to $output has no $kind"
+                    }
+                }
+                lappend paths "        ($from => $output) = ($rise, $fall);"
+                incr combinational
+                continue
+            }
+
+            # An enable pin's own 01 and 10 are those of its enable arc.
+            if {$rise eq ""} {
+                set rise $on_high
+            }
+            if {$fall eq ""} {
+                set fall $on_low
+            }
+            set delays [list $rise $fall $off_low $on_high $off_high $on_low]
+            foreach value $delays transition {01 10 0z z1 1z z0} {
+                if {$value eq ""} {
+                    error "$name: the three-state arcs from $from to $output give no $transition delay"
+                }
+            }
+            lappend paths "        ($from => $output) = ([join $delays {, }]);"
         }
     }
     if {[llength $paths]} {
-        lappend lines "" "    // cell_rise and cell_fall of $library at $point" "    specify" {*}$paths "    endspecify"
+        lappend lines "" "    // the slowest cell_rise and cell_fall of each pin's arcs in $library at $point"
+        if {[llength $paths] > $combinational} {
+            lappend lines "    // three-state paths list 01, 10, 0z, z1, 1z and z0"
+        }
+        lappend lines "    specify" {*}$paths "    endspecify"
     }
     lappend lines endmodule
     return [join $lines \n]\n

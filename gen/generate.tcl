@@ -4,7 +4,7 @@
 # CAMUX_RULES_JSON a replacement for the kit's KLayout rule table.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {tech/rules.tcl tech/template.tcl gen/netlist.tcl gen/place.tcl gen/draw.tcl gen/magic.tcl cells/library.tcl} {
+foreach file {tech/rules.tcl tech/template.tcl gen/netlist.tcl gen/place.tcl gen/route.tcl gen/draw.tcl gen/magic.tcl cells/library.tcl} {
     source [file join $root $file]
 }
 
@@ -40,6 +40,8 @@ foreach cell $cells {
         fail "$cell is not in cells/library.tcl"
     }
     set entry [dict get $library $cell]
+    # Magic's interpreter has no clock ensemble, but has its command underneath
+    set started [::tcl::clock::milliseconds]
     if {[catch {
         set schematic [netlist::read [file join $root cells $cell.spice]]
         if {[dict get $schematic name] ne $cell} {
@@ -54,7 +56,7 @@ foreach cell $cells {
             dict set directions $pin output
         }
         foreach pin [expr {[dict exists $entry tristate] ? [dict get $entry tristate] : {}}] {
-            dict set directions $pin output
+            dict set directions $pin tristate
         }
         switch -- [dict get $entry kind] {
             fill { set width [draw::filler [dict get $entry sites]] }
@@ -67,10 +69,11 @@ foreach cell $cells {
             error "$errors Magic DRC errors"
         }
         magic_out::save_cell $cell $build
-        magic_out::write_lef [file join $build lef $cell.lef] $cell $width $draw::shapes $ports $directions
+        magic_out::write_lef [file join $build lef $cell.lef] $cell $width $draw::shapes $ports $entry
     } message]} {
         fail "$cell: $message\n$::errorInfo"
     }
-    puts "generate: $cell [format %.2f [expr {$width / 1000.0}]] um wide"
+    set seconds [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]
+    puts "generate: $cell [format %.2f [expr {$width / 1000.0}]] um wide, [expr {$width / [draw::T site_width]}] sites, [format %.1f $seconds] s"
 }
 quit -noprompt

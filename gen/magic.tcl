@@ -83,11 +83,27 @@ proc magic_out::save_cell {cell build} {
     gds write [file join $build gds $cell.gds]
 }
 
-# LEF abstract: pins are each port's Metal1, the rest of the Metal1 is OBS
-proc magic_out::write_lef {file cell width shapes ports directions} {
+# LEF abstract: each port's Metal1 and Metal2 as its pin, every other net's
+# metal and every via as obstruction. CLASS and pin directions come from the
+# cell's kind and pin lists in the cell list.
+proc magic_out::write_lef {file cell width shapes ports entry} {
     set height [draw::T height]
     set site [template::get site]
     set um {apply {{value} {format %.3f [expr {$value / 1000.0}]}}}
+    set classes {logic CORE tap "CORE WELLTAP" fill "CORE SPACER" tie "CORE TIEHIGH"}
+    set kind [dict get $entry kind]
+    if {![dict exists $classes $kind]} {
+        error "$cell: no LEF class for kind $kind"
+    }
+    set directions {}
+    foreach {key direction} {inputs INPUT outputs OUTPUT tristate "OUTPUT TRISTATE"} {
+        if {[dict exists $entry $key]} {
+            foreach pin [dict get $entry $key] {
+                dict set directions $pin $direction
+            }
+        }
+    }
+    set layers {m1 Metal1 m2 Metal2 v1 Via1}
     set channel [open $file w]
     puts $channel "# Made by: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc gen/generate.tcl, from cells/$cell.spice"
     puts $channel "VERSION 5.8 ;"
@@ -95,44 +111,63 @@ proc magic_out::write_lef {file cell width shapes ports directions} {
     puts $channel "DIVIDERCHAR \"/\" ;"
     puts $channel ""
     puts $channel "MACRO $cell"
-    puts $channel "  CLASS [expr {[string match *tap* $cell] ? "CORE WELLTAP" : ([string match *fill* $cell] ? "CORE SPACER" : "CORE")}] ;"
+    puts $channel "  CLASS [dict get $classes $kind] ;"
     puts $channel "  ORIGIN 0 0 ;"
     puts $channel "  FOREIGN $cell 0 0 ;"
     puts $channel "  SIZE [{*}$um $width] BY [{*}$um $height] ;"
     puts $channel "  SYMMETRY X Y ;"
     puts $channel "  SITE $site ;"
-    set metal [lsearch -all -inline -index 0 -exact $shapes m1]
     foreach port $ports {
         puts $channel "  PIN $port"
         switch -- $port {
             VDD { puts $channel "    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;" }
             VSS { puts $channel "    DIRECTION INOUT ;\n    USE GROUND ;\n    SHAPE ABUTMENT ;" }
             default {
-                puts $channel "    DIRECTION [string toupper [dict get $directions $port]] ;"
+                if {![dict exists $directions $port]} {
+                    error "$cell: port $port is no pin of the cell list"
+                }
+                puts $channel "    DIRECTION [dict get $directions $port] ;"
                 puts $channel "    USE SIGNAL ;"
             }
         }
         puts $channel "    PORT"
-        puts $channel "      LAYER Metal1 ;"
-        foreach item [lsearch -all -inline -index 5 -exact $metal $port] {
-            lassign $item layer x0 y0 x1 y1
-            puts $channel "        RECT [{*}$um $x0] [{*}$um $y0] [{*}$um $x1] [{*}$um $y1] ;"
+        foreach layer {m1 m2} {
+            set rects {}
+            foreach item [lsearch -all -inline -index 0 -exact $shapes $layer] {
+                if {[lindex $item 5] eq $port} {
+                    lappend rects [lrange $item 1 4]
+                }
+            }
+            if {![llength $rects]} continue
+            puts $channel "      LAYER [dict get $layers $layer] ;"
+            foreach rect [draw::merge $rects] {
+                lassign $rect x0 y0 x1 y1
+                puts $channel "        RECT [{*}$um $x0] [{*}$um $y0] [{*}$um $x1] [{*}$um $y1] ;"
+            }
         }
         puts $channel "    END"
         puts $channel "  END $port"
     }
-    set others {}
-    foreach item $metal {
-        if {[lindex $item 5] ni $ports} {
-            lappend others $item
+    set obstructions {}
+    foreach layer {m1 v1 m2} {
+        set rects {}
+        foreach item [lsearch -all -inline -index 0 -exact $shapes $layer] {
+            if {$layer eq "v1" || [lindex $item 5] ni $ports} {
+                lappend rects [lrange $item 1 4]
+            }
+        }
+        if {[llength $rects]} {
+            lappend obstructions $layer [draw::merge $rects]
         }
     }
-    if {[llength $others]} {
+    if {[llength $obstructions]} {
         puts $channel "  OBS"
-        puts $channel "    LAYER Metal1 ;"
-        foreach item $others {
-            lassign $item layer x0 y0 x1 y1
-            puts $channel "      RECT [{*}$um $x0] [{*}$um $y0] [{*}$um $x1] [{*}$um $y1] ;"
+        foreach {layer rects} $obstructions {
+            puts $channel "    LAYER [dict get $layers $layer] ;"
+            foreach rect $rects {
+                lassign $rect x0 y0 x1 y1
+                puts $channel "      RECT [{*}$um $x0] [{*}$um $y0] [{*}$um $x1] [{*}$um $y1] ;"
+            }
         }
         puts $channel "  END"
     }

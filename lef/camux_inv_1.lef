@@ -15,8 +15,10 @@ MACRO camux_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.590 1.180 0.850 1.340 ;
-        RECT 0.160 1.180 0.850 1.340 ;
+        RECT 0.385 1.600 0.850 1.760 ;
+        RECT 0.385 1.760 0.545 2.020 ;
+        RECT 0.160 2.020 0.545 2.180 ;
+        RECT 0.160 2.180 0.320 2.600 ;
     END
   END A
   PIN Y
@@ -24,11 +26,13 @@ MACRO camux_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 0.310 1.055 0.990 ;
-        RECT 0.895 1.990 1.055 3.050 ;
-        RECT 1.120 0.310 1.280 3.050 ;
-        RECT 0.895 0.310 1.280 0.990 ;
-        RECT 0.895 1.990 1.280 3.050 ;
+        RECT 0.845 0.705 1.105 0.760 ;
+        RECT 0.640 0.760 1.280 0.920 ;
+        RECT 0.845 0.920 1.280 0.940 ;
+        RECT 1.120 0.940 1.280 2.020 ;
+        RECT 0.895 2.020 1.280 2.180 ;
+        RECT 0.895 2.180 1.055 2.385 ;
+        RECT 0.845 2.385 1.105 2.655 ;
     END
   END Y
   PIN VDD
@@ -37,9 +41,9 @@ MACRO camux_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.335 2.805 0.595 3.020 ;
+        RECT 0.385 3.020 0.545 3.230 ;
         RECT 0.000 3.230 1.440 3.490 ;
-        RECT 0.385 1.990 0.545 3.070 ;
-        RECT 0.385 1.990 0.545 3.360 ;
     END
   END VDD
   PIN VSS
@@ -49,8 +53,8 @@ MACRO camux_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.130 1.440 0.130 ;
-        RECT 0.385 0.290 0.545 0.990 ;
-        RECT 0.385 0.000 0.545 0.990 ;
+        RECT 0.385 0.130 0.545 0.340 ;
+        RECT 0.335 0.340 0.595 0.555 ;
     END
   END VSS
 END camux_inv_1

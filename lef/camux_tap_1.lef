@@ -16,8 +16,8 @@ MACRO camux_tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.240 2.840 0.720 3.230 ;
         RECT 0.000 3.230 0.960 3.490 ;
-        RECT 0.240 2.840 0.720 3.360 ;
     END
   END VDD
   PIN VSS
@@ -27,7 +27,7 @@ MACRO camux_tap_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.130 0.960 0.130 ;
-        RECT 0.240 0.000 0.720 0.655 ;
+        RECT 0.240 0.130 0.720 0.655 ;
     END
   END VSS
 END camux_tap_1

@@ -23,7 +23,7 @@ test area-committed {every built cell's committed LEF is within its area row} -b
     set rows [area::check [file join $root signoff camux.limits.toml] [file join $root lef] [built_cells]]
     set failed [lsearch -all -inline -index 4 $rows 0]
     list [llength $rows] $failed
-} -result {4 {}}
+} -result {6 {}}
 
 test area-at-limit {a cell exactly at its row passes} -body {
     area::check [file join $cases area_limits.toml] [file join $root lef] camux_fill_1

@@ -238,4 +238,371 @@ test char-combine-1.1 {energy is the mean of the side states} -body {
     char::Combine [list [dict create rise_power {{1.0 4.0}}] [dict create rise_power {{3.0 2.0}}]] rise_power mean
 } -result {{2.0 3.0}}
 
+# side states and arcs
+proc arcSummary {arcs} {
+    lmap arc $arcs {
+        set found [list [dict get $arc related]]
+        foreach key {type sense when sdf_cond} {
+            if {[dict exists $arc $key]} {
+                lappend found [dict get $arc $key]
+            }
+        }
+        lappend found [lsort -stride 2 -index 0 [dict get $arc tables]]
+    }
+}
+
+proc logicState {sense rise fall} {
+    dict create kind logic sense $sense cell_rise $rise rise_transition {{0.1 0.1}} cell_fall $fall \
+        fall_transition {{0.1 0.1}} rise_power $rise fall_power $fall
+}
+
+test char-sides-1.0 {an enable pin drives or releases its output in each side state, and the data pin switches it} -body {
+    set functions [dict create Z [char::logic::parse A]]
+    set enables [dict create Z [char::logic::parse TE_B]]
+    list [char::side_states cell TE_B {A TE_B} Z $functions $enables] \
+        [char::side_states cell A {A TE_B} Z $functions $enables]
+} -result {{{{A 0} three_state {Z 0} 0} {{A 1} three_state {Z 1} 0}} {{{TE_B 0} logic {Z {1 0}} {}}}}
+
+test char-sides-1.1 {a pin that both switches and enables outputs fails} -body {
+    set functions [dict create Y [char::logic::parse EN] Z [char::logic::parse A]]
+    char::side_states cell EN {A EN} {Y Z} $functions [dict create Z [char::logic::parse !EN]]
+} -returnCodes error -result {cell: with !A, EN both switches and enables outputs, which is not characterised yet}
+
+test char-sides-1.2 {a pin that enables one output as it disables another fails} -body {
+    set functions [dict create Y [char::logic::parse A] Z [char::logic::parse A]]
+    set enables [dict create Y [char::logic::parse EN] Z [char::logic::parse !EN]]
+    char::side_states cell EN {A EN} {Y Z} $functions $enables
+} -returnCodes error -result {cell: with !A, EN enables some outputs as it disables others, which is not characterised yet}
+
+# Enabled towards 1 is cell_rise, and disabled from 0 (0Z) is the disable arc's cell_rise.
+test char-arcs-1.0 {three-state arcs and energy take each edge from the side state that makes it, in both orders} -body {
+    set high [dict create kind three_state sense positive level 1 enable_delay {{0.31}} enable_slew {{0.32}} \
+        disable_delay {{0.33}} energy {{0.34}}]
+    set low [dict create kind three_state sense positive level 0 enable_delay {{0.41}} enable_slew {{0.42}} \
+        disable_delay {{0.43}} energy {{0.44}}]
+    set found {}
+    foreach order [list [list $high $low] [list $low $high]] {
+        lassign [char::Arcs Z EN $order {}] arcs powers
+        lappend found [list [arcSummary $arcs] [arcSummary $powers]]
+    }
+    list [expr {[lindex $found 0] eq [lindex $found 1]}] {*}[lindex $found 0]
+} -result {1 {{EN three_state_enable positive_unate {cell_fall {{0.41}} cell_rise {{0.31}} fall_transition {{0.42}} rise_transition {{0.32}}}} {EN three_state_disable negative_unate {cell_fall {{0.33}} cell_rise {{0.43}} fall_transition 0 rise_transition 0}}} {{EN {fall_power 0.44 rise_power 0.34}}}}
+
+test char-arcs-1.1 {a pin of both senses gets a when per sense, and each arc the slowest of its own side states, in both orders} -body {
+    set first [logicState positive {{0.2 0.9}} {{0.6 0.1}}]
+    set second [logicState positive {{0.5 0.3}} {{0.2 0.4}}]
+    set other [logicState negative {{0.7 0.7}} {{0.8 0.8}}]
+    set sides [dict create {X S logic positive} {{A0 0 A1 1} {A0 1 A1 1}} {X S logic negative} {{A0 1 A1 0}}]
+    set found {}
+    foreach order [list [list $first $second $other] [list $other $second $first]] {
+        lassign [char::Arcs X S $order $sides] arcs
+        lappend found [lmap arc [arcSummary $arcs] {lreplace $arc end end [dict remove [lindex $arc end] rise_transition fall_transition]}]
+    }
+    list [expr {[lindex $found 0] eq [lindex $found 1]}] {*}[lindex $found 0]
+} -result {1 {S combinational negative_unate A0&!A1 {A0 == 1'b1 && A1 == 1'b0} {cell_fall {{0.8 0.8}} cell_rise {{0.7 0.7}}}} {S combinational positive_unate (!A0&A1)|(A0&A1) {(A0 == 1'b0 && A1 == 1'b1) || (A0 == 1'b1 && A1 == 1'b1)} {cell_fall {{0.6 0.4}} cell_rise {{0.5 0.9}}}}}
+
+test char-arcs-1.2 {energy is the mean of a group, and internal power has a when but no sdf_cond} -body {
+    set sides [dict create {X S logic positive} {{A0 0 A1 1}} {X S logic negative} {{A0 1 A1 0}}]
+    set states [list [logicState positive {{1.0 4.0}} {{2.0 2.0}}] [logicState positive {{3.0 2.0}} {{4.0 4.0}}] \
+        [logicState negative {{5.0 5.0}} {{6.0 6.0}}]]
+    arcSummary [lindex [char::Arcs X S $states $sides] 1]
+} -result {{S A0&!A1 {fall_power {{6.0 6.0}} rise_power {{5.0 5.0}}}} {S !A0&A1 {fall_power {{3.0 3.0}} rise_power {{2.0 3.0}}}}}
+
+test char-arcs-1.3 {a pin of one sense needs no when} -body {
+    set states [list [logicState positive {{1.0}} {{1.0}}] [logicState positive {{2.0}} {{2.0}}]]
+    lmap arc [lindex [char::Arcs X A0 $states {}] 0] {dict exists $arc when}
+} -result 0
+
+test char-floating-1.0 {a floating output that its hold feeds with just over 1 uA, either way, is driven} -body {
+    list [catch {char::check_floating cell {A 0} Z 0 1.01e-6 folder}] \
+        [catch {char::check_floating cell {A 0} Z 1.2 -1.01e-6 folder}] \
+        [catch {char::check_floating cell {A 0} Z 0 0.99e-6 folder}]
+} -result {1 1 0}
+
+# cell list, plan and result faults of three-state cells
+proc planFor {cell changes} {
+    global root cases scratch
+    set library [char::cells::library [file join $cases char_cells.tcl]]
+    set entry [dict merge [char::cells::entry $library $cell] $changes]
+    set options [char::options [list -corner tt -cells $cell -out $cell.lib \
+        -netlists [file join $cases char_netlists] -work [file join $scratch plan]]]
+    set corner [char::cells::corner [file join $root signoff camux.limits.toml] tt]
+    char::plan $cell $entry $options $corner test
+}
+
+test char-fail-6.0 {an output that its three_state never lets float fails} -body {
+    planFor char_einv_1 {three_state {Z 0}}
+} -returnCodes error -result {char_einv_1: by its three_state, Z never floats}
+
+test char-fail-6.1 {a three_state that reads no input fails} -body {
+    planFor char_einv_1 {three_state {Z !OE}}
+} -returnCodes error -result {char_einv_1: the three_state of Z reads OE, which is no input}
+
+test char-fail-6.2 {a three-state output with no three_state fails} -body {
+    char::cells::entry {cell {kind logic inputs A tristate Z function {Z A}}} cell
+} -returnCodes error -result {cell has no three_state for its three-state output Z}
+
+test char-fail-6.3 {a three-state result line with a value missing fails} -body {
+    char::run::read_points [file join $cases char_three_state_garbled.txt] 1 2 [char::decks::three_state_columns Z]
+} -returnCodes error -match glob -result {*unparsed result line*point 0 1*}
+
+test char-fail-6.4 {a leakage line without the current of its hold fails} -body {
+    char::run::read_states [file join $cases char_states_garbled.txt] 3 {power Z fed(Z)}
+} -returnCodes error -match glob -result {*unparsed result line*state 2*}
+
+test char-fail-7.0 {a floating output that the cell feeds just past the limit fails} -body {
+    characterise fed char_fed_1 -slews 0.05 -loads 0.005
+} -returnCodes error -match glob -result {*char_fed_1: in state !A&!EN Z should float, yet held at 0.0 V it takes 1.04e-06 A*}
+
+test char-fail-7.1 {an output that is never released fails} -body {
+    characterise held char_held_1 -slews 0.05 -loads 0.005
+} -returnCodes error -match glob -result {*a measurement failed in *char_held_1*ngspice.log*x0*}
+
+# Verilog of three-state and conditional arcs
+set tristateLib [file join $cases char_tristate.lib]
+set tristateFolder [file join $scratch verilog_tristate]
+exec [info nameofexecutable] [file join $root char verilog.tcl] -lib $tristateLib -out $tristateFolder \
+    -cells "char_tbuf_1 char_mux2_1"
+
+test char-verilog-2.0 {a three-state output floats where its three_state holds} -body {
+    regexp -inline {assign Z = [^;]*;} [readFile [file join $tristateFolder char_tbuf_1.v]]
+} -result {{assign Z = ~EN ? 1'bz : ~A;}}
+
+# The case file holds 0.<table><row><column>: 1 and 2 for A, 3 and 4 for enable, 5 and 6 for disable.
+test char-verilog-2.1 {three-state paths list 01, 10, 0z, z1, 1z and z0 from the enable and disable arcs} -body {
+    set text [readFile [file join $tristateFolder char_tbuf_1.v]]
+    regexp -all -inline {\(\w+ => Z\) = \([^)]*\);} $text
+} -result {{(A => Z) = (0.112, 0.212);} {(EN => Z) = (0.312, 0.412, 0.512, 0.312, 0.612, 0.412);}}
+
+# One arc of S is the slower in rise, the other in fall.
+test char-verilog-2.2 {a path takes the slowest of its conditional arcs, edge by edge} -body {
+    regexp -inline {\(S => X\) = \([^)]*\);} [readFile [file join $tristateFolder char_mux2_1.v]]
+} -result {{(S => X) = (0.912, 0.812);}}
+
+test char-verilog-2.3 {Icarus floats the three-state model and times it by the Liberty} -setup {
+    set bench [file join $tristateFolder bench.v]
+    set channel [open $bench w]
+    puts $channel {`timescale 1ns / 1ps
+module bench;
+    reg a, en;
+    wire z;
+    char_tbuf_1 dut (.A(a), .EN(en), .Z(z));
+    always @(z) if ($realtime > 1) $display("Z %0.3f %b", $realtime, z);
+    initial begin
+        a = 0; en = 0;
+        #10 en = 1;
+        #10 en = 0;
+        #10 a = 1;
+        #10 en = 1;
+        #10 en = 0;
+        #10 $finish;
+    end
+endmodule}
+    close $channel
+} -body {
+    set compiled [file join $tristateFolder bench.vvp]
+    exec iverilog -g2012 -gspecify -o $compiled $bench [file join $tristateFolder char_tbuf_1.v]
+    regexp -all -inline {Z \S+ \S} [exec vvp -n $compiled]
+} -result {{Z 10.312 1} {Z 20.612 z} {Z 40.412 0} {Z 50.512 z}}
+
+test char-verilog-2.4 {three-state arcs with no disable arc fail} -body {
+    exec [info nameofexecutable] [file join $root char verilog.tcl] -lib $tristateLib \
+        -out [file join $scratch verilog_half] -cells char_half_1 2>@1
+} -returnCodes error -match glob -result {*char_half_1: the three-state arcs from EN to Z give no 0z delay*}
+
+# A plain ngspice run in a folder of its own; returns its log
+proc plainDeck {name text} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    file copy -force $char::run::spiceinit [file join $folder .spiceinit]
+    set channel [open [file join $folder plain.sp] w]
+    puts $channel $text
+    close $channel
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set log [exec ngspice -b plain.sp 2>@1]
+    cd $here
+    return $log
+}
+
+# the numbers that follow "NAME =" in a log
+proc plainValues {log name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(.*)$" $log -> values]} {
+        error "a plain run gave no $name"
+    }
+    set found {}
+    foreach word $values {
+        if {![string is double -strict $word]} break
+        lappend found [expr {double($word)}]
+    }
+    return $found
+}
+
+proc plainHeader {cell} {
+    global cases
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    return "* $cell in a plain run
+.lib \"$models/cornerMOSlv.lib\" mos_tt
+.temp 25
+.include \"[file join $cases char_netlists $cell.spice]\""
+}
+
+# the entry of one timing group's table, chosen by related pin, timing_type and when
+proc arcEntry {lib cell related type kind row column {when ""}} {
+    set library [char::liberty::read $lib]
+    foreach pin [char::liberty::children [char::liberty::child $library cell $cell] pin] {
+        foreach group [char::liberty::children $pin timing] {
+            if {[lindex [char::liberty::attribute $group related_pin] 0] ne $related
+                || [lindex [char::liberty::attribute $group timing_type] 0] ne $type
+                || [lindex [char::liberty::attribute $group when] 0] ne $when} continue
+            set table [lindex [char::liberty::children $group $kind] 0]
+            set loads [char::liberty::numbers $table index_2]
+            return [expr {[lindex [char::liberty::numbers $table values] [expr {$row * [llength $loads] + $column}]] * 1e-9}]
+        }
+    }
+    error "no $type $kind from $related in $cell"
+}
+
+set einvLib [characterise einv char_einv_1 -slews 0.05 -loads {0.005 0.02}]
+
+# Z starts at the other rail, and EN rises with an 83.3 ps edge (50 ps from 20% to 80%) into 20 fF.
+# Rise is at least 1.5 times fall, so the comparison fails if the edges were swapped.
+set einvEnable [plainDeck einv_enable "[plainHeader char_einv_1]
+vsupply supply 0 1.2
+ven en 0 pwl(0 0 100p 0 183.333p 1.2)
+x1 a1 en z1 supply 0 char_einv_1
+va1 a1 0 0
+c1 z1 0 20f
+x2 a2 en z2 supply 0 char_einv_1
+va2 a2 0 1.2
+c2 z2 0 20f
+.ic v(z1)=0 v(z2)=1.2
+.tran 0.5p 1.5n
+.meas tran enable_rise trig v(en) val=0.6 rise=1 targ v(z1) val=0.6 rise=1
+.meas tran enable_fall trig v(en) val=0.6 rise=1 targ v(z2) val=0.6 fall=1
+.end"]
+
+test char-enable-1.0 {enable delays agree with a plain transient from the other rail} -body {
+    set rise [arcEntry $einvLib char_einv_1 EN three_state_enable cell_rise 0 1]
+    set fall [arcEntry $einvLib char_einv_1 EN three_state_enable cell_fall 0 1]
+    set plainRise [lindex [plainValues $einvEnable enable_rise] 0]
+    set plainFall [lindex [plainValues $einvEnable enable_fall] 0]
+    list [expr {$plainRise > 1.5 * $plainFall}] \
+        [expr {abs($rise - $plainRise) < 0.03 * $plainRise}] \
+        [expr {abs($fall - $plainFall) < 0.03 * $plainFall}]
+} -result {1 1 1}
+
+# With the driver off, the small-signal capacitance of Z at 1 GHz, averaged over 0 to 1.2 V, is its
+# charge over the swing. The same deck holds Z at each rail with A and EN low.
+set einvOff [plainDeck einv_off "[plainHeader char_einv_1]
+vsupply1 supply1 0 1.2
+x1 0 0 z1 supply1 0 char_einv_1
+vz1 z1 0 dc 0 ac 1
+vsupply2 supply2 0 1.2
+va2 a2 0 1.2
+x2 a2 0 z2 supply2 0 char_einv_1
+vz2 z2 0 dc 0 ac 1
+.control
+compose bias values 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 0
+let k = 0
+while k lt 13
+let now = bias\[k\]
+alter vz1 dc = \$&now
+alter vz2 dc = \$&now
+ac lin 1 1e9 1e9
+let low_a = abs(imag(i(vz1))) / (2 * pi * 1e9)
+let high_a = abs(imag(i(vz2))) / (2 * pi * 1e9)
+echo \"farads\$&k = \$&low_a \$&high_a\"
+destroy all
+let k = k + 1
+end
+alter vz1 dc = 0
+op
+let held = -1.2 * i(vsupply1)
+echo \"held_low = \$&held\"
+destroy all
+alter vz1 dc = 1.2
+op
+let held = -1.2 * i(vsupply1) - 1.2 * i(vz1)
+echo \"held_high = \$&held\"
+.endc
+.end"]
+
+test char-capacitance-2.0 {the capacitance of Z with its driver off agrees with a small-signal sweep} -body {
+    set library [char::liberty::read $einvLib]
+    set pin [char::liberty::child [char::liberty::child $library cell char_einv_1] pin Z]
+    set stated [expr {[lindex [char::liberty::attribute $pin capacitance] 0] * 1e-12}]
+    set total 0.0
+    for {set step 0} {$step < 12} {incr step} {
+        foreach low [plainValues $einvOff farads$step] high [plainValues $einvOff farads[expr {$step + 1}]] {
+            set total [expr {$total + ($low + $high) / 2.0 * 0.1}]
+        }
+    }
+    set mean [expr {$total / 1.2 / 2}]
+    expr {abs($stated - $mean) < 0.03 * $mean}
+} -result 1
+
+test char-leakage-2.0 {a state in which Z floats leaks the mean of Z held at either rail} -body {
+    set library [char::liberty::read $einvLib]
+    foreach group [char::liberty::children [char::liberty::child $library cell char_einv_1] leakage_power] {
+        if {[lindex [char::liberty::attribute $group when] 0] eq "!A&!EN"} {
+            set stated [expr {[lindex [char::liberty::attribute $group value] 0] * 1e-12}]
+        }
+    }
+    set plainWatts [expr {([plainValues $einvOff held_low] + [plainValues $einvOff held_high]) / 2.0}]
+    expr {abs($stated - $plainWatts) < 0.02 * $plainWatts}
+} -result 1
+
+test char-liberty-2.0 {Z is three-state, enabled by EN rising and disabled by it falling, with no slew of its own when released} -body {
+    set library [char::liberty::read $einvLib]
+    set pin [char::liberty::child [char::liberty::child $library cell char_einv_1] pin Z]
+    set found [list [char::liberty::attribute $pin three_state]]
+    foreach group [char::liberty::children $pin timing] {
+        set arc [lmap key {related_pin timing_type timing_sense} {lindex [char::liberty::attribute $group $key] 0}]
+        if {[lindex $arc 1] eq "three_state_disable"} {
+            foreach kind {rise_transition fall_transition} {
+                lappend arc [lsort -unique [char::liberty::numbers [lindex [char::liberty::children $group $kind] 0] values]]
+            }
+        }
+        lappend found $arc
+    }
+    set found
+} -result {!EN {A combinational negative_unate} {EN three_state_enable positive_unate} {EN three_state_disable negative_unate 0 0}}
+
+# B low takes A through the slow inverter, so A to Y with B low is over 1.5 times as slow as with
+# B high. A rises and falls with 83.3 ps edges into 10 fF.
+set xorLib [characterise xor char_xor2_1 -slews 0.05 -loads 0.01]
+set xorPlain [plainDeck xor "[plainHeader char_xor2_1]
+vsupply supply 0 1.2
+va a 0 pulse(0 1.2 100p 83.333p 83.333p 2n 5n)
+x1 a 0 y1 supply 0 char_xor2_1
+c1 y1 0 10f
+vb b 0 1.2
+x2 a b y2 supply 0 char_xor2_1
+c2 y2 0 10f
+.tran 0.5p 4.5n
+.meas tran slow_fall trig v(a) val=0.6 fall=1 targ v(y1) val=0.6 fall=1
+.meas tran fast_fall trig v(a) val=0.6 rise=1 targ v(y2) val=0.6 fall=1
+.end"]
+
+test char-when-1.0 {a pin of both senses has one arc for each side state, with its when and sdf_cond} -body {
+    set library [char::liberty::read $xorLib]
+    set pin [char::liberty::child [char::liberty::child $library cell char_xor2_1] pin Y]
+    lmap group [char::liberty::children $pin timing] {
+        lmap key {related_pin when sdf_cond timing_sense} {lindex [char::liberty::attribute $group $key] 0}
+    }
+} -result {{A B {B == 1'b1} negative_unate} {A !B {B == 1'b0} positive_unate} {B A {A == 1'b1} negative_unate} {B !A {A == 1'b0} positive_unate}}
+
+test char-when-1.1 {each conditional arc holds the delay of its own side state} -body {
+    set slow [arcEntry $xorLib char_xor2_1 A combinational cell_fall 0 0 !B]
+    set fast [arcEntry $xorLib char_xor2_1 A combinational cell_fall 0 0 B]
+    set plainSlow [lindex [plainValues $xorPlain slow_fall] 0]
+    set plainFast [lindex [plainValues $xorPlain fast_fall] 0]
+    list [expr {$plainSlow > 1.5 * $plainFast}] \
+        [expr {abs($slow - $plainSlow) < 0.03 * $plainSlow}] \
+        [expr {abs($fast - $plainFast) < 0.03 * $plainFast}]
+} -result {1 1 1}
+
 cleanupTests

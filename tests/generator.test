@@ -11,8 +11,15 @@ set root [file dirname $here]
 set cases [file join $here cases]
 set scratch [file join $root build tests generator]
 file mkdir $scratch
-foreach file {tech/rules.tcl tech/template.tcl gen/netlist.tcl gen/place.tcl} {
+foreach file {tech/rules.tcl tech/template.tcl gen/netlist.tcl gen/place.tcl gen/route.tcl gen/draw.tcl} {
     source [file join $root $file]
+}
+
+proc readText {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # schematic reader
@@ -43,28 +50,227 @@ test gen-read-classes {net classes are kept from camux comment lines} -body {
 } -result {n1 isolated}
 
 # placement
-test gen-fold {a device wider than its band folds into equal fingers} -body {
-    set device [dict create name XP0 type p w 2.24 ng 1 gate A drain Y source VDD]
-    lmap finger [place::fold [list $device] 0.82 1.38] {dict get $finger w}
-} -result {1.12 1.12}
+rules::load
+draw::load_rules
+
+proc device {name type w args} {
+    dict merge [dict create name $name type $type w $w l 0.13 ng 1 gate A drain Y \
+        source [expr {$type eq "n" ? "VSS" : "VDD"}]] $args
+}
+
+proc fingers {device} {
+    lassign [place::fold_limits] n_limit p_limit
+    lmap finger [place::fold [list $device] $n_limit $p_limit] {dict get $finger w}
+}
+
+# breaks of diffusion in each band of a placement
+proc breaks {columns} {
+    set count 0
+    foreach band {n p} {
+        foreach slot [place::band $columns $band] {
+            if {[dict get $slot kind] eq "break"} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+proc cell {name} {
+    global cases
+    set cell [netlist::read [file join $cases $name.spice]]
+    set width [draw::logic [dict get $cell name] [dict get $cell devices] [dict get $cell ports]]
+    return [list $width [dict get $cell ports]]
+}
+
+test gen-fold-limits {the fold limits leave both channel tracks free for gate contacts} -body {
+    place::fold_limits
+} -result {0.77 1.19}
+
+test gen-fold-n-at {an n device at its limit stays one finger} -body {
+    fingers [device XN0 n 0.77]
+} -result {0.77}
+
+test gen-fold-n-over {an n device just over its limit folds in two} -body {
+    fingers [device XN0 n 0.78]
+} -result {0.39 0.39}
+
+test gen-fold-p-at {a p device at its limit stays one finger} -body {
+    fingers [device XP0 p 1.19]
+} -result {1.19}
+
+test gen-fold-p-over {a p device just over its limit folds in two} -body {
+    fingers [device XP0 p 1.20]
+} -result {0.6 0.6}
 
 test gen-fold-grid {a width that does not split on the grid fails} -body {
-    set device [dict create name XP0 type p w 2.765 ng 1 gate A drain Y source VDD]
-    place::fold [list $device] 0.82 1.38
+    place::fold [list [device XP0 p 2.765]] 0.82 1.38
 } -returnCodes error -match glob -result {*does not split into 3 fingers on the 5 nm grid}
 
-test gen-order-nand2 {the NAND2 columns share diffusion in both rows} -body {
+test gen-order-nand2 {the NAND2 columns share diffusion in both bands} -body {
     set cell [netlist::read [file join $cases gen_nand2.spice]]
-    lassign [place::order [place::pair [dict get $cell devices]]] columns flips
-    place::breaks $columns $flips
-} -result 0
+    set columns [lindex [place::order [dict get $cell devices] [list draw::placement_width [dict get $cell ports]]] 0]
+    list [llength $columns] [breaks $columns]
+} -result {2 0}
+
+test gen-order-twelve {twelve folded columns order within the step bound, with no break} -body {
+    set cell [netlist::read [file join $cases gen_nand6.spice]]
+    lassign [place::fold_limits] n_limit p_limit
+    set folded [place::fold [dict get $cell devices] $n_limit $p_limit]
+    set columns [lindex [place::order $folded [list draw::placement_width [dict get $cell ports]]] 0]
+    list [llength $columns] [breaks $columns] [expr {$place::steps <= $place::budget}]
+} -result {12 0 1}
+
+# routing, on the shape list
+test gen-route-nand2 {a NAND2 routes with no open and no short} -body {
+    lindex [cell gen_nand2] 0
+} -result 1920
+
+test gen-route-nor2 {a NOR2 routes with no open and no short} -body {
+    lindex [cell gen_nor2] 0
+} -result 1920
+
+test gen-route-folded {a series node between folded devices is contacted twice and strapped} -body {
+    cell gen_nand2_folded
+    llength [lsearch -all -index 5 -exact [lsearch -all -inline -index 0 -exact $draw::shapes ndc] N0]
+} -result 2
+
+test gen-route-unroutable {a netlist that cannot be routed fails with its nets' names} -setup {
+    set saved [list $draw::widening $draw::tries]
+    set draw::widening 0
+    set draw::tries 1
+} -body {
+    cell gen_unroutable
+} -cleanup {
+    lassign $saved draw::widening draw::tries
+} -returnCodes error -match regexp -result {^gen_unroutable: nets .*\mS\M.* could not be routed apart}
+
+test gen-route-blocked {a net walled in by another net's fixed nodes fails with its name} -body {
+    route::grid {0 {} 400 {} 800 {}} {420} {} {wire 80 via 145 gate 130} 180 410
+    set a [route::id m1 0 0]
+    set b [route::id m1 400 0]
+    set c [route::id m1 800 0]
+    route::run [dict create $b WALL] [dict create X [list [list $a] [list $c]] WALL [list [list $b]]]
+} -returnCodes error -result {net X could not be routed (no way to m1 800 0)}
+
+# U4: an uncontacted slot beside a gate contact pad
+test gen-pad-gap {two gates with a pad between keep Gat.b across a slot with no contact} -body {
+    cell gen_series2
+    set poly [lsearch -all -inline -index 0 -exact $draw::shapes poly]
+    set least ""
+    foreach a $poly {
+        foreach b $poly {
+            if {[lindex $a 5] eq [lindex $b 5]} continue
+            set d [draw::distance {*}[lrange $a 1 4] {*}[lrange $b 1 4]]
+            if {$least eq "" || $d < $least} { set least $d }
+        }
+    }
+    set contacted [expr {2 * [draw::R Cnt.f] + [draw::R Cnt.a]}]
+    set gates [lsort -integer -unique [lmap item [lsearch -all -inline -index 0 -exact $draw::shapes poly] {
+        if {[lindex $item 3] - [lindex $item 1] != [draw::R Gat.a]} continue
+        lindex $item 1
+    }]]
+    set slot [expr {[lindex $gates 1] - [lindex $gates 0] - [draw::R Gat.a]}]
+    list [expr {$least >= [draw::R Gat.b]}] [expr {$slot < $contacted}]
+} -result {1 1}
+
+test gen-long-channel {a long channel is drawn as long as the schematic asks} -body {
+    cell gen_long
+    lsort -integer -unique [lmap item [lsearch -all -inline -index 0 -exact $draw::shapes poly] {
+        if {[lindex $item 5] ne "A"} continue
+        expr {[lindex $item 3] - [lindex $item 1]}
+    }]
+} -result {300 500}
+
+test gen-cut-short {a finger too short for a contact clear of the channel fails} -body {
+    draw::CutRange n Y 200
+} -returnCodes error -match glob -result {net Y: a 200 nm finger leaves no room*}
+
+test gen-cut-supply {a supply contact gives up every band track but the one by its rail} -body {
+    list [draw::CutRange n VSS 740] [draw::CutRange p VDD 1120]
+} -result {{340 555} {2805 3020}}
+
+# checks on the shape list
+proc routed_nand2 {} {
+    cell gen_nand2
+    return $draw::shapes
+}
+
+test gen-check-open {a net cut in two is an open} -body {
+    set shapes [routed_nand2]
+    # keep only the Metal1 over Y's diffusion contacts, so its bands part
+    set contacts [lsearch -all -inline -index 5 -exact [concat [lsearch -all -inline -index 0 -exact $shapes ndc] \
+        [lsearch -all -inline -index 0 -exact $shapes pdc]] Y]
+    set draw::shapes [lmap item $shapes {
+        if {[lindex $item 5] eq "Y" && [lindex $item 0] in {m1 m2 v1}} {
+            set over 0
+            foreach contact $contacts {
+                if {[draw::Touch $item $contact]} { set over 1 }
+            }
+            if {!$over} continue
+        }
+        set item
+    }]
+    draw::check gen_nand2 {A B Y VDD VSS}
+} -returnCodes error -match glob -result {gen_nand2: net Y is open*}
+
+test gen-check-short {two nets that touch are a short} -body {
+    set shapes [routed_nand2]
+    set wire [lindex [lsearch -all -inline -index 5 -exact [lsearch -all -inline -index 0 -exact $shapes m1] Y] 0]
+    lset wire 5 A
+    set draw::shapes [linsert $shapes end $wire]
+    draw::check gen_nand2 {A B Y VDD VSS}
+} -returnCodes error -match glob -result {gen_nand2: short between *}
+
+# two lone wires of two nets, gap nm apart
+proc beside {gap} {
+    set draw::shapes [list [list m1 0 0 400 160 A] [list m1 0 [expr {160 + $gap}] 400 [expr {320 + $gap}] Y]]
+    draw::check pair {A Y}
+}
+
+test gen-check-space-at {Metal1 of two nets exactly M1.b apart passes} -body {
+    beside 180
+} -result {}
+
+test gen-check-space-under {Metal1 of two nets 5 nm under M1.b apart fails} -body {
+    beside 175
+} -returnCodes error -match glob -result {pair: m1 of A and Y closer than its spacing*}
+
+test gen-merge {merged rectangles cover the same area and do not overlap} -body {
+    set rects {{0 0 100 50} {50 20 200 80} {0 0 100 50} {300 0 400 10}}
+    set merged [draw::merge $rects]
+    set overlap 0
+    foreach a $merged {
+        foreach b $merged {
+            if {$a eq $b} continue
+            lassign $a ax0 ay0 ax1 ay1
+            lassign $b bx0 by0 bx1 by1
+            if {$ax0 < $bx1 && $bx0 < $ax1 && $ay0 < $by1 && $by0 < $ay1} { set overlap 1 }
+        }
+    }
+    list [draw::Area [lmap r $rects {linsert $r 0 m1}]] [draw::Area [lmap r $merged {linsert $r 0 m1}]] $overlap
+} -result {13500 13500 0}
+
+# LEF class and directions come from the cell list, never from the name
+test gen-lef-kind {a tap-kind cell without tap in its name, and a three-state pin} -setup {
+    source [file join $root gen magic.tcl]
+    set lef [file join $scratch kind.lef]
+} -body {
+    set draw::shapes {}
+    draw::filler 2
+    magic_out::write_lef $lef gen_well_2 960 $draw::shapes {VDD VSS} {kind tap}
+    set tap [regexp -inline {CLASS [^;]*;} [readText $lef]]
+    cell gen_nand2
+    magic_out::write_lef $lef gen_nand2 1920 $draw::shapes {A B Y VDD VSS} {kind logic inputs {A B} tristate {Y}}
+    list $tap [regexp -inline {PIN Y\s+DIRECTION [^;]*;} [readText $lef]]
+} -result {{{CLASS CORE WELLTAP ;}} {{PIN Y
+    DIRECTION OUTPUT TRISTATE ;}}}
 
 # rules read at run time: a wider contact-to-gate spacing moves the contacts
 proc generate {name json} {
     global root scratch
     set build [file join $scratch $name]
     file delete -force $build
-    set env(CAMUX_BUILD) $build
     set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     exec env CAMUX_BUILD=$build CAMUX_CELLS=camux_inv_1 CAMUX_RULES_JSON=$json \
         magic -dnull -noconsole -rcfile $magicrc [file join $root gen generate.tcl] < /dev/null >& [file join $scratch $name.log]

@@ -7,8 +7,8 @@ module camux_inv_1 (A, Y);
 
     assign Y = ~A;
 
-    // cell_rise and cell_fall of camux_tt_1p20V_25C at input slew 0.04 ns (index_1 entry 2), load 0.01 pF (index_2 entry 3)
+    // the slowest cell_rise and cell_fall of each pin's arcs in camux_tt_1p20V_25C at input slew 0.04 ns (index_1 entry 2), load 0.01 pF (index_2 entry 3)
     specify
-        (A => Y) = (0.0539643, 0.0478006);
+        (A => Y) = (0.0535554, 0.0474795);
     endspecify
 endmodule

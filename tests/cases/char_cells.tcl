@@ -24,4 +24,31 @@ set library {
         outputs {Y}
         function {Y "!A"}
     }
+    char_einv_1 {
+        kind logic
+        inputs {A EN}
+        tristate {Z}
+        function {Z "!A"}
+        three_state {Z "!EN"}
+    }
+    char_fed_1 {
+        kind logic
+        inputs {A EN}
+        tristate {Z}
+        function {Z "!A"}
+        three_state {Z "!EN"}
+    }
+    char_held_1 {
+        kind logic
+        inputs {A EN}
+        tristate {Z}
+        function {Z "!A"}
+        three_state {Z "!EN"}
+    }
+    char_xor2_1 {
+        kind logic
+        inputs {A B}
+        outputs {Y}
+        function {Y "A^B"}
+    }
 }
