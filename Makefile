@@ -74,5 +74,9 @@ views: all
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
+# our committed Liberty beside the kit's
+compare:
+	tclsh study/kit_comparison.tcl -out doc/kit_comparison.md
+
 clean:
 	rm -rf $(BUILD)

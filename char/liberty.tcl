@@ -159,9 +159,15 @@ proc char::liberty::read {path} {
     close $channel
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {\\\n} $text " " text
+    if {[regexp -all {"} $text] % 2} {
+        error "$path has a quote that is not closed"
+    }
     set tokens [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
     set position 0
-    lassign [Groups $tokens position] groups
+    lassign [Groups $tokens position] groups attributes closed
+    if {$closed} {
+        error "$path has a \} that closes no group"
+    }
     if {[llength $groups] != 1} {
         error "$path holds [llength $groups] top-level groups"
     }
@@ -172,10 +178,12 @@ proc char::liberty::Groups {tokens positionName} {
     upvar 1 $positionName position
     set groups {}
     set attributes {}
+    set closed 0
     while {$position < [llength $tokens]} {
         set word [lindex $tokens $position]
         if {$word eq "\}"} {
             incr position
+            set closed 1
             break
         }
         set next [lindex $tokens [expr {$position + 1}]]
@@ -204,14 +212,17 @@ proc char::liberty::Groups {tokens positionName} {
         incr position
         if {[lindex $tokens $position] eq "\{"} {
             incr position
-            lassign [Groups $tokens position] inner innerAttributes
+            lassign [Groups $tokens position] inner innerAttributes innerClosed
+            if {!$innerClosed} {
+                error "Liberty group $word ([lindex $arguments 0]) is cut short"
+            }
             lappend groups [list $word [lindex $arguments 0] $innerAttributes $inner]
         } else {
             lappend attributes $word $arguments
             if {[lindex $tokens $position] eq ";"} { incr position }
         }
     }
-    return [list $groups $attributes]
+    return [list $groups $attributes $closed]
 }
 
 proc char::liberty::attribute {group key} {

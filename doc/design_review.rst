@@ -5,13 +5,9 @@ This table holds the findings from the reviews of the plan in the camuxgen
 architecture, each with its fix and the test or run that covers it. R1 to R9
 come from the design review of the camuxgen plan, and the plan was changed for
 every one of them except R9. S1 to S5 come from a second review, which worked
-from the plan alone and simulated nothing. None of the parts they concern is
-built yet, so each is entered as a case that holds against the plan.
-
-So far only the foundation is built (the template, the rule reader, the
-generator, ``camux_inv_1``, ``camux_tap_1``, ``camux_fill_1``,
-``camux_fill_2``, characterisation at tt and ss, and signoff). Most of the
-covering tests therefore do not exist yet.
+from the plan alone and simulated nothing. U2 to U4 come from the review of
+the rewritten generator section of the plan, and each is now covered by a
+test of the generator as built.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +162,39 @@ covering tests therefore do not exist yet.
        ``min_pulse_width`` in Liberty and in the datasheets.
      - Not built yet: the Liberty of the clocked cells. Listed in
        ``signoff/pending`` as ``cell:camux_sspdmux8_1:min_pulse_width``.
+   * - U2
+     - Path devices of 1.0 um in a 0.82 um n band fold into two fingers each,
+       so the series node between a select and a data device has four
+       terminals and must be contacted and strapped, where the plan had an
+       uncontacted series node.
+     - high
+     - A series node between two unfolded devices stays shared diffusion with
+       no contact. One met in several slots, as between folded devices, gets
+       a contact in each and the router straps them.
+     - ``tests/generator.test``, ``gen-route-folded`` (two contacts on the
+       series node of a folded NAND2, strapped with no open) and
+       ``gen-pad-gap`` (no contact on a series node met once).
+   * - U3
+     - Fingers drawn at the full band height leave no channel track: a gate
+       contact on track 3 is 0.09 um from full-height n Activ where Cnt.e asks
+       0.14 um.
+     - medium
+     - The fold limits come from Cnt.e and the channel tracks, 0.77 um for n
+       and 1.19 um for p with the kit's rules, and every device is folded to
+       them.
+     - ``gen-fold-limits``, and ``gen-fold-n-at``, ``gen-fold-n-over``,
+       ``gen-fold-p-at`` and ``gen-fold-p-over`` (a device at each limit and
+       one 0.01 um over it).
+   * - U4
+     - A gate contact pad overhangs its 0.13 um gate by 0.085 um on each side,
+       so beside an uncontacted gap of 0.18 um it comes 0.095 um from the next
+       gate, under Gat.b.
+     - medium
+     - A slot with no contact is 0.35 um wide, Gat.b plus the overhang of a
+       pad on each side, since every column has a pad.
+     - ``gen-pad-gap`` (the least poly spacing between two nets is at least
+       Gat.b across a slot narrower than a contacted one), and signoff
+       ``drc`` on ``camux_mux2_1`` and ``camux_ebufn_2``.
 
 For R4, the rail reasoning in the Template section of the camuxgen
 architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader

@@ -73,29 +73,10 @@ proc kit::options {arguments} {
 
 # Reading
 
-# The file's tree, or an error that names the file. The reader ends quietly at a stray closing
-# brace, at the end of a file cut short, and past an unpaired quote, so those are checked first.
+# The file's tree, or an error that names the file
 proc kit::read {path} {
     if {![file readable $path]} {
         error "$path cannot be read"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-    regsub -all {/\*.*?\*/} $text " " bare
-    if {[regexp -all {"} $bare] % 2} {
-        error "garbled Liberty in $path: a quote is not closed"
-    }
-    regsub -all {"[^"]*"} $bare "" bare
-    set depth 0
-    foreach brace [regexp -all -inline {[{}]} $bare] {
-        incr depth [expr {$brace eq "\{" ? 1 : -1}]
-        if {$depth < 0} {
-            error "garbled Liberty in $path: a closing brace matches no group"
-        }
-    }
-    if {$depth} {
-        error "garbled Liberty in $path: a group is not closed"
     }
     if {[catch {char::liberty::read $path} tree]} {
         error "garbled Liberty in $path: $tree"

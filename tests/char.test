@@ -48,6 +48,22 @@ proc tableEntry {lib cell related kind row column} {
 }
 
 # failures
+test char-read-1.0 {a Liberty file cut short fails} -body {
+    char::liberty::read [file join $cases char_liberty_cut.lib]
+} -returnCodes error -match glob -result {Liberty group * is cut short}
+
+test char-read-1.1 {a Liberty file with a stray closing brace fails} -body {
+    char::liberty::read [file join $cases char_liberty_stray.lib]
+} -returnCodes error -match glob -result {*char_liberty_stray.lib has a \} that closes no group}
+
+test char-read-1.3 {a Liberty file with a quote left open fails} -body {
+    char::liberty::read [file join $cases char_liberty_quote.lib]
+} -returnCodes error -match glob -result {*char_liberty_quote.lib has a quote that is not closed}
+
+test char-read-1.2 {the small test library reads whole} -body {
+    lindex [char::liberty::read [file join $cases char_small.lib]] 1
+} -result char_small
+
 test char-fail-1.0 {an ngspice error fails the run} -body {
     characterise broken char_broken_1 -slews 0.05 -loads 0.005
 } -returnCodes error -match glob -result {*ngspice error in *char_broken_1*ngspice.log*}

@@ -135,6 +135,10 @@ test gen-route-folded {a series node between folded devices is contacted twice a
     llength [lsearch -all -index 5 -exact [lsearch -all -inline -index 0 -exact $draw::shapes ndc] N0]
 } -result 2
 
+test gen-route-twelve {a six-input NAND with every device folded routes} -body {
+    lindex [cell gen_nand6] 0
+} -match glob -result {*}
+
 test gen-route-unroutable {a netlist that cannot be routed fails with its nets' names} -setup {
     set saved [list $draw::widening $draw::tries]
     set draw::widening 0

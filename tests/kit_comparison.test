@@ -131,15 +131,15 @@ test kit-fail-2.0 {a missing Liberty file fails} -body {
 
 test kit-fail-3.0 {a Liberty file cut short fails} -body {
     failure -ours [variant cut_short [list "  \}\n\}\n" "  \}\n"]]
-} -match glob -result {kit_comparison: garbled Liberty in *cut_short.lib: a group is not closed}
+} -match glob -result {kit_comparison: garbled Liberty in *cut_short.lib: Liberty group library (*) is cut short}
 
 test kit-fail-3.1 {a stray closing brace fails, even before the cells compared} -body {
     failure -ours [variant stray_brace [list "  cell (camux_ebufn_2) \{" "  \}\n  cell (camux_ebufn_2) \{"]]
-} -match glob -result {kit_comparison: garbled Liberty in *stray_brace.lib: a closing brace matches no group}
+} -match glob -result {kit_comparison: garbled Liberty in *stray_brace.lib: *stray_brace.lib has a ? that closes no group}
 
 test kit-fail-3.2 {a quote left open fails} -body {
     failure -ours [variant open_quote {{function : "!A";} {function : "!A;}}]
-} -match glob -result {kit_comparison: garbled Liberty in *open_quote.lib: a quote is not closed}
+} -match glob -result {kit_comparison: garbled Liberty in *open_quote.lib: *open_quote.lib has a quote that is not closed}
 
 test kit-fail-3.3 {a table with an entry missing fails} -body {
     failure -cells camux_mux2_1 -ours [variant short_row {{"0.111, 0.112, 0.113"} {"0.111, 0.112"}}]

@@ -1,0 +1,121 @@
+The cell generator
+==================
+
+The generator draws a static cell from its schematic in ``cells/`` and the
+rule values read from the kit, on the ``camux8t`` template. It runs inside
+Magic (``gen/generate.tcl``), but everything up to painting works on a list
+of shapes in nanometres, each with its layer and net, so the tests in
+``tests/generator.test`` run it in plain tclsh. This page describes what it
+does today for ``camux_inv_1``, ``camux_mux2_1`` and ``camux_ebufn_2``.
+
+Folding
+-------
+
+A device wider than its band is split into equal fingers on the 5 nm grid.
+The limits are derived from the rules, not typed: an n finger must end
+Cnt.e below a gate contact on track 3 (y = 1.26 um) and a p finger Cnt.e
+above one on track 4 (y = 1.68 um). With the kit's values that gives 0.77 um
+for n and 1.19 um for p, measured from the band edges of the template
+(0.27 um and 3.09 um). Every cell is folded to these limits, so both
+channel tracks are always free for gate contacts and wires.
+
+Placement
+---------
+
+The n fingers and the p fingers are ordered separately, as trails through
+the graph whose nodes are diffusion nets and whose edges are fingers. A
+trail is walked by Fleury's rule (no bridge while another edge is left)
+from an odd node, a supply or the first net. Among the edges it may take,
+the walk prefers the gate that comes first in the other band's gate order,
+so that a band can follow its partner. Each band is walked alone three
+ways, and once led by each of the other band's orders, forwards and
+backwards. Every order and direction of the trails of a band is a sequence.
+
+A pair of sequences is aligned into columns by the least number of
+columns, as in a longest common subsequence: an n and a p finger share a
+column when they have the same gate net and channel length, and otherwise
+each gets a column of its own. In a column with no finger in one band that
+band's diffusion either runs on underneath (the next finger continues the
+net) or ends. The search counts its steps (edge choices, alignment cells)
+and stops at 200,000, so its cost grows gently with the device count; a
+twelve-column NAND6 with every device folded orders in 18,122 steps.
+
+Placements are scored by whole sites first and then by the span of each
+gate net's columns, since a long gate net crowds the channel. The best three
+go to the router in turn.
+
+Columns, slots and contacts
+---------------------------
+
+A slot lies between two columns. Its width follows from what each band
+needs there: 0.38 um for a shared contact (Cnt.f, Cnt.a, Cnt.f), 0.89 um
+for a break with a contact on each side, and 0.35 um where the diffusion is
+shared without a contact, which is Gat.b plus the overhang of a gate
+contact pad on each side (review U4). A slot whose diffusion pieces still
+come within Act.b of each other is widened until they do not.
+
+A diffusion net gets contacts unless it is a series node met once between
+exactly two fingers, where it stays shared diffusion with no contact. A
+series node between folded devices is met in several slots, so each gets a
+contact and the router straps them (review U2). A contact's Metal1 takes
+its M1.c1 end caps on the sides, and its cut is trimmed to cover as few
+tracks as it can: a signal contact covers one middle track of its band (2
+for n, 6 for p), a supply contact only the track next to its rail. The
+other band tracks stay free for wiring.
+
+Each run of neighbouring columns on one gate net gets one poly bar on the
+channel track of its contact, and each run gets exactly one gate contact.
+Channels longer than the minimum are drawn as long as the schematic asks,
+in 10 nm steps.
+
+Routing
+-------
+
+The router works on a grid of nodes at each contact, column middle and
+Metal2 track x, on each of the seven Metal1 tracks. A node can be Metal1, a
+via, Metal2 (at Metal2 tracks and at contacts), or a gate contact (at a
+column middle, on tracks 3 and 4). Each node lists the nodes that another
+net may not use at the same time, from the sizes of what can be drawn there
+(a wire, a 0.29 um via pad, a 0.26 um contact pad) and M1.b, and from M2.a
+and M2.b between Metal2 columns. Contacts are fixed to their nets.
+
+Each signal pin first reserves two Metal2 track crossings, a pair along a
+Metal1 track or a pair of tracks on one Metal2 column, chosen near the pin's
+terminals and away from the channel and from other nets' terminals. A pair
+is taken only if every net can still reach all of its terminals around the
+fixed nodes. The nets are then routed by negotiated congestion, in the
+manner of PathFinder: every net is routed alone by Dijkstra from its tree
+to its nearest terminal, nodes that two nets want get dearer each round,
+and the rounds stop when no node is shared, or after 30. A failed round
+moves the reservation of the pin nearest the failing nets, up to three
+times, and a cell that does not route at its least width is tried one and
+two sites wider, with the extra width spread over its inner slots. A cell
+that still does not route fails the build and names its nets.
+
+Checks before writing
+---------------------
+
+Same-net pieces of Metal1 or Metal2 closer than their spacing are filled,
+and pieces under M1.d or M2.d grow along their longer side. Then the whole
+shape list is checked: every net is in one piece (contacts join the layers
+they sit between, and diffusion joins nothing), no two nets touch, and
+Metal1, Metal2 and poly keep their spacing between any two shapes that are
+not one piece. A cell that fails is never written. Magic's own full DRC
+then runs on the painted cell, leaving out only the latch-up rules, which
+depend on the row.
+
+LEF
+---
+
+The LEF has each port's Metal1 and Metal2 as merged rectangles, and every
+other net's metal and every via as obstruction. CLASS and pin directions
+come from the cell's kind and pin lists in ``cells/library.tcl``, so that
+the three-state Z of ``camux_ebufn_2`` is ``OUTPUT TRISTATE``.
+
+Limits today
+------------
+
+The router fails on dense cells whose folded series stacks need a strap
+for every node. ``gen_nand6`` (six inputs, every device folded in two) does
+not route within two extra sites, which is listed in ``tests/misses.txt``.
+The SSPD multiplexer's net classes are read but do not steer the order yet.

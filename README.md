@@ -2,7 +2,7 @@
 
 camuxgen draws the `camux` standard-cell library for IHP SG13G2. Its first purpose is the read port of a register file: wide dynamic multiplexers (a static-switching pulse domino multiplexer and its footless domino peer) with tri-state drivers beside them. The generator runs inside Magic with the kit's tech file, takes each cell from a hand-written transistor netlist in `cells/`, reads every width, spacing and enclosure from the kit's Magic DRC tech, KLayout rule table and technology LEF, and writes the layout, GDS and LEF. Each cell is then extracted, characterised with our own ngspice runs, and signed off.
 
-Today the library holds `camux_inv_1`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2` on the eight-track `camux8t` template (see `doc/template.rst`). Everything not built yet is listed in `signoff/pending`.
+Today the library holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2` on the eight-track `camux8t` template (see `doc/template.rst`). How the generator places and routes a cell is described in `doc/generator.rst`, and `doc/kit_comparison.md` sets each cell beside the kit's. Everything not built yet is listed in `signoff/pending`.
 
 ## Use
 
@@ -11,6 +11,8 @@ make          # draw, extract and characterise every cell into build/
 make test     # unit tests; the last line reads "N passed, N failed"
 make signoff  # signoff run signoff/camux.toml on what make built
 make views    # copy the built LEF, Liberty and Verilog over lef/, lib/ and verilog/
+make compare  # doc/kit_comparison.md from the committed Liberty and the kit's
+make cell-camux_mux2_1   # draw and extract one cell alone
 ```
 
 `PDK_ROOT` defaults to `/opt/pdk`, where the kit is `ihp-sg13g2`.
@@ -24,7 +26,7 @@ make views    # copy the built LEF, Liberty and Verilog over lef/, lib/ and veri
 | ngspice 45 with the kit's PSP models | characterisation and benches |
 | KLayout with the kit's DRC deck | DRC, through signoff |
 | OpenROAD and its flow scripts, OpenSTA | the read-port block and Liberty reading |
-| Yosys, Icarus Verilog | Liberty reading and gate-level tests |
+| Yosys, Icarus Verilog | Liberty reading and gate-level tests, and the Verilog model tests |
 | tclsh 8.6 with tcllib | the generator's rule reader, characteriser and tests |
 | `signoff` | sign-off of the library |
 
@@ -38,7 +40,8 @@ make views    # copy the built LEF, Liberty and Verilog over lef/, lib/ and veri
 | `tech/` | `rules.tcl` (the rule reader) and `template.tcl` (the template numbers) |
 | `gen/` | the generator |
 | `char/` | characteriser, Liberty and Verilog writers |
+| `study/` | the comparison with the kit's cells |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with freshly built ones by signoff |
 | `signoff/` | `camux.toml`, the locked `camux.limits.toml`, and `pending` |
-| `tests/` | tcltest suites, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches) |
-| `doc/` | template, design review and budget |
+| `tests/` | tcltest suites, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches), and `misses.txt`, the failing cases that stay in |
+| `doc/` | template, generator, design review, budget and the kit comparison |
