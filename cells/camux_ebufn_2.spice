@@ -1,10 +1,10 @@
 * camux_ebufn_2
 * input and enable inverters, then two three-state inverter stacks in parallel
 .subckt camux_ebufn_2 A TE_B Z VDD VSS
-XN0 AB A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP0 AB A VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-XN1 TE TE_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP1 TE TE_B VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XN0 AB A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XP0 AB A VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+XN1 TE TE_B VSS VSS sg13_lv_nmos w=0.46u l=0.13u ng=1
+XP1 TE TE_B VDD VDD sg13_lv_pmos w=0.70u l=0.13u ng=1
 XN2 N0 AB VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1
 XN3 Z TE N0 VSS sg13_lv_nmos w=0.72u l=0.13u ng=1
 XN4 N1 AB VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1

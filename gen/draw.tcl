@@ -10,7 +10,7 @@ namespace eval draw {
     variable labels {}
     variable names {
         Act.a Act.b Act.c Gat.a Gat.b Gat.c Gat.d Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f
-        M1.a M1.b M1.c1 V1.a V1.c V1.c1 Vn.c Vn.c1 M2.a M2.b NW.c NW.d NW.e NW.f
+        M1.a M1.b M1.c1 V1.a V1.b V1.c V1.c1 Vn.c Vn.c1 M2.a M2.b NW.c NW.d NW.e NW.f
         pSD.a pSD.b pSD.c pSD.c1 pSD.d
     }
     variable rule
@@ -18,6 +18,8 @@ namespace eval draw {
     # and placements tried at each width
     variable widening 2
     variable tries 3
+    # choices of pin crossings tried for one placement and width
+    variable attempts 6
 }
 
 proc draw::nm {um} {
@@ -247,7 +249,11 @@ proc draw::SlotWidth {columns bands contacted s} {
             start - end {
                 set need $contact
                 if {$s == 0 || $s == $count} {
-                    set need [expr {$contact + [R Act.b] / 2}]
+                    # p diffusion keeps pSD.c from the side, so that its implant
+                    # stays inside the cell even beside a tap, whose pSD stops
+                    # short of its n tie
+                    set margin [expr {$band eq "p" ? max([R Act.b] / 2, [R pSD.c]) : [R Act.b] / 2}]
+                    set need [expr {$contact + $margin}]
                 }
             }
             break { set need [expr {2 * $contact + [R Act.b]}] }
@@ -473,41 +479,44 @@ proc draw::logic {cell devices ports} {
 
     # The best placements are tried in turn. A cell that will not route at
     # its least width gets a wider pitch, a site at a time, spread over its
-    # inner slots.
+    # inner slots in whole 10 nm steps, so that shared slots stay whole.
     set site [T site_width]
     set failures {}
-    set routed 0
-    for {set extra 0} {$extra <= $widening && !$routed} {incr extra} {
+    for {set extra 0} {$extra <= $widening} {incr extra} {
         foreach columns $candidates {
             set shapes {}
             set labels {}
             set inner [expr {max(1, [llength $columns] - 1)}]
-            set spread [round_up [expr {$extra * $site / $inner}] 5]
+            set spread [round_up [expr {$extra * $site / $inner}] 10]
             set layout [geometry $columns $ports $spread]
             set width [round_up [dict get $layout right] $site]
             set shift [expr {($width - [dict get $layout right]) / 2 / 5 * 5}]
             set layout [Shift $layout $shift]
-            if {![catch {route_cell $cell $width $columns $layout $ports} result]} {
-                set routed 1
-                break
+            set crowded [Crowded $cell $columns $layout]
+            if {$crowded ne ""} {
+                lappend failures $crowded
+                continue
             }
-            lappend failures $result
+            if {[catch {
+                set result [route_cell $cell $width $columns $layout $ports]
+                frame $width
+                foreach piece [dict get $layout pieces] {
+                    lassign $piece band x0 x1 y0 y1
+                    shape [expr {$band eq "n" ? "ndiff" : "pdiff"}] $x0 $y0 $x1 $y1
+                }
+                draw_routes $columns $layout $result
+                fill_notches $cell
+                fill_area $cell
+                check $cell $ports
+                pin_labels $cell $ports [dict get $result pins]
+            } message]} {
+                lappend failures $message
+                continue
+            }
+            return $width
         }
     }
-    if {!$routed} {
-        error [lindex $failures end]
-    }
-    frame $width
-    foreach piece [dict get $layout pieces] {
-        lassign $piece band x0 x1 y0 y1
-        shape [expr {$band eq "n" ? "ndiff" : "pdiff"}] $x0 $y0 $x1 $y1
-    }
-    draw_routes $columns $layout $result
-    fill_notches $cell
-    fill_area $cell
-    check $cell $ports
-    pin_labels $cell $ports [dict get $result pins]
-    return $width
+    error [lindex $failures end]
 }
 
 proc draw::Shift {layout shift} {
@@ -609,7 +618,7 @@ proc draw::route_cell {cell width columns layout ports} {
     # A choice that leaves a net unroutable is dropped and the next tried.
     set pins [lsearch -all -inline -not -regexp $ports {^(VDD|VSS)$}]
     set skip {}
-    for {set attempt 0} {$attempt < 3} {incr attempt} {
+    for {set attempt 0} {$attempt < $draw::attempts} {incr attempt} {
         set reserved [Reserve $pins $terminals $fixed $xs $tracks $channel $skip]
         set all_fixed $fixed
         set all_terminals $terminals
@@ -668,6 +677,50 @@ proc draw::route_cell {cell width columns layout ports} {
     error "$cell: $message"
 }
 
+# Metal2 runs up and down only, so every net that crosses a cut between
+# columns needs a Metal1 track of its own there. Returns why a placement
+# cannot route, or nothing.
+proc draw::Crowded {cell columns layout} {
+    lassign [Crossings $columns $layout] most at
+    set tracks [llength [template::m1_tracks]]
+    if {$most > $tracks} {
+        return "$cell: $most nets cross the cut after column [expr {$at + 1}], more than the $tracks Metal1 tracks"
+    }
+    return ""
+}
+
+# The most nets that cross one cut between neighbouring columns, and the
+# column before that cut. A net crosses a cut when it has a contact or a
+# gate on each side of it.
+proc draw::Crossings {columns layout} {
+    set gates [dict get $layout gates]
+    set spans {}
+    foreach contact [dict get $layout contacts] {
+        lassign $contact band net x
+        if {$net in {VDD VSS}} continue
+        dict lappend spans $net $x
+    }
+    for {set c 0} {$c < [llength $columns]} {incr c} {
+        dict lappend spans [ColumnGate [lindex $columns $c]] [Centre [lindex $gates $c] [lindex $columns $c]]
+    }
+    set most 0
+    set at 0
+    for {set c 0} {$c + 1 < [llength $columns]} {incr c} {
+        set cut [expr {([lindex $gates $c] + [lindex $gates [expr {$c + 1}]]) / 2}]
+        set count 0
+        dict for {net xs} $spans {
+            if {[tcl::mathfunc::min {*}$xs] < $cut && [tcl::mathfunc::max {*}$xs] > $cut} {
+                incr count
+            }
+        }
+        if {$count > $most} {
+            set most $count
+            set at $c
+        }
+    }
+    return [list $most $at]
+}
+
 # Neighbouring columns on one gate net share a poly bar and one contact:
 # {first last net} for each run
 proc draw::Runs {columns} {
@@ -710,8 +763,10 @@ proc draw::ColumnGate {column} {
 
 # Pin crossings: for each pin, a pair of grid points on Metal2 tracks (two
 # along a Metal1 track, or two tracks on one Metal2 column) whose Metal1 can
-# be reached from the pin's terminals, nearest first. Returns a dict of pin
-# and {nodes vias}.
+# be reached from the pin's terminals, nearest first. The via and Metal2
+# above each point are held too, so that no other net's Metal2 keeps the
+# block's router from dropping a via there. Returns a dict of pin and
+# {nodes held}.
 proc draw::Reserve {pins terminals fixed xs tracks channel skip} {
     set m2 {}
     dict for {x kinds} $xs {
@@ -762,11 +817,13 @@ proc draw::Reserve {pins terminals fixed xs tracks channel skip} {
                             lappend nodes [route::id m1 $x $t]
                         }
                     }
-                    lappend pairs $nodes [list [route::id via $xa $t] [route::id via $xb $t]]
+                    lappend pairs $nodes [list [route::id via $xa $t] [route::id via $xb $t] \
+                        [route::id m2 $xa $t] [route::id m2 $xb $t]]
                 }
                 if {$t + 1 < [llength $tracks]} {
                     lappend pairs [list [route::id m1 $xa $t] [route::id m1 $xa [expr {$t + 1}]]] \
-                        [list [route::id via $xa $t] [route::id via $xa [expr {$t + 1}]]]
+                        [list [route::id via $xa $t] [route::id via $xa [expr {$t + 1}]] \
+                        [route::id m2 $xa $t] [route::id m2 $xa [expr {$t + 1}]]]
                 }
                 foreach {nodes vias} $pairs {
                     if {[Blocked [concat $nodes $vias] $taken $pin]} continue
@@ -913,6 +970,7 @@ proc draw::draw_routes {columns layout result} {
     set m2_cap [expr {[R V1.a] / 2 + [R Vn.c1]}]
     set shortest [expr {int(ceil([rules::get M2.d] / [rules::get M2.a] * 1000))}]
     set m2_reach [round_up [expr {max($m2_cap, ($shortest - [lindex $tracks 1] + [lindex $tracks 0] + 1) / 2)}] 5]
+    set vias {}
     dict for {net route} $result {
         if {$net eq "pins"} continue
         foreach edge [dict get $route edges] {
@@ -927,10 +985,34 @@ proc draw::draw_routes {columns layout result} {
                 shape m2 [expr {$xa - $m2_half}] [expr {min($ya, $yb) - $m2_reach}] \
                     [expr {$xa + $m2_half}] [expr {max($ya, $yb) + $m2_reach}] $net
             } elseif {$pair eq {m1 via}} {
-                shape v1 [expr {$xa - $via}] [expr {$ya - $via}] [expr {$xa + $via}] [expr {$ya + $via}] $net
-                shape m1 [expr {$xa - $m1_pad_x}] [expr {$ya - $m1_pad_y}] [expr {$xa + $m1_pad_x}] [expr {$ya + $m1_pad_y}] $net
-                shape m2 [expr {$xa - $m2_half}] [expr {$ya - $m2_cap}] [expr {$xa + $m2_half}] [expr {$ya + $m2_cap}] $net
+                dict lappend vias $net [list $xa $ya]
             }
+        }
+    }
+
+    # Two vias of one net on one track closer than Via1 spacing become one,
+    # with a Metal2 bar to the Metal2 of the other
+    set apart [expr {2 * $via + [R V1.b] - 2 * [R Vn.c]}]
+    dict for {net places} $vias {
+        set kept {}
+        foreach place [lsort -integer -index 0 [lsort -unique $places]] {
+            lassign $place x y
+            set near ""
+            foreach other $kept {
+                if {[lindex $other 1] == $y && abs([lindex $other 0] - $x) < $apart} {
+                    set near $other
+                }
+            }
+            if {$near ne ""} {
+                set x0 [expr {min($x, [lindex $near 0])}]
+                set x1 [expr {max($x, [lindex $near 0])}]
+                shape m2 [expr {$x0 - $m2_half}] [expr {$y - $m2_cap}] [expr {$x1 + $m2_half}] [expr {$y + $m2_cap}] $net
+                continue
+            }
+            lappend kept $place
+            shape v1 [expr {$x - $via}] [expr {$y - $via}] [expr {$x + $via}] [expr {$y + $via}] $net
+            shape m1 [expr {$x - $m1_pad_x}] [expr {$y - $m1_pad_y}] [expr {$x + $m1_pad_x}] [expr {$y + $m1_pad_y}] $net
+            shape m2 [expr {$x - $m2_half}] [expr {$y - $m2_cap}] [expr {$x + $m2_half}] [expr {$y + $m2_cap}] $net
         }
     }
     dict for {net crossing} [dict get $result pins] {
@@ -1192,7 +1274,7 @@ proc draw::distance {x0 y0 x1 y1 ox0 oy0 ox1 oy1} {
 # joins nothing, since a transistor lies between its pieces.
 proc draw::check {cell ports} {
     variable shapes
-    set spacing [dict create m1 [R M1.b] m2 [R M2.b] poly [R Gat.b]]
+    set spacing [dict create m1 [R M1.b] m2 [R M2.b] poly [R Gat.b] v1 [expr {[R V1.b] - 2 * [R Vn.c]}]]
     set joins {ndc {m1} pdc {m1} pc {m1 poly} v1 {m1 m2}}
     set count [llength $shapes]
     set parent {}

@@ -6,21 +6,24 @@ namespace eval place {
     variable steps 0
 }
 
-# Split each device wider than its limit into equal fingers
+# Split each device wider than its limit into fingers on the 5 nm grid, as
+# equal as the grid allows; the first ones take the odd 5 nm steps
 proc place::fold {devices n_limit p_limit} {
-    set grid 0.005
+    set grid 5
     set folded {}
     foreach device $devices {
         set limit [expr {[dict get $device type] eq "n" ? $n_limit : $p_limit}]
-        set width [dict get $device w]
-        set fingers [expr {max([dict get $device ng], int(ceil($width / $limit - 1e-9)))}]
-        set finger [expr {$width / $fingers}]
-        if {abs($finger / $grid - round($finger / $grid)) > 1e-6} {
-            error "[dict get $device name]: width $width does not split into $fingers fingers on the 5 nm grid"
+        set width [expr {int(round([dict get $device w] * 1000))}]
+        if {$width % $grid} {
+            error "[dict get $device name]: width [dict get $device w] is off the 5 nm grid"
         }
+        set fingers [expr {max([dict get $device ng], int(ceil($width / ($limit * 1000.0) - 1e-9)))}]
+        set steps [expr {$width / $grid}]
+        set base [expr {$steps / $fingers}]
+        set odd [expr {$steps % $fingers}]
         for {set i 0} {$i < $fingers} {incr i} {
             set part $device
-            dict set part w [expr {round($finger / $grid) * $grid}]
+            dict set part w [expr {($base + ($i < $odd)) * $grid / 1000.0}]
             dict set part finger $i
             dict set part ng 1
             lappend folded $part

@@ -103,9 +103,13 @@ test gen-fold-p-over {a p device just over its limit folds in two} -body {
     fingers [device XP0 p 1.20]
 } -result {0.6 0.6}
 
-test gen-fold-grid {a width that does not split on the grid fails} -body {
-    place::fold [list [device XP0 p 2.765]] 0.82 1.38
-} -returnCodes error -match glob -result {*does not split into 3 fingers on the 5 nm grid}
+test gen-fold-uneven {a width that does not split evenly on the grid folds into near-equal fingers} -body {
+    fingers [device XN0 n 1.60]
+} -result {0.535 0.535 0.53}
+
+test gen-fold-off-grid {a width off the 5 nm grid fails} -body {
+    place::fold [list [device XP0 p 2.763]] 0.82 1.38
+} -returnCodes error -match glob -result {XP0: width 2.763 is off the 5 nm grid}
 
 test gen-order-nand2 {the NAND2 columns share diffusion in both bands} -body {
     set cell [netlist::read [file join $cases gen_nand2.spice]]
@@ -138,6 +142,30 @@ test gen-route-folded {a series node between folded devices is contacted twice a
 test gen-route-twelve {a six-input NAND with every device folded routes} -body {
     lindex [cell gen_nand6] 0
 } -match glob -result {*}
+
+# a synthetic placement: two columns, and count nets with a contact at
+# each end of the cell, so each crosses the cut between the columns
+proc crowded {count} {
+    set columns [list [dict create n [list [dict create gate G0 l 0.13] 0] p {}] \
+        [dict create n [list [dict create gate G1 l 0.13] 0] p {}]]
+    set contacts {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend contacts [list n N$i 100 0 0 0] [list n N$i 3000 0 0 0]
+    }
+    draw::Crowded test $columns [dict create gates {1000 2000} contacts $contacts]
+}
+
+test gen-crowded-at {seven nets across one cut may still route} -body {
+    crowded 7
+} -result {}
+
+test gen-crowded-over {eight nets across one cut cannot route, and are never tried} -body {
+    crowded 8
+} -result {test: 8 nets cross the cut after column 1, more than the 7 Metal1 tracks}
+
+test gen-route-crowded {the folded NAND6 fails at once on its crowded middle cut} -body {
+    cell gen_nand6
+} -returnCodes error -match glob -result {gen_nand6: 11 nets cross the cut after column *, more than the 7 Metal1 tracks}
 
 test gen-route-unroutable {a netlist that cannot be routed fails with its nets' names} -setup {
     set saved [list $draw::widening $draw::tries]
@@ -177,6 +205,24 @@ test gen-pad-gap {two gates with a pad between keep Gat.b across a slot with no 
     set slot [expr {[lindex $gates 1] - [lindex $gates 0] - [draw::R Gat.a]}]
     list [expr {$least >= [draw::R Gat.b]}] [expr {$slot < $contacted}]
 } -result {1 1}
+
+# a tap's pSD stops short of its n tie, so a neighbour's implant must not
+# reach past the side (found with a tap beside gen_long in flipped rows)
+test gen-psd-margin {p diffusion keeps pSD.c from both sides of the cell} -body {
+    set found {}
+    foreach name {gen_long gen_nand2 gen_nor2} {
+        set width [lindex [cell $name] 0]
+        set least ""
+        foreach item [lsearch -all -inline -index 0 -exact $draw::shapes pdiff] {
+            lassign $item - x0 y0 x1 y1
+            foreach gap [list $x0 [expr {$width - $x1}]] {
+                if {$least eq "" || $gap < $least} { set least $gap }
+            }
+        }
+        lappend found [expr {$least >= [draw::R pSD.c]}]
+    }
+    set found
+} -result {1 1 1}
 
 test gen-long-channel {a long channel is drawn as long as the schematic asks} -body {
     cell gen_long
