@@ -7,7 +7,9 @@ come from the design review of the camuxgen plan, and the plan was changed for
 every one of them except R9. S1 to S5 come from a second review, which worked
 from the plan alone and simulated nothing. U2 to U4 come from the review of
 the rewritten generator section of the plan, and each is now covered by a
-test of the generator as built.
+test of the generator as built. V1 to V11 come from a review of the
+generator as built, which ran each case on the shape list, in Magic, in the
+kit's KLayout deck or in OpenROAD.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +197,98 @@ test of the generator as built.
      - ``gen-pad-gap`` (the least poly spacing between two nets is at least
        Gat.b across a slot narrower than a contacted one), and signoff
        ``drc`` on ``camux_mux2_1`` and ``camux_ebufn_2``.
+   * - V1
+     - The committed ``camux_mux2_1`` LEF gave OpenROAD no access point for
+       A0 (DRT-0073). Its reserved crossings lay under the Metal2 of SB,
+       since a reservation held the Metal1 and via but not the Metal2 above.
+     - high
+     - The Metal2 at each crossing is held for its pin too, with every node
+       within M2.a and M2.b of it.
+     - ``gen-pin-access`` (a block-level Via1 with its pads fits at every
+       crossing of four cells; it fails on the old reservation), and a run of
+       OpenROAD's pin access and detailed routing on one ``camux_mux2_1``
+       and one ``camux_ebufn_2`` with 0 violations.
+   * - V2
+     - A trial SSPD netlist of 40 devices placed in 33 columns at 37 sites
+       and failed to route after 566 s, at 48 and 58 sites too: eight nets
+       cross one cut, and seven Metal1 tracks are all there is across it.
+     - high
+     - A placement with more nets across one cut than Metal1 tracks now
+       fails at once. Routing the SSPD needs horizontal Metal2 or a two-row
+       cell, and is left to the SSPD layout work.
+     - ``gen-crowded-at``, ``gen-crowded-over`` and ``gen-route-crowded``.
+       Listed in ``signoff/pending`` as
+       ``cell:camux_sspdmux8_1:routing``.
+   * - V3
+     - With path devices of 0.82 or 1.0 um, over the 0.77 um fold limit, the
+       order search put all select fingers together and all data fingers
+       about 10 um away. Each series node then needs two contacts and a long
+       strap, the least width is 57 to 59 sites, and 14 nets cross one cut.
+     - high
+     - Not fixed yet. The order should keep each folded series pair side by
+       side, or the path devices stay at or under the fold limit.
+     - Listed in ``signoff/pending`` under
+       ``cell:camux_sspdmux8_1:routing``.
+   * - V4
+     - Failed routes were slow: 155 s for ``gen_nand6``, 566 s and 33 min
+       for the two trial SSPD netlists.
+     - medium
+     - The cut count drops a hopeless placement before routing. A failing
+       route of a cell that passes it still takes up to about 90 s.
+     - ``gen-route-crowded`` fails in under a second; times in the budget.
+   * - V5
+     - A cell that routed could still fail in the Metal1 area fill (a
+       three-state inverter, an AOI22), and no other placement or width was
+       tried.
+     - medium
+     - Drawing, fills and the final check run inside the loop over
+       placements and widths.
+     - ``gen-route-einvn``.
+   * - V6
+     - Widening hid a fault: a spread of 195 nm a slot left a 5 nm gap in
+       every shared slot, the gap fix added 205 nm to each, and a NAND3
+       asked two sites wider came back four sites wider.
+     - medium
+     - The spread is whole 10 nm steps, so shared slots stay whole.
+     - ``gen-route-nand3-folded``, a listed miss since V1 made it harder to
+       route at all.
+   * - V7
+     - Beside a tap in flipped rows, a cell with p diffusion 0.115 um from its
+       side gave pSD.b in the kit's deck: its implant reached into the tap,
+       whose pSD stops short of the n tie, and left a 0.18 um gap across the
+       VDD rail.
+     - medium
+     - p diffusion keeps pSD.c from the sides of every cell.
+     - ``gen-psd-margin``, and a KLayout run of taps and all three logic
+       cells in normal and flipped rows with no violation.
+   * - V8
+     - 160 of 301 n widths from 1.00 to 4.00 um failed to fold on the 5 nm
+       grid (1.60 um in three, for example), which would stop the keeper
+       sweep.
+     - medium
+     - Fingers are as equal as the grid allows.
+     - ``gen-fold-uneven`` and ``gen-fold-off-grid``.
+   * - V9
+     - A keeper 0.15 um wide cannot be drawn, since a contact needs 0.30 um of
+       diffusion.
+     - low
+     - Not fixed yet. Diffusion under a contact should widen for a narrow
+       finger.
+     - ``gen-route-narrow``, a listed miss, and
+       ``cell:camux_sspdmux8_1:narrow_keeper`` in ``signoff/pending``.
+   * - V10
+     - Metal2 between two of the block's Metal2 tracks closes both; in
+       ``camux_ebufn_2`` five of ten tracks over the cell were closed.
+     - low
+     - Not fixed yet. Internal Metal2 should keep to the tracks, or count as
+       two in the router.
+     - ``block:readport:metal2_tracks`` in ``signoff/pending``.
+   * - V11
+     - The generator document named ``gen_nand6`` as a listed miss, but no
+       test routed it.
+     - low
+     - ``gen-route-twelve`` routes it and is listed in ``tests/misses.txt``.
+     - ``gen-route-twelve``.
 
 For R4, the rail reasoning in the Template section of the camuxgen
 architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader

@@ -11,7 +11,8 @@ does today for ``camux_inv_1``, ``camux_mux2_1`` and ``camux_ebufn_2``.
 Folding
 -------
 
-A device wider than its band is split into equal fingers on the 5 nm grid.
+A device wider than its band is split into fingers on the 5 nm grid, as
+equal as the grid allows (1.60 um in three gives 0.535, 0.535 and 0.53 um).
 The limits are derived from the rules, not typed: an n finger must end
 Cnt.e below a gate contact on track 3 (y = 1.26 um) and a p finger Cnt.e
 above one on track 4 (y = 1.68 um). With the kit's values that gives 0.77 um
@@ -42,7 +43,9 @@ twelve-column NAND6 with every device folded orders in 18,122 steps.
 
 Placements are scored by whole sites first and then by the span of each
 gate net's columns, since a long gate net crowds the channel. The best three
-go to the router in turn.
+go to the router in turn. Metal2 runs only up and down, so every net that
+crosses a cut between two columns needs a Metal1 track there; a placement
+with more than seven nets across one cut is dropped before routing.
 
 Columns, slots and contacts
 ---------------------------
@@ -52,7 +55,11 @@ needs there: 0.38 um for a shared contact (Cnt.f, Cnt.a, Cnt.f), 0.89 um
 for a break with a contact on each side, and 0.35 um where the diffusion is
 shared without a contact, which is Gat.b plus the overhang of a gate
 contact pad on each side (review U4). A slot whose diffusion pieces still
-come within Act.b of each other is widened until they do not.
+come within Act.b of each other is widened until they do not. At the sides
+of the cell, p diffusion keeps pSD.c (0.18 um) from the edge, so that its
+implant stays inside the cell; a tap's pSD stops short of its n tie, and an
+implant reaching into the tap left a pSD.b gap across the rail of a flipped
+row (review V7).
 
 A diffusion net gets contacts unless it is a series node met once between
 exactly two fingers, where it stays shared diffusion with no contact. A
@@ -81,16 +88,21 @@ and M2.b between Metal2 columns. Contacts are fixed to their nets.
 
 Each signal pin first reserves two Metal2 track crossings, a pair along a
 Metal1 track or a pair of tracks on one Metal2 column, chosen near the pin's
-terminals and away from the channel and from other nets' terminals. A pair
-is taken only if every net can still reach all of its terminals around the
-fixed nodes. The nets are then routed by negotiated congestion, in the
+terminals and away from the channel and from other nets' terminals. The
+Metal1, the via and the Metal2 at both crossings are held for the pin, so
+that no other net's Metal2 keeps the block's router from dropping a via
+there (review V1). A pair is taken only if every net can still reach all of
+its terminals around the fixed nodes. The nets are then routed by negotiated congestion, in the
 manner of PathFinder: every net is routed alone by Dijkstra from its tree
 to its nearest terminal, nodes that two nets want get dearer each round,
 and the rounds stop when no node is shared, or after 30. A failed round
-moves the reservation of the pin nearest the failing nets, up to three
-times, and a cell that does not route at its least width is tried one and
-two sites wider, with the extra width spread over its inner slots. A cell
-that still does not route fails the build and names its nets.
+moves the reservation of the pin nearest the failing nets, up to six times.
+A cell that does not route at its least width is tried one and two sites
+wider, with the extra width spread over its inner slots in 10 nm steps. A
+cell that still does not route fails the build and names its nets.
+
+Two vias of one net on one track closer than Via1 spacing are drawn as one,
+with a Metal2 bar to the other's Metal2.
 
 Checks before writing
 ---------------------
@@ -99,8 +111,10 @@ Same-net pieces of Metal1 or Metal2 closer than their spacing are filled,
 and pieces under M1.d or M2.d grow along their longer side. Then the whole
 shape list is checked: every net is in one piece (contacts join the layers
 they sit between, and diffusion joins nothing), no two nets touch, and
-Metal1, Metal2 and poly keep their spacing between any two shapes that are
-not one piece. A cell that fails is never written. Magic's own full DRC
+Metal1, Metal2, poly and Via1 keep their spacing between any two shapes that
+are not one piece. A placement or width whose drawing fails any of these is
+dropped and the next is tried, and a cell that fails them all is never
+written. Magic's own full DRC
 then runs on the painted cell, leaving out only the latch-up rules, which
 depend on the row.
 
@@ -116,6 +130,11 @@ Limits today
 ------------
 
 The router fails on dense cells whose folded series stacks need a strap
-for every node. ``gen_nand6`` (six inputs, every device folded in two) does
-not route within two extra sites, which is listed in ``tests/misses.txt``.
-The SSPD multiplexer's net classes are read but do not steer the order yet.
+for every node: ``gen_nand6`` puts eleven nets across one cut, and
+``gen_nand3_folded`` does not route within two extra sites. A finger
+narrower than a contact and its enclosure (0.30 um) cannot be drawn. All
+three are listed in ``tests/misses.txt``. Metal2 inside a cell is not kept
+to the block's Metal2 tracks, so a wire between two tracks closes both. The
+SSPD multiplexer's net classes are read but do not steer the order yet, and
+with seven Metal1 tracks its pull-down chain and pulse generator do not
+route as one row (review V2 and V3).

@@ -393,7 +393,7 @@ proc draw::Diffusion {columns bands contacts gates} {
             # Act.c where it is the taller, and stays Gat.d off the next gate
             if {[dict get $left_slot kind] eq "shared" && [dict get [lindex $columns [expr {$c - 1}]] $band] ne ""} {
                 set slot [expr {$gate - [lindex $gates [expr {$c - 1}]] - [Length [lindex $columns [expr {$c - 1}]]]}]
-                set x0 [expr {$gate - min(max($slot / 2 / 5 * 5, [R Act.c]), $slot - [R Gat.d])}]
+                set x0 [expr {$gate - min(max($slot - $slot / 2 / 5 * 5, [R Act.c]), $slot - [R Gat.d])}]
             } elseif {[dict get $left_slot kind] eq "shared"} {
                 set x0 [expr {$gate - $reach}]
             } else {
@@ -1334,12 +1334,19 @@ proc draw::check {cell ports} {
     }
 }
 
+# Labels on each pin's first crossing; the crossings of every pin are kept
+# as {x y} points for the tests
 proc draw::pin_labels {cell ports crossings} {
+    variable points {}
     foreach port $ports {
         if {$port in {VDD VSS}} continue
         set nodes [lindex [dict get $crossings $port] 0]
         lassign $route::node([lindex $nodes 0]) - x - y
         label $port $x $y
+        foreach name [list [lindex $nodes 0] [lindex $nodes end]] {
+            lassign $route::node($name) - x - y
+            dict lappend points $port [list $x $y]
+        }
     }
 }
 

@@ -77,8 +77,12 @@ proc breaks {columns} {
 }
 
 proc cell {name} {
-    global cases
-    set cell [netlist::read [file join $cases $name.spice]]
+    global cases root
+    set path [file join $cases $name.spice]
+    if {![file exists $path]} {
+        set path [file join $root cells $name.spice]
+    }
+    set cell [netlist::read $path]
     set width [draw::logic [dict get $cell name] [dict get $cell devices] [dict get $cell ports]]
     return [list $width [dict get $cell ports]]
 }
@@ -167,6 +171,18 @@ test gen-route-crowded {the folded NAND6 fails at once on its crowded middle cut
     cell gen_nand6
 } -returnCodes error -match glob -result {gen_nand6: 11 nets cross the cut after column *, more than the 7 Metal1 tracks}
 
+test gen-route-einvn {a three-state inverter, whose first placement left a pin under M1.d, routes} -body {
+    lindex [cell gen_einvn] 0
+} -result 2880
+
+test gen-route-nand3-folded {a three-input NAND with folded n devices routes} -body {
+    lindex [cell gen_nand3_folded] 0
+} -match glob -result {*}
+
+test gen-route-narrow {a keeper 0.15 um wide is drawn} -body {
+    lindex [cell gen_keeper_narrow] 0
+} -match glob -result {*}
+
 test gen-route-unroutable {a netlist that cannot be routed fails with its nets' names} -setup {
     set saved [list $draw::widening $draw::tries]
     set draw::widening 0
@@ -223,6 +239,56 @@ test gen-psd-margin {p diffusion keeps pSD.c from both sides of the cell} -body 
     }
     set found
 } -result {1 1 1}
+
+# A block-level Via1 on each pin crossing, with its Metal1 pad and its
+# Metal2 pad each turned whichever way fits, keeps the spacing to every
+# other net's metal
+proc pad_clear {layer x y dx dy pin} {
+    set space [expr {$layer eq "m1" ? [draw::R M1.b] : [draw::R M2.b]}]
+    foreach item [lsearch -all -inline -index 0 -exact $draw::shapes $layer] {
+        lassign $item - x0 y0 x1 y1 net
+        if {$net eq $pin} continue
+        if {[draw::distance [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}] $x0 $y0 $x1 $y1] < $space} {
+            return 0
+        }
+    }
+    return 1
+}
+
+test gen-pin-access {every pin crossing takes a Via1 of the block's router} -body {
+    set long [expr {[draw::R V1.a] / 2 + [draw::R V1.c1]}]
+    set short [expr {[draw::R V1.a] / 2 + [draw::R V1.c]}]
+    set blocked {}
+    foreach name {gen_nand2 gen_nor2 gen_einvn camux_mux2_1} {
+        cell $name
+        dict for {pin points} $draw::points {
+            foreach point $points {
+                lassign $point x y
+                foreach layer {m1 m2} {
+                    if {![pad_clear $layer $x $y $long $short $pin] && ![pad_clear $layer $x $y $short $long $pin]} {
+                        lappend blocked "$name $pin $x $y $layer"
+                    }
+                }
+            }
+        }
+    }
+    set blocked
+} -result {}
+
+test gen-spread {a slot widened by an odd 5 nm step keeps its shared diffusion whole} -body {
+    set cell [netlist::read [file join $cases gen_series2.spice]]
+    set columns [lindex [place::order [dict get $cell devices] [list draw::placement_width [dict get $cell ports]]] 0]
+    set spread 195
+    set narrow [draw::geometry $columns [dict get $cell ports]]
+    set wide [draw::geometry $columns [dict get $cell ports] $spread]
+    # the one inner slot is shared in both bands, so each band is one piece
+    set pieces {}
+    foreach band {n p} {
+        set mine [lsort -integer -index 1 [lsearch -all -inline -index 0 -exact [dict get $wide pieces] $band]]
+        lappend pieces [expr {[lindex $mine 0 2] >= [lindex $mine 1 1]}]
+    }
+    list [expr {[dict get $wide right] - [dict get $narrow right]}] $pieces
+} -result {195 {1 1}}
 
 test gen-long-channel {a long channel is drawn as long as the schematic asks} -body {
     cell gen_long
