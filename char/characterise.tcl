@@ -15,11 +15,8 @@ namespace eval char {
     # The first wait after an edge is 200 ps, two ramps and this resistance times the load,
     # over the drive. It only has to be long enough most of the time, since a short wait is doubled.
     variable wait_ohms 40e3
-    # A three-state output is timed as it is released against a pull of this resistance, over the
-    # drive, to the other rail. Against it the ebufn_2 driver holds its output within 5% of the
-    # rail at ss.
-    variable pull_ohms 100e3
     # A floating output held at a rail draws leakage only, so more than this means it is driven.
+    # An enabled output must drive more than this into its hold at VDD/2 to be timed as it is disabled.
     variable most_floating_amperes 1e-6
     # Side states per pin and leakage states per cell are capped, and spread evenly over all states.
     variable most_side_states 8
@@ -158,7 +155,7 @@ proc char::senses {item} {
 # three-state output.
 proc char::plan {cell entry options corner command} {
     variable wait_ohms
-    variable pull_ohms
+    variable most_floating_amperes
     variable capacitance_slew
     variable most_side_states
     variable most_leakage_states
@@ -228,7 +225,7 @@ proc char::plan {cell entry options corner command} {
                     set deck [char::decks::table $table $corner [Models] $command]
                 } else {
                     dict set table enable $enable
-                    dict set table pull [format %g [expr {$pull_ohms / $drive}]]
+                    dict set table driven $most_floating_amperes
                     set deck [char::decks::three_state $table $corner [Models] $command]
                 }
                 lappend tables [dict create name $name folder [file join $work $name] table $table deck $deck]
@@ -635,7 +632,7 @@ proc char::main {arguments} {
     set loads [dict get $options -loads]
     set out [dict get $options -out]
     char::liberty::write $out [dict create name $name command $command \
-        corner $corner slews $slews loads $loads cells $data]
+        corner $corner slews $slews loads $loads released $char::decks::released_share cells $data]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts "wrote $out: [llength $cells] cells, [llength $jobs] ngspice runs on [dict get $options -jobs] workers, [format %.1f $seconds] s"
 }

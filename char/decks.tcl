@@ -6,14 +6,18 @@ namespace eval char::decks {
     # An output that has not settled after this many doublings of the wait fails the run.
     variable tries 5
     variable settle_share 0.01
-    # A three-state output is held at the other rail through this conductance until just before it is
-    # enabled. A floating output in the leakage run is held through the first resistance, and a
-    # driven one is left free behind the second.
+    # A three-state output is held at the other rail through the first conductance until just before
+    # it is enabled, and at VDD/2 through the second while it is disabled for its delay. The second
+    # is 0.1 ohm, so a driver moves the output by under 0.1 mV and the hold acts as an ideal source.
+    # At 1000 S ngspice stalls on camux_ebufn_2 at ss.
+    # A floating output in the leakage run is held through the first resistance, and a driven one
+    # is left free behind the second.
     variable hold_siemens 1e-3
+    variable mid_siemens 10
     variable hold_ohms 1
     variable open_ohms 1e15
-    # Disable delay ends where the output has moved this share of the supply away from where the
-    # driver held it against the pull.
+    # Disable delay ends where the current that the output drives into its hold at VDD/2 has fallen
+    # to this share of its enabled value.
     variable released_share 0.1
 }
 
@@ -187,18 +191,21 @@ proc char::decks::three_state_columns {outputs} {
 }
 
 # table: as for a table deck, but outputs maps each three-state output to the level that the pin
-# drives it to, enable is the pin level that drives them, and pull (ohm) times the disable.
+# drives it to, enable is the pin level that drives them, and driven (A) is the least current that
+# an enabled output must drive into its hold at VDD/2.
 #
 # Each point makes four edges of the pin. The first enables the outputs from the other rail, where
 # a hold has kept them until 1 ps before, and gives enable delay, slew and energy. The second
 # disables them with nothing but the load on them, for the disable energy. The third enables them
-# again, the pull to the other rail is then connected, and the fourth disables them against it.
-# Disable delay runs from the pin's 50% to where the output has moved released_share of the supply
-# from the level it held, as tPHZ and tPLZ are measured into a resistive load in logic data sheets.
+# again, and the hold then pins them at VDD/2. The fourth disables them. Disable delay runs from
+# the pin's 50% until the current that an output drives into the hold (sourced for a 1, sunk for
+# a 0) has fallen to released_share of its value just before the edge. That is the time the driver
+# takes to let go of the net, so the load barely changes it.
 proc char::decks::three_state {table corner models command} {
     variable tries
     variable settle_share
     variable hold_siemens
+    variable mid_siemens
     variable released_share
     dict with table {}
     set vdd [dict get $corner vdd]
@@ -207,18 +214,21 @@ proc char::decks::three_state {table corner models command} {
     set on [expr {$enable * $vdd}]
     set off [expr {(1 - $enable) * $vdd}]
     lappend lines "vin_$in $in 0 pwl(0 $off 1 $off)"
+    set half [expr {$vdd / 2.0}]
     dict for {output level} $outputs {
         set out [node $output]
+        set other [expr {(1 - $level) * $vdd}]
         lappend lines "cload_$out $out 0 1f" "vfix_$out fix_$out 0 pwl(0 $hold_siemens 1 $hold_siemens)"
-        lappend lines "bfix_$out $out 0 i=v(fix_$out)*(v($out)-[expr {(1 - $level) * $vdd}])"
+        lappend lines "vaim_$out aim_$out 0 pwl(0 $other 1 $other)"
+        lappend lines "bfix_$out $out drive_$out i=v(fix_$out)*(v($out)-v(aim_$out))"
+
+        # The sense source is turned so that the current of the driven level is positive.
+        lappend lines "vdrive_$out [expr {$level ? "drive_$out 0" : "0 drive_$out"}] 0"
     }
 
     lappend lines .control {*}[Sweep $slews $loads]
-    set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
-    set moved [expr {$released_share * $vdd}]
-    set pull_siemens [expr {1.0 / $pull}]
     set supply [power_source $ports]
     lappend lines {*}[Loops $slews $loads $resistance]
     lappend lines "let ta = 20p" "let tb = ta + ramp + wait" "let tc = tb + ramp + wait" "let td = tc + ramp + wait" \
@@ -227,9 +237,11 @@ proc char::decks::three_state {table corner models command} {
         "let free = ta - 1p" "let joined = tc2 + 5p" "let tmax = ramp / 10"
     lappend lines "if tmax gt 20p" "let tmax = 20p" "end"
     lappend lines "alter @vin_$in\[pwl\] = \[ 0 $off \$&ta $off \$&ta2 $on \$&tb $on \$&tb2 $off \$&tc $off \$&tc2 $on \$&td $on \$&td2 $off \]"
-    foreach output [dict keys $outputs] {
+    dict for {output level} $outputs {
         set out [node $output]
-        lappend lines "alter @vfix_$out\[pwl\] = \[ 0 $hold_siemens 1e-11 $hold_siemens \$&free 0 \$&tc2 0 \$&joined $pull_siemens \]"
+        set other [expr {(1 - $level) * $vdd}]
+        lappend lines "alter @vfix_$out\[pwl\] = \[ 0 $hold_siemens 1e-11 $hold_siemens \$&free 0 \$&tc2 0 \$&joined $mid_siemens \]"
+        lappend lines "alter @vaim_$out\[pwl\] = \[ 0 $other \$&tc2 $other \$&joined $half \]"
         lappend lines "alter cload_$out = \$&load"
     }
     lappend lines "let tstop = 1.001 * tend + 1p" "tran 0.1p \$&tstop 0 \$&tmax"
@@ -237,14 +249,25 @@ proc char::decks::three_state {table corner models command} {
     set tolerance [expr {$settle_share * $vdd}]
     dict for {output level} $outputs {
         set out [node $output]
-        lappend lines "meas tran at_b_$out find v($out) at=\$&tb" "meas tran held_$out find v($out) at=\$&td" \
-            "meas tran at_end_$out find v($out) at=\$&tend"
+        lappend lines "meas tran at_b_$out find v($out) at=\$&tb" "meas tran held_$out find i(vdrive_$out) at=\$&td" \
+            "meas tran left_$out find i(vdrive_$out) at=\$&tend" "let released_$out = $released_share * held_$out"
         lappend lines "if abs(at_b_$out - [expr {$level * $vdd}]) gt $tolerance" "let settled = 0" "end"
-        lappend lines "if abs(at_end_$out - held_$out) lt [expr {$moved + $tolerance}]" "let settled = 0" "end"
+        lappend lines "if left_$out gt released_$out" "let settled = 0" "end"
     }
     lappend lines "let tries = tries + 1"
     lappend lines "if (settled eq 0) and (tries lt $tries)" "let wait = 2 * wait" "destroy all" "end"
     lappend lines "end"
+
+    # An output that drives no more than the floor while enabled, or that still drives more than
+    # released_share at the end, gets an error line in the log, which fails the run.
+    set point "slew \$&slew s, load \$&load F"
+    dict for {output level} $outputs {
+        set out [node $output]
+        lappend lines "if held_$out le $driven" "echo \"Error: $out drives \$&held_$out A into its hold at $half V\
+            while enabled, no more than the $driven A of a floating output ($point)\"" "end"
+        lappend lines "if left_$out gt released_$out" "echo \"Error: $out still drives \$&left_$out A into its hold at\
+            $half V at the end of the run, more than $released_share of the \$&held_$out A it drove while enabled ($point)\"" "end"
+    }
 
     # enable delay and slew after ta, disable delay after td
     set echoed {$&i $&j $&tries $&settled}
@@ -257,14 +280,10 @@ proc char::decks::three_state {table corner models command} {
         lappend lines "meas tran e$index trig v($in) val=$half td=\$&ta $enabling=1 targ v($out) val=$half td=\$&ta $goes=1"
         if {$goes eq "rise"} {
             lappend lines "meas tran s$index trig v($out) val=$low td=\$&ta rise=1 targ v($out) val=$high td=\$&ta rise=1"
-            lappend lines "let released = held_$out - $moved"
-            set leaves fall
         } else {
             lappend lines "meas tran s$index trig v($out) val=$high td=\$&ta fall=1 targ v($out) val=$low td=\$&ta fall=1"
-            lappend lines "let released = held_$out + $moved"
-            set leaves rise
         }
-        lappend lines "meas tran x$index trig v($in) val=$half td=\$&td $disabling=1 targ v($out) val=\$&released td=\$&td $leaves=1"
+        lappend lines "meas tran x$index trig v($in) val=$half td=\$&td $disabling=1 targ i(vdrive_$out) val=\$&released_$out td=\$&td fall=1"
         append echoed " \$&e$index \$&s$index \$&x$index"
         incr index
     }

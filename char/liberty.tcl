@@ -23,14 +23,17 @@ proc char::liberty::table {indent kind template slews loads rows} {
     return $lines
 }
 
-# library: dict with name, command, corner, slews, loads, cells (dict of cell name and its data)
+# library: dict with name, command, corner, slews, loads, released (the share of its enabled current
+# at which a disabled output counts as let go), cells (dict of cell name and its data)
 proc char::liberty::write {path library} {
     dict with library {}
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     set lines [list "/* Made by: $command */"]
     lappend lines "library ($name) \{"
-    lappend lines "  comment : \"camux, characterised with ngspice at process [dict get $corner process], [number $vdd] V, [number $temp] C\";"
+    lappend lines "  comment : \"camux, characterised with ngspice at process [dict get $corner process], [number $vdd] V,\
+        [number $temp] C. A three_state_disable delay runs from the enable pin's 50% until the current that\
+        the output drives into a hold at VDD/2 has fallen to [number [expr {100 * $released}]]% of its enabled value.\";"
     lappend lines "  delay_model : table_lookup;"
     lappend lines "  time_unit : \"1ns\";"
     lappend lines "  voltage_unit : \"1V\";"

@@ -28,9 +28,9 @@ MACRO camux_ebufn_2
       LAYER Metal1 ;
         RECT 0.640 0.760 1.760 0.920 ;
         RECT 0.640 0.920 0.800 1.180 ;
-        RECT 1.600 0.920 1.760 1.180 ;
         RECT 0.500 1.180 0.800 1.340 ;
-        RECT 1.600 1.180 2.290 1.340 ;
+        RECT 0.640 1.340 0.800 1.600 ;
+        RECT 0.640 1.600 1.780 1.760 ;
     END
   END TE_B
   PIN Z
@@ -38,16 +38,16 @@ MACRO camux_ebufn_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.760 0.315 2.050 0.340 ;
-        RECT 1.760 0.340 3.005 0.500 ;
-        RECT 1.760 0.500 2.050 0.525 ;
+        RECT 2.015 0.315 2.305 0.340 ;
+        RECT 2.015 0.340 3.005 0.500 ;
+        RECT 2.015 0.500 2.305 0.525 ;
         RECT 2.845 0.500 3.005 0.705 ;
         RECT 2.795 0.705 3.055 0.920 ;
         RECT 1.775 2.385 2.035 2.415 ;
-        RECT 1.760 2.415 2.050 2.625 ;
-        RECT 1.775 2.625 2.035 2.715 ;
+        RECT 1.775 2.415 2.305 2.625 ;
+        RECT 1.775 2.625 2.035 2.655 ;
       LAYER Metal2 ;
-        RECT 1.805 0.270 2.005 2.670 ;
+        RECT 2.060 0.270 2.260 2.670 ;
     END
   END Z
   PIN VDD
@@ -85,31 +85,25 @@ MACRO camux_ebufn_2
       RECT 3.580 0.760 4.640 0.920 ;
       RECT 3.580 0.920 3.740 1.180 ;
       RECT 4.480 0.920 4.640 2.020 ;
-      RECT 0.985 1.155 1.415 1.365 ;
-      RECT 3.040 1.180 3.790 1.340 ;
-      RECT 3.040 1.340 3.200 2.020 ;
-      RECT 0.230 1.575 0.520 1.600 ;
-      RECT 0.230 1.600 2.800 1.760 ;
-      RECT 0.230 1.760 0.520 1.785 ;
-      RECT 1.055 1.995 1.345 2.020 ;
-      RECT 1.055 2.020 3.200 2.180 ;
+      RECT 1.010 1.180 3.790 1.340 ;
+      RECT 2.540 1.600 2.800 1.760 ;
+      RECT 2.590 1.760 2.750 2.020 ;
+      RECT 0.805 2.020 2.750 2.180 ;
       RECT 4.345 2.020 4.640 2.180 ;
-      RECT 1.055 2.180 1.345 2.205 ;
-      RECT 4.345 2.180 4.505 2.520 ;
-      RECT 0.230 2.415 0.520 2.625 ;
-      RECT 4.295 2.520 4.555 3.020 ;
-      RECT 0.245 2.625 0.505 3.020 ;
+      RECT 0.805 2.180 0.965 2.440 ;
+      RECT 4.345 2.180 4.505 2.385 ;
+      RECT 4.295 2.385 4.555 2.655 ;
+      RECT 0.230 2.415 0.520 2.440 ;
+      RECT 0.230 2.440 0.965 2.600 ;
+      RECT 0.230 2.600 0.520 2.625 ;
+      RECT 0.245 2.625 0.505 2.655 ;
     LAYER Via1 ;
       RECT 0.275 0.320 0.475 0.520 ;
-      RECT 1.805 0.320 2.005 0.520 ;
-      RECT 1.100 1.160 1.300 1.360 ;
-      RECT 0.275 1.580 0.475 1.780 ;
-      RECT 1.100 2.000 1.300 2.200 ;
+      RECT 2.060 0.320 2.260 0.520 ;
       RECT 0.275 2.420 0.475 2.620 ;
-      RECT 1.805 2.420 2.005 2.620 ;
+      RECT 2.060 2.420 2.260 2.620 ;
     LAYER Metal2 ;
       RECT 0.275 0.270 0.475 2.670 ;
-      RECT 1.100 1.110 1.300 2.250 ;
   END
 END camux_ebufn_2
 

@@ -372,7 +372,21 @@ test char-fail-7.0 {a floating output that the cell feeds just past the limit fa
 
 test char-fail-7.1 {an output that is never released fails} -body {
     characterise held char_held_1 -slews 0.05 -loads 0.005
-} -returnCodes error -match glob -result {*a measurement failed in *char_held_1*ngspice.log*x0*}
+} -returnCodes error -match glob -result {*char_held_1*ngspice.log: Error: z still drives 2.7* A into its hold at 0.6 V at the end of the run, more than 0.1 of the 2.7* A it drove while enabled (slew 5E-11 s, load 5E-15 F)*}
+
+# A resistor from Z to VDD leaves a disabled Z that was driving 1 with a share of its current.
+test char-fail-7.2 {an output left with 10.9% of its enabled current fails} -body {
+    characterise clinging char_clinging_1 -slews 0.05 -loads 0.005
+} -returnCodes error -match glob -result {*char_clinging_1*ngspice.log: Error: z still drives 3.3* A into its hold at 0.6 V at the end of the run, more than 0.1 of the 3.06* A it drove while enabled*}
+
+# The resistor feeds the floating Z too, so the run goes on to fail on its leakage.
+test char-fail-7.3 {an output left with 9.1% of its enabled current passes, and fails only on its leakage} -body {
+    characterise releasing char_releasing_1 -slews 0.05 -loads 0.005
+} -returnCodes error -match glob -result {*char_releasing_1: in state !A&!EN Z should float, yet held at 0.0 V it takes 5.4*e-06 A*}
+
+test char-fail-7.4 {an output that drives no more than 1 uA into its hold while enabled fails} -body {
+    characterise weak char_weak_1 -slews 0.05 -loads 0.001
+} -returnCodes error -match glob -result {*char_weak_1*ngspice.log: Error: z drives 9.7* A into its hold at 0.6 V while enabled, no more than the 1e-6 A of a floating output (slew 5E-11 s, load 1E-15 F)*}
 
 # Verilog of three-state and conditional arcs
 set tristateLib [file join $cases char_tristate.lib]
@@ -509,6 +523,58 @@ test char-enable-1.0 {enable delays agree with a plain transient from the other 
         [expr {abs($rise - $plainRise) < 0.03 * $plainRise}] \
         [expr {abs($fall - $plainFall) < 0.03 * $plainFall}]
 } -result {1 1 1}
+
+# Z is held at 0.6 V by a source while EN falls with an 83.3 ps edge, and its disable delay runs from
+# EN at 50% until the source's current has fallen to 10% of its enabled mean. Z at 1 lets go only
+# after the EN inverter turns the narrow pull-up off, so 1Z is over 1.5 times 0Z and a swap fails.
+set einvDisable [plainDeck einv_disable "[plainHeader char_einv_1]
+vsupply supply 0 1.2
+ven en 0 pwl(0 1.2 1n 1.2 1.083333n 0)
+x1 0 en z1 supply 0 char_einv_1
+vz1 z1 0 0.6
+c1 z1 0 20f
+x2 supply en z2 supply 0 char_einv_1
+vz2 z2 0 0.6
+c2 z2 0 20f
+.control
+tran 0.1p 2n
+meas tran sourced avg i(vz1) from=0.5n to=0.95n
+meas tran sunk avg i(vz2) from=0.5n to=0.95n
+let sourced_end = 0.1 * sourced
+let sunk_end = 0.1 * sunk
+meas tran disable_one trig v(en) val=0.6 fall=1 targ i(vz1) val=\$&sourced_end fall=1
+meas tran disable_zero trig v(en) val=0.6 fall=1 targ i(vz2) val=\$&sunk_end rise=1
+.endc
+.end"]
+
+# Liberty's 0Z is the disable arc's cell_rise, and 1Z its cell_fall.
+test char-disable-1.0 {disable delays agree with a plain transient into a source at mid-rail} -body {
+    set rise [arcEntry $einvLib char_einv_1 EN three_state_disable cell_rise 0 1]
+    set fall [arcEntry $einvLib char_einv_1 EN three_state_disable cell_fall 0 1]
+    set plainRise [lindex [plainValues $einvDisable disable_zero] 0]
+    set plainFall [lindex [plainValues $einvDisable disable_one] 0]
+    list [expr {$plainFall > 1.5 * $plainRise}] \
+        [expr {abs($rise - $plainRise) < 0.03 * $plainRise}] \
+        [expr {abs($fall - $plainFall) < 0.03 * $plainFall}]
+} -result {1 1 1}
+
+test char-disable-1.1 {a disable delay changes by under 1% from 5 fF to 20 fF} -body {
+    lmap kind {cell_rise cell_fall} {
+        set light [arcEntry $einvLib char_einv_1 EN three_state_disable $kind 0 0]
+        set heavy [arcEntry $einvLib char_einv_1 EN three_state_disable $kind 0 1]
+        expr {abs($heavy - $light) < 0.01 * $light}
+    }
+} -result {1 1}
+
+# The 580 kohm in series leaves char_firm_1 with 1.01 uA and more into the hold.
+test char-disable-1.2 {an output that drives just over 1 uA into its hold while enabled is timed} -body {
+    set lib [characterise firm char_firm_1 -slews 0.05 -loads 0.001]
+    lmap kind {cell_rise cell_fall} {expr {[arcEntry $lib char_firm_1 EN three_state_disable $kind 0 0] > 0}}
+} -result {1 1}
+
+test char-disable-1.3 {the library comment states how a disable delay is measured} -body {
+    lindex [char::liberty::attribute [char::liberty::read $einvLib] comment] 0
+} -match glob -result {*A three_state_disable delay runs from the enable pin's 50% until the current that the output drives into a hold at VDD/2 has fallen to 10% of its enabled value.}
 
 # With the driver off, the small-signal capacitance of Z at 1 GHz, averaged over 0 to 1.2 V, is its
 # charge over the swing. The same deck holds Z at each rail with A and EN low.

@@ -11,8 +11,8 @@ module camux_mux2_1 (A0, A1, S, X);
 
     // the slowest cell_rise and cell_fall of each pin's arcs in camux_tt_1p20V_25C at input slew 0.04 ns (index_1 entry 2), load 0.01 pF (index_2 entry 3)
     specify
-        (A0 => X) = (0.11968, 0.142146);
-        (A1 => X) = (0.116067, 0.140191);
-        (S => X) = (0.177582, 0.197433);
+        (A0 => X) = (0.10851, 0.132401);
+        (A1 => X) = (0.105202, 0.128546);
+        (S => X) = (0.156854, 0.177158);
     endspecify
 endmodule

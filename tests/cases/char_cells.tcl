@@ -45,6 +45,34 @@ set library {
         function {Z "!A"}
         three_state {Z "!EN"}
     }
+    char_clinging_1 {
+        kind logic
+        inputs {A EN}
+        tristate {Z}
+        function {Z "!A"}
+        three_state {Z "!EN"}
+    }
+    char_releasing_1 {
+        kind logic
+        inputs {A EN}
+        tristate {Z}
+        function {Z "!A"}
+        three_state {Z "!EN"}
+    }
+    char_weak_1 {
+        kind logic
+        inputs {A EN}
+        tristate {Z}
+        function {Z "!A"}
+        three_state {Z "!EN"}
+    }
+    char_firm_1 {
+        kind logic
+        inputs {A EN}
+        tristate {Z}
+        function {Z "!A"}
+        three_state {Z "!EN"}
+    }
     char_xor2_1 {
         kind logic
         inputs {A B}

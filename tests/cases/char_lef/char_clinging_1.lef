@@ -1,0 +1,6 @@
+VERSION 5.8 ;
+MACRO char_clinging_1
+  CLASS CORE ;
+  SIZE 2.880 BY 3.360 ;
+END char_clinging_1
+END LIBRARY
