@@ -234,7 +234,8 @@ kit's KLayout deck or in OpenROAD.
        for the two trial SSPD netlists.
      - medium
      - The cut count drops a hopeless placement before routing. A failing
-       route of a cell that passes it still takes up to about 90 s.
+       route of a cell that passes it still takes about 150 s
+       (``gen_nand3_folded``).
      - ``gen-route-crowded`` fails in under a second; times in the budget.
    * - V5
      - A cell that routed could still fail in the Metal1 area fill (a

@@ -96,7 +96,7 @@ its terminals around the fixed nodes. The nets are then routed by negotiated con
 manner of PathFinder: every net is routed alone by Dijkstra from its tree
 to its nearest terminal, nodes that two nets want get dearer each round,
 and the rounds stop when no node is shared, or after 30. A failed round
-moves the reservation of the pin nearest the failing nets, up to six times.
+moves the reservation of the pin nearest the failing nets, up to twelve times.
 A cell that does not route at its least width is tried one and two sites
 wider, with the extra width spread over its inner slots in 10 nm steps. A
 cell that still does not route fails the build and names its nets.

@@ -19,7 +19,7 @@ namespace eval draw {
     variable widening 2
     variable tries 3
     # choices of pin crossings tried for one placement and width
-    variable attempts 6
+    variable attempts 12
 }
 
 proc draw::nm {um} {

@@ -15,10 +15,16 @@ MACRO camux_ebufn_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.835 1.600 4.300 1.760 ;
-        RECT 3.835 1.760 3.995 2.020 ;
-        RECT 3.520 2.020 3.995 2.180 ;
-        RECT 3.520 2.180 3.680 2.600 ;
+        RECT 0.575 0.735 0.865 0.760 ;
+        RECT 0.550 0.760 0.865 0.945 ;
+        RECT 0.550 0.945 0.710 1.180 ;
+        RECT 0.500 1.180 0.760 1.340 ;
+        RECT 0.575 1.995 0.865 2.020 ;
+        RECT 0.575 2.020 1.280 2.180 ;
+        RECT 0.575 2.180 0.865 2.205 ;
+        RECT 1.120 2.180 1.280 2.600 ;
+      LAYER Metal2 ;
+        RECT 0.620 0.690 0.820 2.250 ;
     END
   END A
   PIN TE_B
@@ -26,11 +32,19 @@ MACRO camux_ebufn_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.640 0.760 1.760 0.920 ;
-        RECT 0.640 0.920 0.800 1.180 ;
-        RECT 0.500 1.180 0.800 1.340 ;
-        RECT 0.640 1.340 0.800 1.600 ;
-        RECT 0.640 1.600 1.780 1.760 ;
+        RECT 1.600 0.340 1.760 0.735 ;
+        RECT 1.535 0.735 1.825 0.760 ;
+        RECT 1.060 0.760 1.825 0.920 ;
+        RECT 1.060 0.920 1.220 1.180 ;
+        RECT 1.535 0.920 1.825 0.945 ;
+        RECT 1.010 1.180 1.270 1.340 ;
+        RECT 3.020 1.600 4.300 1.760 ;
+        RECT 3.070 1.760 3.230 2.020 ;
+        RECT 1.535 1.995 1.825 2.020 ;
+        RECT 1.535 2.020 3.230 2.180 ;
+        RECT 1.535 2.180 1.825 2.205 ;
+      LAYER Metal2 ;
+        RECT 1.580 0.690 1.780 2.250 ;
     END
   END TE_B
   PIN Z
@@ -38,16 +52,15 @@ MACRO camux_ebufn_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.015 0.315 2.305 0.340 ;
-        RECT 2.015 0.340 3.005 0.500 ;
-        RECT 2.015 0.500 2.305 0.525 ;
-        RECT 2.845 0.500 3.005 0.705 ;
-        RECT 2.795 0.705 3.055 0.920 ;
-        RECT 1.775 2.385 2.035 2.415 ;
-        RECT 1.775 2.415 2.305 2.625 ;
-        RECT 1.775 2.625 2.035 2.655 ;
+        RECT 2.080 0.340 2.720 0.500 ;
+        RECT 2.305 0.500 2.465 0.705 ;
+        RECT 2.255 0.705 2.515 0.735 ;
+        RECT 2.240 0.735 2.530 0.945 ;
+        RECT 2.255 2.385 2.515 2.415 ;
+        RECT 2.240 2.415 2.530 2.625 ;
+        RECT 2.255 2.625 2.515 2.715 ;
       LAYER Metal2 ;
-        RECT 2.060 0.270 2.260 2.670 ;
+        RECT 2.285 0.690 2.485 2.670 ;
     END
   END Z
   PIN VDD
@@ -57,9 +70,9 @@ MACRO camux_ebufn_2
     PORT
       LAYER Metal1 ;
         RECT 0.755 2.805 1.015 3.020 ;
-        RECT 3.785 2.805 4.045 3.020 ;
+        RECT 3.275 2.805 3.535 3.020 ;
         RECT 0.805 3.020 0.965 3.230 ;
-        RECT 3.835 3.020 3.995 3.230 ;
+        RECT 3.325 3.020 3.485 3.230 ;
         RECT 0.000 3.230 4.800 3.490 ;
     END
   END VDD
@@ -78,32 +91,28 @@ MACRO camux_ebufn_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.315 0.575 0.525 ;
+      RECT 0.160 0.340 0.505 0.555 ;
       RECT 4.295 0.340 4.555 0.555 ;
-      RECT 0.245 0.525 0.505 0.555 ;
+      RECT 0.160 0.555 0.320 1.600 ;
       RECT 4.345 0.555 4.505 0.760 ;
       RECT 3.580 0.760 4.640 0.920 ;
       RECT 3.580 0.920 3.740 1.180 ;
       RECT 4.480 0.920 4.640 2.020 ;
-      RECT 1.010 1.180 3.790 1.340 ;
-      RECT 2.540 1.600 2.800 1.760 ;
-      RECT 2.590 1.760 2.750 2.020 ;
-      RECT 0.805 2.020 2.750 2.180 ;
+      RECT 1.520 1.180 3.790 1.340 ;
+      RECT 0.160 1.600 2.260 1.760 ;
+      RECT 0.160 1.760 0.320 2.385 ;
       RECT 4.345 2.020 4.640 2.180 ;
-      RECT 0.805 2.180 0.965 2.440 ;
-      RECT 4.345 2.180 4.505 2.385 ;
-      RECT 4.295 2.385 4.555 2.655 ;
-      RECT 0.230 2.415 0.520 2.440 ;
-      RECT 0.230 2.440 0.965 2.600 ;
-      RECT 0.230 2.600 0.520 2.625 ;
-      RECT 0.245 2.625 0.505 2.655 ;
+      RECT 4.345 2.180 4.505 2.460 ;
+      RECT 0.160 2.385 0.505 2.600 ;
+      RECT 4.295 2.460 4.555 2.655 ;
+      RECT 0.245 2.600 0.505 2.655 ;
     LAYER Via1 ;
-      RECT 0.275 0.320 0.475 0.520 ;
-      RECT 2.060 0.320 2.260 0.520 ;
-      RECT 0.275 2.420 0.475 2.620 ;
-      RECT 2.060 2.420 2.260 2.620 ;
-    LAYER Metal2 ;
-      RECT 0.275 0.270 0.475 2.670 ;
+      RECT 0.620 0.740 0.820 0.940 ;
+      RECT 1.580 0.740 1.780 0.940 ;
+      RECT 2.285 0.740 2.485 0.940 ;
+      RECT 0.620 2.000 0.820 2.200 ;
+      RECT 1.580 2.000 1.780 2.200 ;
+      RECT 2.285 2.420 2.485 2.620 ;
   END
 END camux_ebufn_2
 

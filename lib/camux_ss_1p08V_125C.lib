@@ -602,22 +602,22 @@ library (camux_ss_1p08V_125C) {
   cell (camux_ebufn_2) {
     area : 16.128;
     /* netlist build/extracted/camux_ebufn_2.spice */
-    cell_leakage_power : 1010.18;
+    cell_leakage_power : 978.23;
     leakage_power () {
       when : "!A&!TE_B";
-      value : 1406.47;
+      value : 1119.47;
     }
     leakage_power () {
       when : "!A&TE_B";
-      value : 760.938;
+      value : 745.091;
     }
     leakage_power () {
       when : "A&!TE_B";
-      value : 691.958;
+      value : 723.52;
     }
     leakage_power () {
       when : "A&TE_B";
-      value : 1181.36;
+      value : 1324.84;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -631,18 +631,18 @@ library (camux_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00276881;
-      rise_capacitance : 0.002766;
-      fall_capacitance : 0.00277161;
+      capacitance : 0.00338614;
+      rise_capacitance : 0.00338564;
+      fall_capacitance : 0.00338665;
       max_transition : 1.28;
     }
     pin (TE_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00463079;
-      rise_capacitance : 0.00472548;
-      fall_capacitance : 0.0045361;
+      capacitance : 0.00587315;
+      rise_capacitance : 0.00567892;
+      fall_capacitance : 0.00606737;
       max_transition : 1.28;
     }
     pin (Z) {
@@ -651,9 +651,9 @@ library (camux_ss_1p08V_125C) {
       related_ground_pin : VSS;
       function : "A";
       three_state : "TE_B";
-      capacitance : 0.00287569;
-      rise_capacitance : 0.00287538;
-      fall_capacitance : 0.002876;
+      capacitance : 0.00491338;
+      rise_capacitance : 0.00506023;
+      fall_capacitance : 0.00476653;
       max_capacitance : 0.32;
       timing () {
         related_pin : "A";
@@ -663,52 +663,52 @@ library (camux_ss_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.118258, 0.153412, 0.210143, 0.302959, 0.487391, 0.855284, 1.59041", \
-            "0.127747, 0.162882, 0.219645, 0.312502, 0.496918, 0.864821, 1.59995", \
-            "0.145999, 0.18107, 0.23789, 0.330812, 0.51528, 0.883188, 1.61834", \
-            "0.182302, 0.217336, 0.274215, 0.36725, 0.551835, 0.919823, 1.65501", \
-            "0.241618, 0.277019, 0.3339, 0.426947, 0.611654, 0.979744, 1.71499", \
-            "0.325195, 0.362221, 0.419422, 0.512503, 0.697196, 1.06528, 1.80055", \
-            "0.437862, 0.479474, 0.538517, 0.631536, 0.816043, 1.1841, 1.91925" \
+            "0.0892512, 0.125921, 0.183121, 0.27594, 0.460161, 0.827816, 1.56274", \
+            "0.0987001, 0.13524, 0.192484, 0.285372, 0.46963, 0.837303, 1.57223", \
+            "0.116862, 0.153053, 0.210309, 0.303385, 0.48779, 0.855547, 1.59052", \
+            "0.15258, 0.188165, 0.245348, 0.338595, 0.523248, 0.891209, 1.6263", \
+            "0.208784, 0.245498, 0.302099, 0.39512, 0.579811, 0.94797, 1.68319", \
+            "0.286136, 0.327538, 0.383976, 0.476436, 0.660716, 1.02859, 1.7638", \
+            "0.38866, 0.439532, 0.499233, 0.59031, 0.773533, 1.14092, 1.8755" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0419284, 0.0853162, 0.160818, 0.287242, 0.540293, 1.04627, 2.05793", \
-            "0.0419174, 0.0854675, 0.160883, 0.287299, 0.540317, 1.04629, 2.05794", \
-            "0.0419071, 0.0854741, 0.160958, 0.287514, 0.540425, 1.04634, 2.05796", \
-            "0.0420108, 0.0855099, 0.161102, 0.287657, 0.540578, 1.04639, 2.05801", \
-            "0.0440057, 0.0863759, 0.161343, 0.287758, 0.540632, 1.04641, 2.05802", \
-            "0.0499862, 0.0900998, 0.162971, 0.288319, 0.540839, 1.04641, 2.05801", \
-            "0.0629332, 0.100583, 0.168648, 0.290393, 0.541582, 1.04685, 2.05809" \
+            "0.0323203, 0.0747337, 0.150199, 0.27656, 0.529354, 1.03494, 2.04612", \
+            "0.0323531, 0.0749285, 0.15028, 0.276603, 0.529385, 1.03496, 2.04613", \
+            "0.0324049, 0.0750918, 0.150652, 0.276765, 0.529503, 1.03499, 2.04615", \
+            "0.0334752, 0.0751979, 0.150791, 0.277026, 0.529702, 1.03512, 2.04618", \
+            "0.0410975, 0.0783128, 0.151484, 0.277072, 0.529662, 1.0351, 2.04621", \
+            "0.0552002, 0.0880013, 0.155628, 0.27886, 0.53029, 1.03512, 2.04619", \
+            "0.077397, 0.109707, 0.16764, 0.283528, 0.532478, 1.03636, 2.0464" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.119248, 0.148613, 0.193225, 0.264426, 0.404521, 0.682819, 1.23796", \
-            "0.128751, 0.158034, 0.202637, 0.273874, 0.414059, 0.692465, 1.24769", \
-            "0.146855, 0.176069, 0.220657, 0.291941, 0.432287, 0.710933, 1.26637", \
-            "0.182514, 0.211768, 0.256411, 0.327732, 0.468225, 0.747245, 1.30322", \
-            "0.240304, 0.270462, 0.315527, 0.386979, 0.527554, 0.806858, 1.36366", \
-            "0.31904, 0.351445, 0.397863, 0.469938, 0.610789, 0.890123, 1.44744", \
-            "0.420082, 0.457198, 0.506662, 0.579949, 0.720891, 1.00049, 1.55782" \
+            "0.0937153, 0.12443, 0.168527, 0.238913, 0.378164, 0.655656, 1.21007", \
+            "0.102784, 0.133506, 0.177658, 0.248147, 0.387529, 0.665177, 1.21972", \
+            "0.120498, 0.151027, 0.19525, 0.265888, 0.405505, 0.68347, 1.23828", \
+            "0.155551, 0.185794, 0.230033, 0.300862, 0.440788, 0.719231, 1.27465", \
+            "0.21054, 0.242746, 0.287352, 0.357979, 0.497852, 0.776596, 1.33288", \
+            "0.283604, 0.320424, 0.366612, 0.437336, 0.577097, 0.855384, 1.41196", \
+            "0.375185, 0.420033, 0.470978, 0.542333, 0.681051, 0.959215, 1.51523" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0370749, 0.0698109, 0.124633, 0.216467, 0.400751, 0.769302, 1.50597", \
-            "0.0370536, 0.0699172, 0.124767, 0.216538, 0.400782, 0.769325, 1.50598", \
-            "0.0370638, 0.0699329, 0.12489, 0.216695, 0.400923, 0.769385, 1.50603", \
-            "0.0371913, 0.0700138, 0.124918, 0.216817, 0.401119, 0.769549, 1.50605", \
-            "0.0395798, 0.0717819, 0.125721, 0.217084, 0.401095, 0.76954, 1.50606", \
-            "0.0458401, 0.0770138, 0.129355, 0.219062, 0.40195, 0.769634, 1.50605", \
-            "0.0585957, 0.0887062, 0.13768, 0.223652, 0.403829, 0.770716, 1.50654" \
+            "0.0295107, 0.0596258, 0.11328, 0.204692, 0.388607, 0.756663, 1.49278", \
+            "0.0295539, 0.0597937, 0.113405, 0.204741, 0.388636, 0.756685, 1.49279", \
+            "0.0296109, 0.0598311, 0.113728, 0.205055, 0.38877, 0.75675, 1.49283", \
+            "0.0305365, 0.0602536, 0.113671, 0.205498, 0.38902, 0.756825, 1.49289", \
+            "0.0384836, 0.0653624, 0.11589, 0.205958, 0.38908, 0.756845, 1.4929", \
+            "0.0528534, 0.0772115, 0.123328, 0.209591, 0.390664, 0.757231, 1.49289", \
+            "0.0755068, 0.0997409, 0.139759, 0.21871, 0.394607, 0.759691, 1.49392" \
           );
         }
       }
@@ -720,52 +720,52 @@ library (camux_ss_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0282451, 0.0581438, 0.11602, 0.208823, 0.393257, 0.761167, 1.49631", \
-            "0.0368989, 0.0664633, 0.124341, 0.217148, 0.401571, 0.76949, 1.50463", \
-            "0.0499666, 0.0820806, 0.139884, 0.232688, 0.417106, 0.784999, 1.52014", \
-            "0.0649191, 0.111549, 0.170964, 0.263697, 0.4481, 0.81598, 1.55109", \
-            "0.0778211, 0.14946, 0.231026, 0.325982, 0.510257, 0.878051, 1.61312", \
-            "0.0762584, 0.188322, 0.31179, 0.443249, 0.635152, 1.00253, 1.73735", \
-            "0.0284788, 0.206245, 0.397277, 0.596492, 0.866329, 1.25245, 1.98642" \
+            "0.0451646, 0.0785056, 0.133933, 0.225936, 0.40972, 0.777165, 1.51199", \
+            "0.0542878, 0.0876566, 0.143119, 0.235132, 0.418917, 0.786363, 1.52119", \
+            "0.0689678, 0.102526, 0.158065, 0.250148, 0.433938, 0.801384, 1.53621", \
+            "0.089763, 0.129542, 0.185742, 0.278048, 0.46196, 0.829463, 1.56432", \
+            "0.115125, 0.170134, 0.238349, 0.33289, 0.517301, 0.885011, 1.61998", \
+            "0.135963, 0.220905, 0.316358, 0.434847, 0.626978, 0.995568, 1.73095", \
+            "0.124565, 0.264299, 0.411553, 0.580113, 0.826505, 1.21475, 1.95186" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0219672, 0.0743544, 0.154629, 0.285642, 0.540265, 1.04627, 2.05793", \
-            "0.0231611, 0.0741296, 0.154575, 0.285598, 0.540288, 1.04629, 2.05794", \
-            "0.0321819, 0.0758493, 0.154354, 0.28551, 0.540392, 1.04635, 2.05796", \
-            "0.0478491, 0.0905197, 0.158437, 0.285073, 0.540571, 1.04643, 2.058", \
-            "0.0752307, 0.130421, 0.188872, 0.297156, 0.540237, 1.04644, 2.05802", \
-            "0.122728, 0.198115, 0.271509, 0.363177, 0.567981, 1.04628, 2.058", \
-            "0.207336, 0.310761, 0.413461, 0.526386, 0.706288, 1.10101, 2.05796" \
+            "0.0307076, 0.0743545, 0.150033, 0.276562, 0.529355, 1.03494, 2.04612", \
+            "0.0304823, 0.0743419, 0.150139, 0.276614, 0.529385, 1.03496, 2.04612", \
+            "0.0317926, 0.0744168, 0.15038, 0.27679, 0.5295, 1.03502, 2.04616", \
+            "0.0403331, 0.0799247, 0.151515, 0.277189, 0.529686, 1.0351, 2.04621", \
+            "0.0585004, 0.10313, 0.16747, 0.282918, 0.529647, 1.03509, 2.04621", \
+            "0.0957198, 0.150371, 0.220885, 0.323328, 0.545728, 1.03513, 2.04621", \
+            "0.166244, 0.240351, 0.324867, 0.436882, 0.636318, 1.07245, 2.04654" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0802038, 0.108433, 0.151951, 0.222669, 0.362721, 0.641668, 1.19873", \
-            "0.0892452, 0.117589, 0.161156, 0.231891, 0.371952, 0.650903, 1.20797", \
-            "0.107222, 0.135625, 0.179204, 0.249953, 0.390014, 0.668966, 1.22603", \
-            "0.141542, 0.170193, 0.213675, 0.284346, 0.424389, 0.703312, 1.26034", \
-            "0.190249, 0.222044, 0.266345, 0.336903, 0.476618, 0.755397, 1.31232", \
-            "0.252525, 0.290291, 0.336324, 0.407243, 0.547298, 0.825387, 1.38199", \
-            "0.3267, 0.375256, 0.426775, 0.498209, 0.637435, 0.916205, 1.4721" \
+            "0.0922215, 0.121609, 0.165295, 0.2356, 0.375133, 0.653645, 1.21038", \
+            "0.101274, 0.130701, 0.174384, 0.244672, 0.384201, 0.662711, 1.21944", \
+            "0.119295, 0.148725, 0.192438, 0.262731, 0.402236, 0.680736, 1.23747", \
+            "0.154136, 0.183684, 0.227439, 0.29779, 0.437298, 0.71579, 1.27251", \
+            "0.20588, 0.237418, 0.282121, 0.352757, 0.492343, 0.770866, 1.3276", \
+            "0.273439, 0.309377, 0.356173, 0.427637, 0.567874, 0.846508, 1.40328", \
+            "0.355508, 0.399914, 0.451693, 0.525189, 0.665722, 0.945032, 1.50214" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0877436, 0.0704841, 0.124199, 0.216204, 0.400723, 0.769302, 1.50597", \
-            "0.0781162, 0.0706319, 0.124324, 0.216262, 0.400759, 0.769317, 1.50598", \
-            "0.0434163, 0.0706137, 0.124344, 0.216538, 0.400878, 0.769384, 1.50602", \
-            "0.0452757, 0.0717789, 0.124647, 0.216477, 0.4011, 0.769472, 1.5061", \
-            "0.0505527, 0.0750805, 0.126208, 0.216882, 0.40117, 0.769532, 1.50608", \
-            "0.0641921, 0.0845472, 0.130247, 0.218052, 0.400996, 0.769269, 1.50609", \
-            "0.0882076, 0.106578, 0.144612, 0.223818, 0.401472, 0.769432, 1.5054" \
+            "0.0280468, 0.0597217, 0.113576, 0.204805, 0.388618, 0.756664, 1.49278", \
+            "0.0280649, 0.059915, 0.113728, 0.204871, 0.388656, 0.756683, 1.49279", \
+            "0.0280584, 0.0599205, 0.113927, 0.205073, 0.388784, 0.756771, 1.49282", \
+            "0.0285532, 0.0600357, 0.114088, 0.20554, 0.389004, 0.756824, 1.49291", \
+            "0.0319594, 0.0624248, 0.115339, 0.205976, 0.388991, 0.756903, 1.4929", \
+            "0.0392422, 0.0682241, 0.118745, 0.207621, 0.389982, 0.757112, 1.49291", \
+            "0.0524655, 0.0803501, 0.127367, 0.212071, 0.391291, 0.758104, 1.49352" \
           );
         }
       }
@@ -777,13 +777,13 @@ library (camux_ss_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0544464, 0.0544456, 0.0544619, 0.0544522, 0.0544675, 0.0544746, 0.0544739", \
-            "0.063919, 0.063902, 0.0639201, 0.0639223, 0.0639006, 0.063925, 0.0639397", \
-            "0.0824581, 0.0824724, 0.0824493, 0.0824522, 0.08248, 0.0824395, 0.0824709", \
-            "0.102377, 0.102533, 0.102483, 0.102553, 0.102548, 0.102539, 0.10254", \
-            "0.142429, 0.142409, 0.14237, 0.142052, 0.142122, 0.142422, 0.142416", \
-            "0.196804, 0.19689, 0.196882, 0.196533, 0.196631, 0.196476, 0.196509", \
-            "0.269201, 0.26925, 0.269205, 0.269292, 0.268633, 0.269326, 0.269269" \
+            "0.0699899, 0.0699615, 0.0699917, 0.0699687, 0.0700066, 0.069979, 0.070024", \
+            "0.0794015, 0.079435, 0.0794431, 0.0794346, 0.0794486, 0.0794345, 0.0794638", \
+            "0.0976699, 0.097696, 0.0976709, 0.0976803, 0.0976965, 0.0977084, 0.097715", \
+            "0.127029, 0.127029, 0.127034, 0.127021, 0.127035, 0.127045, 0.127069", \
+            "0.166806, 0.166779, 0.166789, 0.166785, 0.166843, 0.166797, 0.166775", \
+            "0.22561, 0.225698, 0.225513, 0.225624, 0.225484, 0.225496, 0.225645", \
+            "0.305773, 0.305673, 0.305606, 0.305741, 0.305754, 0.305768, 0.305793" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -803,13 +803,13 @@ library (camux_ss_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0137178, 0.0136191, 0.0135942, 0.0135946, 0.0135991, 0.013605, 0.013618", \
-            "0.0121007, 0.0120169, 0.0120019, 0.0119998, 0.0119982, 0.0120056, 0.0120282", \
-            "0.00903503, 0.00895991, 0.00902169, 0.0089562, 0.00899909, 0.00898939, 0.0090252", \
-            "0.00629085, 0.0062808, 0.00633154, 0.00629919, 0.00632276, 0.00632346, 0.00635126", \
-            "0.00300871, 0.00302003, 0.00290641, 0.00301285, 0.00300162, 0.00303704, 0.00301414", \
-            "-0.00213859, -0.0021762, -0.0021395, -0.00222632, -0.00213708, -0.00212804, -0.00212337", \
-            "-0.0107132, -0.0106602, -0.0107381, -0.0106757, -0.0106859, -0.0106911, -0.0106827" \
+            "0.0302237, 0.03023, 0.0301871, 0.0302001, 0.0302488, 0.0302506, 0.0302807", \
+            "0.0333482, 0.0333962, 0.0333518, 0.0333554, 0.0333825, 0.0334027, 0.0334536", \
+            "0.0401827, 0.0401818, 0.0402052, 0.0401912, 0.0401901, 0.0401736, 0.0402426", \
+            "0.0332359, 0.0332388, 0.0332472, 0.0332352, 0.0332474, 0.0332113, 0.0332716", \
+            "0.0330623, 0.0330328, 0.0329434, 0.0330507, 0.0329267, 0.0329568, 0.0329537", \
+            "0.0361799, 0.0362569, 0.0362667, 0.0362573, 0.036224, 0.0359546, 0.0362169", \
+            "0.0431747, 0.0430776, 0.0432333, 0.0431451, 0.0432384, 0.0431962, 0.0432426" \
           );
         }
         fall_transition (delay_template_7x7) {
@@ -832,26 +832,26 @@ library (camux_ss_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.00874822, 0.00886794, 0.00888235, 0.00875581, 0.00837508, 0.00750555, 0.00568445", \
-            "0.00871352, 0.00882888, 0.00888798, 0.00882342, 0.0085025, 0.00767863, 0.0058839", \
-            "0.00866035, 0.00875439, 0.00882894, 0.0088548, 0.00866574, 0.00796687, 0.00626333", \
-            "0.00860693, 0.00869, 0.00875725, 0.00882705, 0.00881678, 0.00839211, 0.00694956", \
-            "0.00864836, 0.0087217, 0.00878627, 0.00886399, 0.00893341, 0.00884004, 0.00796063", \
-            "0.00888258, 0.00895135, 0.00901031, 0.00908469, 0.00916751, 0.0092178, 0.00899445", \
-            "0.00953577, 0.00958585, 0.0096403, 0.009717, 0.00979865, 0.00986575, 0.0099025" \
+            "0.0070539, 0.00743883, 0.00759901, 0.00752993, 0.00716229, 0.00627913, 0.00442939", \
+            "0.00695434, 0.00733089, 0.00753384, 0.00753751, 0.00724719, 0.0064221, 0.00460829", \
+            "0.0068342, 0.00714835, 0.0073795, 0.0074776, 0.00733875, 0.00666249, 0.00495507", \
+            "0.00671898, 0.00695706, 0.00716985, 0.00734462, 0.00739242, 0.00701357, 0.0055932", \
+            "0.00674404, 0.00689211, 0.0070717, 0.00726181, 0.00740674, 0.00737266, 0.00653663", \
+            "0.00702499, 0.0070842, 0.00721635, 0.00736138, 0.00753201, 0.00765683, 0.00748525", \
+            "0.00784327, 0.0077547, 0.00779506, 0.00791456, 0.00805939, 0.0082057, 0.0083052" \
           );
         }
         fall_power (energy_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0103404, 0.0106159, 0.010798, 0.010922, 0.0110074, 0.0110176, 0.0108939", \
-            "0.010423, 0.0106201, 0.0107643, 0.0108768, 0.0109666, 0.0109886, 0.0108761", \
-            "0.0104699, 0.0106196, 0.0107365, 0.0108339, 0.0109287, 0.010977, 0.010893", \
-            "0.0105037, 0.010628, 0.0107312, 0.0108184, 0.0109092, 0.0109911, 0.0109697", \
-            "0.010614, 0.0107212, 0.0108161, 0.0108984, 0.010981, 0.0110706, 0.0111264", \
-            "0.0109085, 0.010998, 0.0110864, 0.0111619, 0.0112452, 0.0113288, 0.0114104", \
-            "0.0116172, 0.011676, 0.0117444, 0.01182, 0.0119015, 0.0119757, 0.0120492" \
+            "0.00681074, 0.00720899, 0.00740776, 0.00748949, 0.00750036, 0.0074184, 0.00719209", \
+            "0.00671222, 0.00710847, 0.00730782, 0.00740043, 0.0074301, 0.00736953, 0.00715947", \
+            "0.00659947, 0.00695716, 0.00718644, 0.00728701, 0.00734446, 0.00732692, 0.00715784", \
+            "0.00649278, 0.00678244, 0.00701412, 0.00718137, 0.00724941, 0.00729322, 0.00720645", \
+            "0.00652373, 0.00671443, 0.00692427, 0.0071101, 0.00721355, 0.00730069, 0.00731681", \
+            "0.00681764, 0.00688346, 0.00703532, 0.00718969, 0.00732618, 0.00744605, 0.00751928", \
+            "0.00764768, 0.00752597, 0.00758217, 0.0077086, 0.0078249, 0.00795672, 0.00805077" \
           );
         }
       }
@@ -861,26 +861,26 @@ library (camux_ss_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.00658322, 0.00683613, 0.00690701, 0.00685121, 0.00655241, 0.00574987, 0.0039707", \
-            "0.00634995, 0.00662366, 0.00674447, 0.00675206, 0.00653483, 0.00580914, 0.00408297", \
-            "0.00619644, 0.006432, 0.0065721, 0.00664987, 0.00655747, 0.0059814, 0.00438372", \
-            "0.00617499, 0.00634341, 0.00646294, 0.00656788, 0.00661428, 0.00630347, 0.00500116", \
-            "0.00634887, 0.00644489, 0.00651025, 0.00660951, 0.00671272, 0.00667987, 0.00592637", \
-            "0.00689709, 0.00688207, 0.00691178, 0.00694878, 0.00703874, 0.00711966, 0.0069516", \
-            "0.00819869, 0.00801779, 0.00796469, 0.00795633, 0.00797436, 0.00804172, 0.00810612" \
+            "0.00970766, 0.00973065, 0.00970896, 0.00959424, 0.00923705, 0.00838377, 0.00656226", \
+            "0.00944468, 0.00949428, 0.00951351, 0.00945867, 0.00918144, 0.00839924, 0.00662748", \
+            "0.00921625, 0.00926379, 0.00931421, 0.00932751, 0.0091777, 0.00854632, 0.00689806", \
+            "0.00907531, 0.0091078, 0.00914933, 0.00921327, 0.00920016, 0.00884034, 0.00749127", \
+            "0.009086, 0.00911823, 0.00913857, 0.00921671, 0.00926563, 0.0091918, 0.00839974", \
+            "0.00939131, 0.00940773, 0.00944589, 0.00948932, 0.00955085, 0.00959663, 0.00939839", \
+            "0.0103025, 0.0103038, 0.0103256, 0.0103706, 0.0104093, 0.0104658, 0.0105063" \
           );
         }
         fall_power (energy_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.00880626, 0.00911823, 0.00922954, 0.00926899, 0.0092986, 0.00932791, 0.00935207", \
-            "0.00872667, 0.00901188, 0.00912342, 0.00916308, 0.0091859, 0.00920905, 0.00922824", \
-            "0.00865832, 0.00890146, 0.00901762, 0.00906642, 0.0090903, 0.00910909, 0.00912442", \
-            "0.00862402, 0.00883273, 0.00894919, 0.00901653, 0.00905208, 0.00907469, 0.00908923", \
-            "0.00873054, 0.00891446, 0.00902783, 0.0091022, 0.00915417, 0.00918632, 0.00920328", \
-            "0.00910049, 0.00926133, 0.00936664, 0.00945135, 0.00951136, 0.00955649, 0.00958167", \
-            "0.0100639, 0.0101962, 0.0102929, 0.0103775, 0.0104398, 0.0104845, 0.0105185" \
+            "0.00995848, 0.00999466, 0.00997965, 0.00995178, 0.0099246, 0.0098983, 0.00986398", \
+            "0.00975627, 0.00979798, 0.00978354, 0.009759, 0.00973096, 0.00970221, 0.00966375", \
+            "0.00956278, 0.00960034, 0.00961682, 0.00959322, 0.0095668, 0.0095406, 0.00950304", \
+            "0.00941857, 0.00946103, 0.00948531, 0.00950686, 0.00946682, 0.00945049, 0.00942095", \
+            "0.00942813, 0.00947121, 0.00950382, 0.00953807, 0.00951435, 0.00950949, 0.00949371", \
+            "0.00971288, 0.0097679, 0.00980778, 0.00983537, 0.00983472, 0.00984426, 0.00983902", \
+            "0.0105897, 0.0106412, 0.0106895, 0.0107353, 0.0107369, 0.0107507, 0.0107573" \
           );
         }
       }

@@ -602,22 +602,22 @@ library (camux_tt_1p20V_25C) {
   cell (camux_ebufn_2) {
     area : 16.128;
     /* netlist build/extracted/camux_ebufn_2.spice */
-    cell_leakage_power : 196.877;
+    cell_leakage_power : 209.839;
     leakage_power () {
       when : "!A&!TE_B";
-      value : 231.994;
+      value : 285.614;
     }
     leakage_power () {
       when : "!A&TE_B";
-      value : 157.726;
+      value : 132.689;
     }
     leakage_power () {
       when : "A&!TE_B";
-      value : 189.648;
+      value : 239.723;
     }
     leakage_power () {
       when : "A&TE_B";
-      value : 208.138;
+      value : 181.329;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -631,18 +631,18 @@ library (camux_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00286484;
-      rise_capacitance : 0.00286198;
-      fall_capacitance : 0.0028677;
+      capacitance : 0.00348173;
+      rise_capacitance : 0.00348167;
+      fall_capacitance : 0.00348179;
       max_transition : 1.28;
     }
     pin (TE_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00476076;
-      rise_capacitance : 0.00486542;
-      fall_capacitance : 0.00465611;
+      capacitance : 0.00606207;
+      rise_capacitance : 0.00586139;
+      fall_capacitance : 0.00626275;
       max_transition : 1.28;
     }
     pin (Z) {
@@ -651,9 +651,9 @@ library (camux_tt_1p20V_25C) {
       related_ground_pin : VSS;
       function : "A";
       three_state : "TE_B";
-      capacitance : 0.00279928;
-      rise_capacitance : 0.00279893;
-      fall_capacitance : 0.00279963;
+      capacitance : 0.00488836;
+      rise_capacitance : 0.00502925;
+      fall_capacitance : 0.00474748;
       max_capacitance : 0.32;
       timing () {
         related_pin : "A";
@@ -663,52 +663,52 @@ library (camux_tt_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0755227, 0.0979678, 0.134081, 0.193059, 0.310175, 0.5438, 1.01064", \
-            "0.0849121, 0.107312, 0.143452, 0.202467, 0.319602, 0.553235, 1.02008", \
-            "0.102527, 0.124889, 0.161064, 0.22016, 0.337364, 0.571037, 1.03789", \
-            "0.132423, 0.154889, 0.191056, 0.250197, 0.367522, 0.601261, 1.06813", \
-            "0.174565, 0.197715, 0.233996, 0.29317, 0.410482, 0.644264, 1.1112", \
-            "0.23123, 0.256384, 0.293262, 0.352298, 0.46965, 0.703426, 1.17035", \
-            "0.305806, 0.334981, 0.374395, 0.433819, 0.550827, 0.784491, 1.25137" \
+            "0.057696, 0.0811871, 0.117666, 0.17671, 0.29376, 0.527281, 0.994035", \
+            "0.0670498, 0.0903261, 0.126814, 0.185949, 0.303083, 0.536644, 1.00342", \
+            "0.0844614, 0.10734, 0.143856, 0.203109, 0.320403, 0.554065, 1.0209", \
+            "0.113012, 0.136132, 0.172295, 0.231641, 0.348978, 0.582789, 1.04969", \
+            "0.15232, 0.177348, 0.213267, 0.272303, 0.389522, 0.623294, 1.09029", \
+            "0.204333, 0.233768, 0.270451, 0.328693, 0.445621, 0.679145, 1.14591", \
+            "0.272835, 0.308451, 0.349501, 0.407509, 0.523231, 0.756145, 1.22265" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0275184, 0.0554504, 0.103968, 0.185378, 0.348404, 0.674496, 1.32657", \
-            "0.0275149, 0.0554585, 0.104076, 0.185453, 0.348453, 0.674514, 1.32658", \
-            "0.0275485, 0.055468, 0.104138, 0.185614, 0.348629, 0.674561, 1.32663", \
-            "0.0283973, 0.05581, 0.104193, 0.185578, 0.348826, 0.674747, 1.32669", \
-            "0.0312809, 0.057469, 0.104879, 0.185834, 0.348729, 0.674745, 1.3267", \
-            "0.0375855, 0.0621192, 0.10703, 0.186556, 0.349121, 0.674903, 1.3267", \
-            "0.0489306, 0.0725361, 0.113999, 0.189529, 0.349906, 0.675265, 1.32696" \
+            "0.0206825, 0.0481144, 0.0967069, 0.178162, 0.341119, 0.667043, 1.3189", \
+            "0.020712, 0.0482491, 0.0968194, 0.178206, 0.341162, 0.667061, 1.31891", \
+            "0.0209682, 0.0483218, 0.0971001, 0.178585, 0.341264, 0.667148, 1.31895", \
+            "0.0244613, 0.0494833, 0.0972214, 0.178749, 0.341631, 0.667262, 1.319", \
+            "0.0313715, 0.0537662, 0.0989214, 0.179411, 0.341723, 0.667239, 1.31903", \
+            "0.0420928, 0.0634725, 0.103563, 0.181376, 0.342751, 0.667779, 1.31903", \
+            "0.0578939, 0.0812693, 0.116539, 0.186856, 0.344795, 0.669088, 1.31979" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.077369, 0.0954141, 0.122473, 0.165446, 0.249978, 0.417961, 0.753147", \
-            "0.0863722, 0.104376, 0.131428, 0.17441, 0.258927, 0.426907, 0.762096", \
-            "0.103448, 0.121444, 0.148522, 0.191517, 0.276065, 0.44403, 0.779231", \
-            "0.132649, 0.151002, 0.178256, 0.221333, 0.305924, 0.473968, 0.809167", \
-            "0.172552, 0.192072, 0.2201, 0.263545, 0.348248, 0.516298, 0.851534", \
-            "0.223813, 0.245595, 0.275105, 0.319176, 0.40401, 0.572274, 0.907464", \
-            "0.28706, 0.312931, 0.345627, 0.391393, 0.476614, 0.64466, 0.980029" \
+            "0.0618052, 0.0809616, 0.107838, 0.150396, 0.234455, 0.402014, 0.736832", \
+            "0.0706455, 0.0897099, 0.116637, 0.159221, 0.243317, 0.410892, 0.745728", \
+            "0.0875229, 0.106415, 0.133376, 0.176076, 0.260283, 0.42791, 0.762768", \
+            "0.115727, 0.135393, 0.162454, 0.205185, 0.289434, 0.457125, 0.792044", \
+            "0.153209, 0.175097, 0.203067, 0.245976, 0.330168, 0.497684, 0.832532", \
+            "0.200469, 0.226213, 0.25634, 0.299409, 0.383324, 0.550888, 0.885304", \
+            "0.258308, 0.289224, 0.324247, 0.36941, 0.452805, 0.619473, 0.953948" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0231812, 0.0431113, 0.0761589, 0.131632, 0.243162, 0.466415, 0.912776", \
-            "0.0231853, 0.0430839, 0.0762237, 0.131754, 0.243206, 0.466454, 0.912795", \
-            "0.0232525, 0.0431627, 0.0762223, 0.131851, 0.243383, 0.466585, 0.912857", \
-            "0.0243076, 0.043878, 0.0765782, 0.131894, 0.243582, 0.466808, 0.912932", \
-            "0.0274947, 0.0466144, 0.0784763, 0.132921, 0.24387, 0.466843, 0.912958", \
-            "0.0339052, 0.0523295, 0.0825981, 0.135173, 0.244691, 0.467361, 0.9131", \
-            "0.0450653, 0.0634279, 0.0917637, 0.141008, 0.247167, 0.468154, 0.913736" \
+            "0.0185021, 0.0368556, 0.0692192, 0.124452, 0.235849, 0.458894, 0.905009", \
+            "0.0185229, 0.036936, 0.0693486, 0.124575, 0.235893, 0.458932, 0.905022", \
+            "0.0187524, 0.0370568, 0.0695638, 0.124918, 0.236101, 0.459076, 0.905072", \
+            "0.0223802, 0.039222, 0.0702763, 0.125125, 0.236581, 0.459294, 0.90515", \
+            "0.0295059, 0.0451075, 0.0740876, 0.126892, 0.237246, 0.459273, 0.905166", \
+            "0.040621, 0.0560269, 0.081702, 0.131139, 0.239299, 0.460597, 0.905546", \
+            "0.0572215, 0.0738878, 0.0977451, 0.141363, 0.243616, 0.462783, 0.907162" \
           );
         }
       }
@@ -720,52 +720,52 @@ library (camux_tt_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0203642, 0.0391755, 0.0754415, 0.134352, 0.251472, 0.485105, 0.951952", \
-            "0.0277027, 0.0471125, 0.0833486, 0.142257, 0.259371, 0.492997, 0.959842", \
-            "0.035405, 0.0618542, 0.0981165, 0.156986, 0.274122, 0.507726, 0.974558", \
-            "0.0419817, 0.0816956, 0.127687, 0.186529, 0.303636, 0.537243, 1.00404", \
-            "0.0412253, 0.101912, 0.170025, 0.244872, 0.362848, 0.596328, 1.06303", \
-            "0.017396, 0.111392, 0.214614, 0.325561, 0.47866, 0.714872, 1.18126", \
-            "-0.0681435, 0.0819898, 0.237798, 0.407975, 0.635874, 0.945429, 1.41841" \
+            "0.0310323, 0.0522896, 0.0875275, 0.145976, 0.262702, 0.496065, 0.962742", \
+            "0.0386473, 0.0599678, 0.0952456, 0.153715, 0.270443, 0.503806, 0.970481", \
+            "0.0489743, 0.0726124, 0.108038, 0.16665, 0.283415, 0.516783, 0.983461", \
+            "0.0612455, 0.0924836, 0.13274, 0.191765, 0.308771, 0.542244, 1.00895", \
+            "0.071108, 0.117213, 0.170902, 0.240183, 0.358946, 0.592839, 1.05973", \
+            "0.0646531, 0.138045, 0.217453, 0.311465, 0.454557, 0.693285, 1.16092", \
+            "0.00733315, 0.128005, 0.25402, 0.394654, 0.591485, 0.882617, 1.36162" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0141518, 0.0475054, 0.0992934, 0.184057, 0.348375, 0.674495, 1.32657", \
-            "0.0182822, 0.0477047, 0.0992044, 0.184031, 0.348417, 0.674512, 1.32658", \
-            "0.0266793, 0.053953, 0.100052, 0.183826, 0.34851, 0.674582, 1.32661", \
-            "0.0405761, 0.0738094, 0.112779, 0.187333, 0.348596, 0.674735, 1.32668", \
-            "0.0641911, 0.10832, 0.153507, 0.215784, 0.356659, 0.674754, 1.32668", \
-            "0.105626, 0.164725, 0.226414, 0.297325, 0.416784, 0.690747, 1.32667", \
-            "0.181113, 0.256809, 0.346804, 0.441302, 0.584956, 0.80948, 1.35816" \
+            "0.0195824, 0.0477878, 0.0966104, 0.178163, 0.341116, 0.667042, 1.3189", \
+            "0.0198221, 0.0478024, 0.0966869, 0.178236, 0.341151, 0.667062, 1.31891", \
+            "0.0239538, 0.0497068, 0.0968984, 0.178503, 0.341268, 0.667151, 1.31895", \
+            "0.0327829, 0.0604564, 0.103137, 0.18014, 0.341591, 0.667281, 1.31902", \
+            "0.0511223, 0.0837895, 0.128201, 0.196392, 0.346251, 0.667286, 1.319", \
+            "0.085666, 0.128423, 0.179777, 0.251439, 0.383727, 0.678597, 1.31902", \
+            "0.148654, 0.208992, 0.274944, 0.357936, 0.497381, 0.758078, 1.34368" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0519946, 0.0695337, 0.0958817, 0.138446, 0.222688, 0.390439, 0.725424", \
-            "0.0609652, 0.0785418, 0.104907, 0.147489, 0.231729, 0.399479, 0.734466", \
-            "0.0777373, 0.0953774, 0.121723, 0.164279, 0.248509, 0.416258, 0.751235", \
-            "0.102671, 0.121897, 0.148648, 0.191051, 0.275164, 0.442856, 0.777792", \
-            "0.134243, 0.156586, 0.18429, 0.227095, 0.31112, 0.478523, 0.813307", \
-            "0.172044, 0.199888, 0.230155, 0.273177, 0.357245, 0.524809, 0.859149", \
-            "0.214943, 0.251457, 0.287699, 0.33306, 0.416675, 0.583766, 0.918564" \
+            "0.0597589, 0.0780106, 0.104614, 0.147032, 0.231011, 0.398537, 0.733361", \
+            "0.0687592, 0.0870239, 0.113632, 0.156045, 0.240017, 0.407541, 0.742364", \
+            "0.0857039, 0.103995, 0.13063, 0.173087, 0.257029, 0.42455, 0.75936", \
+            "0.111977, 0.131186, 0.158242, 0.200782, 0.284857, 0.452364, 0.78717", \
+            "0.146189, 0.167535, 0.195676, 0.238744, 0.323113, 0.490683, 0.825527", \
+            "0.188136, 0.213574, 0.244072, 0.288088, 0.37269, 0.540714, 0.875634", \
+            "0.236977, 0.26931, 0.304543, 0.351233, 0.436647, 0.604756, 0.940101" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0538273, 0.043856, 0.0758919, 0.131398, 0.243126, 0.466418, 0.912777", \
-            "0.0419383, 0.0438449, 0.0759612, 0.131475, 0.24318, 0.466444, 0.912788", \
-            "0.0295398, 0.0442613, 0.0761012, 0.131615, 0.243398, 0.466596, 0.912869", \
-            "0.0311319, 0.0460873, 0.0768471, 0.131861, 0.243535, 0.466835, 0.912988", \
-            "0.0371671, 0.0500794, 0.0786921, 0.13246, 0.243166, 0.466777, 0.912973", \
-            "0.0486639, 0.0602895, 0.0848781, 0.134407, 0.243758, 0.466438, 0.912633", \
-            "0.0673486, 0.0789578, 0.100151, 0.143297, 0.246083, 0.46666, 0.912735" \
+            "0.0173686, 0.0368565, 0.0694066, 0.124548, 0.235857, 0.458895, 0.905009", \
+            "0.0173811, 0.0369001, 0.0696491, 0.124639, 0.235913, 0.45893, 0.905022", \
+            "0.0175053, 0.036932, 0.0696786, 0.125069, 0.236176, 0.459067, 0.9051", \
+            "0.0191619, 0.0380255, 0.0702549, 0.125218, 0.23658, 0.459251, 0.90522", \
+            "0.0227058, 0.0407748, 0.0720394, 0.126131, 0.236881, 0.459345, 0.905212", \
+            "0.0291385, 0.0465099, 0.0760397, 0.128205, 0.237721, 0.459919, 0.90544", \
+            "0.039699, 0.0570554, 0.0845947, 0.133492, 0.239635, 0.460312, 0.906012" \
           );
         }
       }
@@ -777,13 +777,13 @@ library (camux_tt_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0359412, 0.0359427, 0.0359461, 0.0359453, 0.0359554, 0.0359558, 0.0359766", \
-            "0.0453607, 0.0453593, 0.0453588, 0.0453551, 0.0453635, 0.0453777, 0.0453924", \
-            "0.0556808, 0.0557248, 0.055561, 0.0556851, 0.0556972, 0.0557206, 0.0557051", \
-            "0.0757346, 0.0757617, 0.075967, 0.0758695, 0.0757804, 0.0759899, 0.0760416", \
-            "0.103561, 0.103362, 0.103369, 0.103297, 0.103384, 0.103426, 0.10347", \
-            "0.139968, 0.139794, 0.139555, 0.139638, 0.139951, 0.139975, 0.139557", \
-            "0.186902, 0.187112, 0.187085, 0.187178, 0.187301, 0.186781, 0.187214" \
+            "0.04575, 0.0457494, 0.0457562, 0.0457529, 0.0457648, 0.0457763, 0.0457886", \
+            "0.0551077, 0.0551168, 0.0550802, 0.055111, 0.055102, 0.0551287, 0.0551557", \
+            "0.0721991, 0.0722114, 0.0722141, 0.0722104, 0.0722083, 0.0722086, 0.0722366", \
+            "0.0909322, 0.0910359, 0.0910459, 0.0910414, 0.0910085, 0.0910561, 0.0910629", \
+            "0.120498, 0.120532, 0.120404, 0.120395, 0.120464, 0.120496, 0.120539", \
+            "0.161074, 0.161056, 0.161079, 0.16105, 0.161062, 0.161072, 0.16092", \
+            "0.214561, 0.214597, 0.214566, 0.214587, 0.214524, 0.214561, 0.214679" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -803,13 +803,13 @@ library (camux_tt_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.00776926, 0.00776284, 0.00776336, 0.00777065, 0.00777364, 0.00777782, 0.00779432", \
-            "0.00662358, 0.00662058, 0.00662084, 0.00661866, 0.00662995, 0.00662605, 0.00663681", \
-            "0.00599602, 0.00599519, 0.00599165, 0.00602756, 0.0059963, 0.00604314, 0.00602445", \
-            "0.00604987, 0.0060905, 0.00609083, 0.00607488, 0.00610815, 0.00607973, 0.00607936", \
-            "0.00726748, 0.00726349, 0.0072693, 0.00726174, 0.00726691, 0.00725934, 0.00729243", \
-            "0.0110457, 0.0110582, 0.0110675, 0.0110867, 0.0110992, 0.0110799, 0.0110925", \
-            "0.0210585, 0.0210428, 0.0210366, 0.0210621, 0.020992, 0.0210797, 0.0210932" \
+            "0.0202012, 0.0202036, 0.0202063, 0.0202058, 0.0202135, 0.02022, 0.0202383", \
+            "0.0296321, 0.0296339, 0.0296275, 0.0296439, 0.0296473, 0.0296401, 0.0296698", \
+            "0.0233116, 0.0233225, 0.0232618, 0.0232373, 0.0233462, 0.0232866, 0.0233552", \
+            "0.0249275, 0.0249798, 0.0249895, 0.0250587, 0.0250555, 0.0250439, 0.0250014", \
+            "0.031447, 0.0315734, 0.0315598, 0.0314651, 0.0314852, 0.0315789, 0.0315913", \
+            "0.0455594, 0.0454681, 0.045495, 0.0456234, 0.0456322, 0.0454901, 0.0456239", \
+            "0.0739093, 0.0738052, 0.0738924, 0.0739416, 0.073927, 0.0738375, 0.0738684" \
           );
         }
         fall_transition (delay_template_7x7) {
@@ -832,26 +832,26 @@ library (camux_tt_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0109737, 0.0111485, 0.0112637, 0.0113339, 0.0113821, 0.0114039, 0.0113833", \
-            "0.0108698, 0.0110139, 0.0111304, 0.0112143, 0.0112703, 0.0112966, 0.011281", \
-            "0.0107589, 0.0108831, 0.0109834, 0.0110805, 0.0111717, 0.0112148, 0.0112098", \
-            "0.0107505, 0.0108599, 0.0109541, 0.0110324, 0.0111513, 0.0112329, 0.0112515", \
-            "0.0109794, 0.0110777, 0.0111566, 0.0112353, 0.0113633, 0.0114646, 0.0115153", \
-            "0.0116966, 0.0117699, 0.0118469, 0.0119322, 0.0120445, 0.0121581, 0.0122339", \
-            "0.0135271, 0.0135402, 0.0135844, 0.013639, 0.0137629, 0.0138759, 0.0139613" \
+            "0.00874561, 0.0092593, 0.00955515, 0.00969095, 0.00975025, 0.00975325, 0.0097013", \
+            "0.00859723, 0.00903725, 0.0093518, 0.00951795, 0.0096037, 0.0096226, 0.00958005", \
+            "0.00844381, 0.0087796, 0.00907005, 0.0093029, 0.0094426, 0.00950325, 0.0094864", \
+            "0.00844378, 0.00866165, 0.00891175, 0.00915645, 0.00935475, 0.00947185, 0.0095005", \
+            "0.00875951, 0.008855, 0.00901805, 0.0092146, 0.00946425, 0.00963135, 0.0097205", \
+            "0.00969429, 0.00960525, 0.00967035, 0.00985755, 0.0100415, 0.0102426, 0.0103814", \
+            "0.0119544, 0.0115704, 0.0114911, 0.0115449, 0.0117083, 0.011886, 0.0120503" \
           );
         }
         fall_power (energy_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0132134, 0.0134539, 0.0136138, 0.0137331, 0.0138484, 0.0139547, 0.0140543", \
-            "0.0131655, 0.0133711, 0.0135157, 0.0136263, 0.013736, 0.0138405, 0.0139424", \
-            "0.0131322, 0.0133101, 0.0134483, 0.0135551, 0.0136567, 0.0137705, 0.0138724", \
-            "0.0131996, 0.0133533, 0.013485, 0.0135933, 0.0136862, 0.013809, 0.0139132", \
-            "0.0135186, 0.013644, 0.0137634, 0.0138711, 0.0139666, 0.0140891, 0.014192", \
-            "0.01435, 0.0144323, 0.0145286, 0.0146331, 0.0147151, 0.0148382, 0.0149454", \
-            "0.0163287, 0.0163274, 0.0163737, 0.0164412, 0.0165222, 0.0166379, 0.0167302" \
+            "0.00843824, 0.00895455, 0.00921825, 0.00934675, 0.0094154, 0.00944845, 0.00946095", \
+            "0.00829005, 0.008771, 0.00906505, 0.0091906, 0.0092741, 0.00931525, 0.00933295", \
+            "0.00816287, 0.00856555, 0.0088743, 0.00908195, 0.0091558, 0.00922115, 0.0092529", \
+            "0.00819035, 0.00846895, 0.00876095, 0.00898965, 0.0091606, 0.00922155, 0.00927715", \
+            "0.00854745, 0.0086681, 0.0088977, 0.00910245, 0.0093237, 0.0094232, 0.00950725", \
+            "0.00956018, 0.0094426, 0.00956225, 0.00974445, 0.0099399, 0.0100614, 0.0101711", \
+            "0.0119407, 0.0114377, 0.0113811, 0.0114622, 0.0116126, 0.0117454, 0.0118769" \
           );
         }
       }
@@ -861,26 +861,26 @@ library (camux_tt_1p20V_25C) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.0078011, 0.00816439, 0.0083139, 0.00839391, 0.00844692, 0.0084736, 0.00845737", \
-            "0.00752205, 0.00786057, 0.00805109, 0.00816823, 0.00824577, 0.00828801, 0.00828319", \
-            "0.00743833, 0.00768927, 0.00786126, 0.00800072, 0.0081268, 0.00819382, 0.00820568", \
-            "0.00761211, 0.00775649, 0.00787174, 0.00798258, 0.00814192, 0.00826064, 0.00830602", \
-            "0.00825613, 0.00825874, 0.00830045, 0.00835234, 0.00850294, 0.00864664, 0.00873308", \
-            "0.0098331, 0.00962396, 0.009558, 0.00956063, 0.00961484, 0.00974314, 0.00985731", \
-            "0.0132692, 0.0127886, 0.0125574, 0.0124578, 0.012422, 0.0124421, 0.012534" \
+            "0.0120715, 0.0121174, 0.0121314, 0.0121352, 0.0121314, 0.0121101, 0.012056", \
+            "0.0117345, 0.0117886, 0.0118476, 0.0118747, 0.0118861, 0.0118763, 0.0118304", \
+            "0.0115242, 0.0115659, 0.0116112, 0.0116887, 0.0117275, 0.011737, 0.011703", \
+            "0.0115195, 0.0115499, 0.011577, 0.0116524, 0.0117343, 0.0117735, 0.0117676", \
+            "0.0118795, 0.0118963, 0.0119285, 0.0119573, 0.0120722, 0.0121383, 0.0121706", \
+            "0.0129948, 0.0129859, 0.0129964, 0.0130871, 0.0131289, 0.0132097, 0.0132724", \
+            "0.0157194, 0.0156747, 0.0156609, 0.0157188, 0.015763, 0.0158146, 0.0158893" \
           );
         }
         fall_power (energy_template_7x7) {
           index_1 ("0.0186, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.001, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-            "0.010816, 0.011191, 0.0113127, 0.0113394, 0.0113547, 0.0113792, 0.0114193", \
-            "0.0106533, 0.0109911, 0.0111297, 0.011176, 0.0111921, 0.0112091, 0.0112453", \
-            "0.0105405, 0.0108343, 0.0109927, 0.0110665, 0.0110937, 0.0111217, 0.0111508", \
-            "0.0106112, 0.010871, 0.0110283, 0.0111261, 0.0111688, 0.0112184, 0.0112437", \
-            "0.0110288, 0.0112529, 0.0114011, 0.0115065, 0.0115785, 0.0116418, 0.0116736", \
-            "0.0121679, 0.0123584, 0.0124937, 0.0126042, 0.0127266, 0.0127629, 0.0128161", \
-            "0.0148694, 0.0150282, 0.0151548, 0.0152668, 0.015372, 0.0154444, 0.0154986" \
+            "0.0123846, 0.0124318, 0.0124096, 0.012378, 0.0123484, 0.0123321, 0.0123288", \
+            "0.0121166, 0.0121607, 0.0121703, 0.0121299, 0.0121022, 0.012082, 0.0120724", \
+            "0.0119136, 0.0119633, 0.0119921, 0.0120138, 0.0119569, 0.0119391, 0.0119267", \
+            "0.0119002, 0.0119545, 0.0119957, 0.012029, 0.0120365, 0.0119854, 0.0119755", \
+            "0.0122445, 0.0123093, 0.0123613, 0.0123767, 0.012421, 0.0123915, 0.0123852", \
+            "0.0133142, 0.0133792, 0.013441, 0.0134871, 0.0135331, 0.0135076, 0.0135149", \
+            "0.0159498, 0.0160058, 0.0160712, 0.0161307, 0.0161751, 0.0161802, 0.0161914" \
           );
         }
       }
