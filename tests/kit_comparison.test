@@ -220,7 +220,7 @@ test kit-worst-1.1 {our slowest arc is picked whichever place it has among the a
     }
 } -result {{311.0 A0} {311.0 A1} {311.0 {S when !A0&A1}} {311.0 {S when !A0&A1}} {3.11 A0} {3.11 {S when !A0&A1}}}
 
-test kit-worst-1.2 {the kit's slowest arc is the largest of its arcs read by hand, when conditions included} -body {
+test kit-worst-1.2 {the kit's slowest arc is the largest of its arcs read from the table text in the test, when conditions included} -body {
     set report [compare mux2_kit -cells camux_mux2_1]
     set text [readFile $excerpt]
     set start [string first "cell (sg13g2_mux2_1)" $text]
@@ -247,8 +247,8 @@ test kit-worst-1.2 {the kit's slowest arc is the largest of its arcs read by han
     list [llength $starts] $found
 } -result {5 {1 1 1 1 1 1}}
 
-# delays read by hand
-test kit-delay-1.0 {a cell_fall in the report is the hand reading of both Liberty files} -body {
+# delays read from the table text in the test
+test kit-delay-1.0 {a cell_fall in the report matches a reading of both Liberty files in the test} -body {
     set report [compare inv]
     set found {}
     foreach path [list $ours $excerpt] cell {camux_inv_1 sg13g2_inv_1} {
