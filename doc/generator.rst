@@ -28,9 +28,10 @@ the graph whose nodes are diffusion nets and whose edges are fingers. A
 trail is walked by Fleury's rule (no bridge while another edge is left)
 from an odd node, a supply or the first net. Among the edges it may take,
 the walk prefers the gate that comes first in the other band's gate order,
-so that a band can follow its partner. Each band is walked alone three
-ways, and once led by each of the other band's orders, forwards and
-backwards. Every order and direction of the trails of a band is a sequence.
+so that a band can follow its partner. Each band is walked alone from
+three start rules, and again led by each sequence of the other band, in
+its order and reversed, from two start rules. Every order and direction of
+the trails of one walk is a sequence.
 
 A pair of sequences is aligned into columns by the least number of
 columns, as in a longest common subsequence: an n and a p finger share a
