@@ -167,7 +167,7 @@ proc draw::geometry {columns ports {spread 0}} {
         set right [expr {$x + [lindex $widths $count]}]
         set contacts [Contacts $columns $bands $contacted $gates]
         set pieces [Diffusion $columns $bands $contacts $gates]
-        set short [DiffusionGap $pieces]
+        set short [DiffusionGap $pieces $gates]
         if {$short eq ""} break
         lassign $short slot deficit
         lset widths $slot [expr {[lindex $widths $slot] + [round_up $deficit 5]}]
@@ -394,8 +394,6 @@ proc draw::Diffusion {columns bands contacts gates} {
             if {[dict get $left_slot kind] eq "shared" && [dict get [lindex $columns [expr {$c - 1}]] $band] ne ""} {
                 set slot [expr {$gate - [lindex $gates [expr {$c - 1}]] - [Length [lindex $columns [expr {$c - 1}]]]}]
                 set x0 [expr {$gate - min(max($slot - $slot / 2 / 5 * 5, [R Act.c]), $slot - [R Gat.d])}]
-            } elseif {[dict get $left_slot kind] eq "shared"} {
-                set x0 [expr {$gate - $reach}]
             } else {
                 set x0 [expr {$gate - $reach}]
             }
@@ -430,14 +428,14 @@ proc draw::Piece {band n_bottom p_top x0 x1 height} {
 
 # First pair of separate diffusion pieces in a band closer than Act.b:
 # {slot deficit}, where slot is the slot to widen
-proc draw::DiffusionGap {pieces} {
+proc draw::DiffusionGap {pieces gates} {
     foreach band {n p} {
         set mine [lsort -integer -index 1 [lsearch -all -inline -index 0 -exact $pieces $band]]
         set reach ""
         foreach piece $mine {
             lassign $piece - x0 x1
             if {$reach ne "" && $x0 > $reach && $x0 - $reach < [R Act.b]} {
-                return [list [Slot $x0] [expr {[R Act.b] - ($x0 - $reach)}]]
+                return [list [Slot $x0 $gates] [expr {[R Act.b] - ($x0 - $reach)}]]
             }
             if {$reach eq "" || $x1 > $reach} {
                 set reach $x1
@@ -448,8 +446,7 @@ proc draw::DiffusionGap {pieces} {
 }
 
 # The slot whose widening moves x to the right: the first gate at or after x
-proc draw::Slot {x} {
-    upvar 2 gates gates
+proc draw::Slot {x gates} {
     for {set c 0} {$c < [llength $gates]} {incr c} {
         if {[lindex $gates $c] >= $x} {
             return $c
@@ -506,7 +503,7 @@ proc draw::logic {cell devices ports} {
                 }
                 draw_routes $columns $layout $result
                 fill_notches $cell
-                fill_area $cell
+                fill_area $cell $width
                 check $cell $ports
                 pin_labels $cell $ports [dict get $result pins]
             } message]} {
@@ -559,6 +556,7 @@ proc draw::Strip {contact} {
 # Grid, terminals and pin crossings of one cell, then the router. Returns
 # the router's result with the pin crossings under "pins".
 proc draw::route_cell {cell width columns layout ports} {
+    variable attempts
     set tracks [lmap y [template::m1_tracks] {nm $y}]
     set channel {2 3}
     set edge [expr {[R M1.b] / 2}]
@@ -618,7 +616,7 @@ proc draw::route_cell {cell width columns layout ports} {
     # A choice that leaves a net unroutable is dropped and the next tried.
     set pins [lsearch -all -inline -not -regexp $ports {^(VDD|VSS)$}]
     set skip {}
-    for {set attempt 0} {$attempt < $draw::attempts} {incr attempt} {
+    for {set attempt 0} {$attempt < $attempts} {incr attempt} {
         set reserved [Reserve $pins $terminals $fixed $xs $tracks $channel $skip]
         set all_fixed $fixed
         set all_terminals $terminals
@@ -631,14 +629,11 @@ proc draw::route_cell {cell width columns layout ports} {
             }
             dict set all_terminals $net [linsert [dict get $all_terminals $net] 0 [lindex $group 0]]
         }
-        foreach net [dict keys $all_terminals] {
-            set groups [dict get $all_terminals $net]
-            # a fixed group first, so that the tree never starts on a choice
-            set first [lsearch -index 0 -not -regexp [lmap g $groups {list [route::Fixed $g]}] {^0$}]
-            if {$first > 0} {
-                set groups [linsert [lreplace $groups $first $first] 0 [lindex $groups $first]]
-            }
-            dict set all_terminals $net $groups
+        # a fixed group first, so that the tree never starts on a choice
+        dict for {net groups} $all_terminals {
+            set fixed_groups [lmap group $groups {if {![route::Fixed $group]} continue; set group}]
+            set choices [lmap group $groups {if {[route::Fixed $group]} continue; set group}]
+            dict set all_terminals $net [concat $fixed_groups $choices]
         }
         if {![catch {route::run $all_fixed $all_terminals} result]} {
             dict set result pins $reserved
@@ -1109,7 +1104,7 @@ proc draw::fill_notches {cell} {
 }
 
 # Metal1 and Metal2 pieces under the minimum area grow along their track
-proc draw::fill_area {cell} {
+proc draw::fill_area {cell width} {
     variable shapes
     foreach {layer rule} {m1 M1.d m2 M2.d} {
         set least [expr {[rules::get $rule] * 1000000}]
@@ -1138,7 +1133,7 @@ proc draw::fill_area {cell} {
                 set fits 0
                 foreach trial $trials {
                     lassign $trial - tx0 ty0 tx1 ty1
-                    if {$tx0 < [R M1.b] / 2 || $tx1 > [CellWidth] - [R M1.b] / 2} continue
+                    if {$tx0 < [R M1.b] / 2 || $tx1 > $width - [R M1.b] / 2} continue
                     if {$ty0 < [T rail_width] / 2 + [R M1.b] || $ty1 > [T height] - [T rail_width] / 2 - [R M1.b]} continue
                     if {![clear_of [list $trial] $layer]} continue
                     set fits 1
@@ -1155,17 +1150,6 @@ proc draw::fill_area {cell} {
             shape {*}$grown
         }
     }
-}
-
-proc draw::CellWidth {} {
-    variable shapes
-    set width 0
-    foreach item [lsearch -all -inline -index 0 -exact $shapes m1] {
-        if {[lindex $item 5] in {VDD VSS} && [lindex $item 2] < 0} {
-            set width [expr {max($width, [lindex $item 3])}]
-        }
-    }
-    return $width
 }
 
 # Connected pieces of one layer, as lists of shape indices

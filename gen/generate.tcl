@@ -48,22 +48,12 @@ foreach cell $cells {
             error "cells/$cell.spice defines [dict get $schematic name]"
         }
         set ports [dict get $schematic ports]
-        set directions {}
-        foreach pin [expr {[dict exists $entry inputs] ? [dict get $entry inputs] : {}}] {
-            dict set directions $pin input
-        }
-        foreach pin [expr {[dict exists $entry outputs] ? [dict get $entry outputs] : {}}] {
-            dict set directions $pin output
-        }
-        foreach pin [expr {[dict exists $entry tristate] ? [dict get $entry tristate] : {}}] {
-            dict set directions $pin tristate
-        }
         switch -- [dict get $entry kind] {
             fill { set width [draw::filler [dict get $entry sites]] }
             tap { set width [draw::tap [dict get $entry sites]] }
             default { set width [draw::logic $cell [dict get $schematic devices] $ports] }
         }
-        magic_out::paint_cell $cell $width $draw::shapes $draw::labels $ports $directions
+        magic_out::paint_cell $cell $width $draw::shapes $draw::labels $ports $entry
         set errors [magic_out::drc_errors $cell]
         if {$errors} {
             error "$errors Magic DRC errors"

@@ -10,7 +10,21 @@ proc magic_out::Rect {x0 y0 x1 y1} {
     box values [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]
 }
 
-proc magic_out::paint_cell {cell width shapes labels ports directions} {
+# Direction of each signal pin from the cell list: input, output or tristate
+proc magic_out::directions {entry} {
+    set directions {}
+    foreach {key direction} {inputs input outputs output tristate tristate} {
+        if {[dict exists $entry $key]} {
+            foreach pin [dict get $entry $key] {
+                dict set directions $pin $direction
+            }
+        }
+    }
+    return $directions
+}
+
+proc magic_out::paint_cell {cell width shapes labels ports entry} {
+    set directions [directions $entry]
     variable order
     units internal
     snap internal
@@ -95,14 +109,9 @@ proc magic_out::write_lef {file cell width shapes ports entry} {
     if {![dict exists $classes $kind]} {
         error "$cell: no LEF class for kind $kind"
     }
-    set directions {}
-    foreach {key direction} {inputs INPUT outputs OUTPUT tristate "OUTPUT TRISTATE"} {
-        if {[dict exists $entry $key]} {
-            foreach pin [dict get $entry $key] {
-                dict set directions $pin $direction
-            }
-        }
-    }
+    set directions [dict map {pin direction} [directions $entry] {
+        dict get {input INPUT output OUTPUT tristate "OUTPUT TRISTATE"} $direction
+    }]
     set layers {m1 Metal1 m2 Metal2 v1 Via1}
     set channel [open $file w]
     puts $channel "# Made by: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc gen/generate.tcl, from cells/$cell.spice"

@@ -394,7 +394,6 @@ proc route::Fixed {group} {
 # Dijkstra from the tree to the cheapest target
 proc route::Search {net tree targets pressure} {
     variable adjacent
-    variable unusable
     variable node
     array set distance {}
     array set from {}
