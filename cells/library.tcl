@@ -1,5 +1,5 @@
-# camux cell list: kind, pins and function of each cell
-# Functions use Liberty syntax. Pins are listed in the schematic's port order.
+# camux cell list
+# Functions use Liberty syntax. Each schematic's .subckt line must name these pins in this order.
 
 set library {
     camux_inv_1 {

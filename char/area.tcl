@@ -1,12 +1,11 @@
-# Cell area against the specification's area rows, from the LEF size.
-# This stands in for signoff's spec area rows, which measure the bounding
-# box of the whole GDS (NWell and rails reach past the cell edge).
+# Cell areas from the LEF against the area rows of the limits file
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] common common.tcl]
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 namespace eval area {}
 
-# Rows {name cell max} of every [[spec]] whose figure is CELL.area_um2
+# area rows {name cell max}
 proc area::rows {limits} {
     set rows {}
     foreach table [char::cells::tables $limits spec] {
@@ -29,7 +28,8 @@ proc area::rows {limits} {
     return $rows
 }
 
-# Each built cell's area row: {name cell area max pass}
+# Signoff's own area rows measure the bounding box of the whole GDS, where NWell and the rails
+# reach past the cell edge, so we check the LEF size here instead. Each row is {name cell area max pass}.
 proc area::check {limits lef_dir cells} {
     set result {}
     foreach row [rows $limits] {

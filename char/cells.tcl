@@ -1,18 +1,6 @@
-# Cell facts: the cell list, LEF size, netlist ports, corners
+# Cell entries, LEF areas, netlist ports and corners
 
 namespace eval char::cells {}
-
-# The list is a Tcl file that sets "library", so it is read in an interpreter of its own.
-proc char::cells::library {path} {
-    set text [text $path "cell list"]
-    set reader [interp create]
-    try {
-        $reader eval $text
-        return [$reader eval {set library}]
-    } finally {
-        interp delete $reader
-    }
-}
 
 proc char::cells::entry {library name} {
     if {![dict exists $library $name]} {
@@ -44,7 +32,7 @@ proc char::cells::entry {library name} {
     return $entry
 }
 
-# The trailing number of the name: camux_inv_4 drives four times camux_inv_1.
+# drive from the name, 4 for camux_inv_4
 proc char::cells::drive {name} {
     if {![regexp {_(\d+)$} $name -> strength] || $strength == 0} {
         error "$name does not end in its drive strength"
@@ -53,7 +41,7 @@ proc char::cells::drive {name} {
 }
 
 proc char::cells::area {lef name} {
-    set text [text $lef "LEF for $name"]
+    set text [common::read_file $lef "LEF for $name"]
     set pattern "MACRO\\s+$name\\s.*?\\sSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;"
     if {![regexp $pattern $text -> width height]
             || ![string is double -strict $width] || ![string is double -strict $height]} {
@@ -62,9 +50,9 @@ proc char::cells::area {lef name} {
     return [expr {$width * $height}]
 }
 
-# ports of the .subckt, in order, with continuation lines joined
+# .subckt ports in order
 proc char::cells::ports {netlist name} {
-    set text [text $netlist "netlist for $name"]
+    set text [common::read_file $netlist "netlist for $name"]
     regsub -all {\n\+} $text " " text
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -87,22 +75,12 @@ proc char::cells::supply {port} {
     return ""
 }
 
-# Whole text of a file, or an error that names what was missing
-proc char::cells::text {path what} {
-    if {![file readable $path]} {
-        error "no $what: $path cannot be read"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# The [[KIND]] tables of a TOML file, each a dict. Only flat key = value lines are read.
+# [[KIND]] tables of a TOML file as dicts
+# Only flat key = value lines are read.
 proc char::cells::tables {toml kind} {
     set tables {}
     set inside 0
-    foreach line [split [text $toml "limits file"] \n] {
+    foreach line [split [common::read_file $toml "limits file"] \n] {
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
         if {[string index $line 0] eq "\["} {
@@ -143,7 +121,7 @@ proc char::cells::corner {toml name} {
     return $corner
 }
 
-# camux_tt_1p20V_25C: process, supply with p for the point, temperature with m for minus
+# library name, such as camux_tt_1p20V_25C (p for the point, m for minus)
 proc char::cells::library_name {corner} {
     set volts [string map {. p} [format %.2f [dict get $corner vdd]]]
     set degrees [string map {- m} [format %g [dict get $corner temp]]]

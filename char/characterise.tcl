@@ -1,24 +1,27 @@
 #!/usr/bin/env tclsh
-# Characterises camux cells with ngspice and writes one Liberty library per corner.
+# Liberty of the camux cells at one corner, from ngspice
 
 set char_folder [file dirname [file normalize [info script]]]
+source [file join [file dirname $char_folder] common common.tcl]
 foreach part {logic cells decks run liberty} {
     source [file join $char_folder $part.tcl]
 }
 
 namespace eval char {
-    # index_1 in ns; index_2 in pF for a drive of 1, and scaled by the drive past its first entry
+    # Slews are in ns and loads in pF. Every load past the first is scaled by the drive.
     variable slews {0.0186 0.04 0.08 0.16 0.32 0.64 1.28}
     variable loads {0.001 0.004 0.01 0.02 0.04 0.08 0.16}
-    # Pin capacitance is taken where signoff measures it: a 50 ps edge into the lightest load.
-    variable capacitance_slew 0.05
+    # Input capacitance is read from the table runs at 40 ps into the lightest load, the table slew
+    # nearest signoff's 50 ps edge. The off capacitance of a three-state output takes that 50 ps edge.
+    variable capacitance_slew 0.04
+    variable off_capacitance_slew 0.05
     # The first wait after an edge is 200 ps, two ramps and this resistance times the load,
     # over the drive. It only has to be long enough most of the time, since a short wait is doubled.
     variable wait_ohms 40e3
     # A floating output held at a rail draws leakage only, so more than this means it is driven.
     # An enabled output must drive more than this into its hold at VDD/2 to be timed as it is disabled.
     variable most_floating_amperes 1e-6
-    # Side states per pin and leakage states per cell are capped, and spread evenly over all states.
+    # most side states per pin and leakage states per cell
     variable most_side_states 8
     variable most_leakage_states 64
 }
@@ -32,23 +35,10 @@ proc char::usage {} {
 proc char::options {arguments} {
     variable slews
     variable loads
-    set options [dict create -netlists build/extracted -lefs build/lef -library cells/library.tcl \
+    set defaults [dict create -netlists build/extracted -lefs build/lef -library cells/library.tcl \
         -limits signoff/camux.limits.toml -work build/char -jobs [char::run::workers] \
         -slews $slews -loads $loads]
-    if {[llength $arguments] % 2} {
-        error [usage]
-    }
-    foreach {key value} $arguments {
-        if {$key ni {-corner -cells -out -netlists -lefs -library -limits -work -jobs -slews -loads}} {
-            error "unknown option $key\n[usage]"
-        }
-        dict set options $key $value
-    }
-    foreach key {-corner -cells -out} {
-        if {![dict exists $options $key]} {
-            error "$key is needed\n[usage]"
-        }
-    }
+    set options [common::options $arguments $defaults {-corner -cells -out} [usage]]
     set jobs [dict get $options -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "-jobs takes a whole number of workers"
@@ -93,7 +83,7 @@ proc char::nearest {values wanted} {
     return $best
 }
 
-# Level of an output for a dict of input levels: 0, 1, or z where its three_state holds
+# level of an output, z where its three_state holds
 proc char::level {functions enables output levels} {
     if {[dict exists $enables $output] && [char::logic::value [dict get $enables $output] $levels]} {
         return z
@@ -139,7 +129,7 @@ proc char::side_states {cell pin inputs outputs functions enables} {
     return $found
 }
 
-# each output of a side state and the sense of its arc from the pin
+# sense of each output's arc in a side state
 proc char::senses {item} {
     lassign $item side kind outputs enable
     set found {}
@@ -150,13 +140,11 @@ proc char::senses {item} {
     return $found
 }
 
-# The runs that one logic cell needs: a table for each input in each side state that lets it
-# switch, enable or disable an output, one leakage run, and one capacitance run for each
-# three-state output.
+# runs of one logic cell
 proc char::plan {cell entry options corner command} {
     variable wait_ohms
     variable most_floating_amperes
-    variable capacitance_slew
+    variable off_capacitance_slew
     variable most_side_states
     variable most_leakage_states
     set netlist [file normalize [file join [dict get $options -netlists] $cell.spice]]
@@ -164,6 +152,8 @@ proc char::plan {cell entry options corner command} {
         error "no netlist for $cell: $netlist does not exist\
             (signoff extract signoff/camux.toml $cell writes it; -netlists cells takes the schematics)"
     }
+
+    # ports against the cell list
     set ports [char::cells::ports $netlist $cell]
     set inputs [dict get $entry inputs]
     set tristate [dict get $entry tristate]
@@ -178,6 +168,8 @@ proc char::plan {cell entry options corner command} {
             error "$cell: the pin $pin is not a port of $netlist"
         }
     }
+
+    # functions and enables
     set functions {}
     set enables {}
     foreach output $outputs {
@@ -193,6 +185,7 @@ proc char::plan {cell entry options corner command} {
         }
     }
 
+    # a table for each pin in each side state that switches, enables or disables an output
     set drive [char::cells::drive $cell]
     set slews [dict get $options -slews]
     set first [lindex [dict get $options -loads] 0]
@@ -233,7 +226,7 @@ proc char::plan {cell entry options corner command} {
         }
     }
 
-    # A floating output is held at each rail in turn for its leakage.
+    # leakage, a floating output held at each rail in turn
     set states [spread [char::logic::states $inputs] $most_leakage_states]
     set rows {}
     for {set at 0} {$at < [llength $states]} {incr at} {
@@ -256,6 +249,7 @@ proc char::plan {cell entry options corner command} {
     set leak [dict create name leakage folder [file join $work leakage] leakage $leakage \
         deck [char::decks::leakage $leakage $corner [Models] $command]]
 
+    # off capacitance of each three-state output
     set capacitances {}
     foreach output $tristate {
         set floating [lmap state [char::logic::states $inputs] {
@@ -266,7 +260,7 @@ proc char::plan {cell entry options corner command} {
             error "$cell: by its three_state, $output never floats"
         }
         set capacitance [dict create cell $cell ports $ports netlist $netlist inputs $inputs outputs $outputs \
-            output $output states [spread $floating $most_side_states] slew $capacitance_slew]
+            output $output states [spread $floating $most_side_states] slew $off_capacitance_slew]
         set name capacitance_$output
         lappend capacitances [dict create name $name folder [file join $work $name] capacitance $capacitance \
             deck [char::decks::off_capacitance $capacitance $corner [Models] $command]]
@@ -293,9 +287,9 @@ proc char::Grid {points rows columns name} {
     return $table
 }
 
-# Internal energy (pJ) of one half of a run, shared evenly by the count outputs. The supply alone
-# puts the load's whole CV2 in a rise and leaves the fall negative, so it is taken as the mean of
-# what the supply gives and what ground takes, less half the load's CV2 where the outputs move.
+# Internal energy (pJ) of one half of a run, shared evenly by its count outputs. It is the mean of
+# what VDD gives and what VSS takes, less half the load's CV2 where the outputs move, because VDD
+# alone would put the load's whole CV2 in a rise and leave some falls slightly negative.
 proc char::Energy {points rows columns loads vdd half count moving} {
     set table {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -313,10 +307,9 @@ proc char::Energy {points rows columns loads vdd half count moving} {
     return $table
 }
 
-# Liberty arcs and internal power from a pin to an output, from the states of its simulated side
-# states. These are grouped by kind and sense. Where a kind has both senses (the select of a
-# multiplexer), each group gets a when and an sdf_cond naming every side state of its sense, from
-# sides; otherwise no when is needed. Delays and slews are the group's slowest, energies its mean.
+# Arcs and internal power from a pin to an output, its side states grouped by kind and sense.
+# Delays and slews are the slowest of a group and energies its mean. Where a kind has both senses
+# (the select of a multiplexer), each group gets a when and an sdf_cond naming its side states.
 proc char::Arcs {output pin states sides} {
     set arcs {}
     set powers {}
@@ -354,7 +347,7 @@ proc char::Arcs {output pin states sides} {
 
             # Enabled towards 1 the output rises, and disabled from 0 it makes Liberty's 0Z, which is
             # a rise too. A released output makes no edge of its own, so the disable arc's slews are
-            # zero: OpenSTA wants them, and takes the largest slew at a pin, so these leave the
+            # zero. OpenSTA wants them and takes the largest slew at a pin, so zeros leave the
             # output's slew to the arcs that drive it.
             set enabled {}
             set disabled {}
@@ -390,74 +383,105 @@ proc char::check_floating {cell state output volts amperes folder} {
     }
 }
 
-# Turns the points of one cell's runs into its Liberty data.
+# Liberty data of one cell from its runs
 proc char::collect {cell entry plan corner area} {
-    variable capacitance_slew
     set vdd [dict get $corner vdd]
+    lassign [table_results $cell $plan $vdd] charges states
+    set outputs [output_arcs $entry $plan $states]
+    dict for {output capacitance} [off_capacitances $plan $vdd] {
+        dict set outputs $output three_state [dict get $entry three_state $output]
+        dict set outputs $output capacitance $capacitance
+    }
+    set inputs [pin_capacitances $cell $entry $charges]
+    lassign [leakage_power $cell $plan $vdd] listed mean
+    return [dict create kind logic area $area netlist [dict get $plan netlist] \
+        supplies [supplies [dict get $plan ports]] inputs $inputs outputs $outputs \
+        leakage $listed leakage_mean $mean]
+}
+
+# input capacitances and output states of every table run
+proc char::table_results {cell plan vdd} {
     set slews [dict get $plan slews]
     set loads [dict get $plan loads]
-    set rows [llength $slews]
-    set columns [llength $loads]
     set charges {}
     set states {}
     foreach job [dict get $plan tables] {
         set table [dict get $job table]
         set pin [dict get $table pin]
-        set kind [dict get $table kind]
-        set switched [dict get $table outputs]
-        set results [file join [dict get $job folder] results.txt]
-        if {$kind eq "logic"} {
-            set names [char::decks::columns [dict keys $switched]]
-        } else {
-            set names [char::decks::three_state_columns [dict keys $switched]]
-        }
-        set points [char::run::read_points $results $rows $columns $names]
-        dict for {at values} $points {
-            if {![dict get $values settled]} {
-                lassign $at row column
-                error "$cell: an output had not settled after [dict get $values tries] tries at slew\
-                    [lindex $slews $row] ns, load [lindex $loads $column] pF; see [dict get $job folder]"
-            }
-        }
-
-        # pin capacitance, charge over swing
-        set values [dict get $points "[nearest $slews $capacitance_slew] 0"]
-        if {$kind eq "logic"} {
-            set edges {charge_rise_in charge_fall_in}
-        } elseif {[dict get $table enable]} {
-            set edges {charge_enable charge_disable}
-        } else {
-            set edges {charge_disable charge_enable}
-        }
-        dict lappend charges $pin [lmap edge $edges {expr {[dict get $values $edge] / $vdd * 1e12}}]
-
-        set count [dict size $switched]
-        dict for {output levels} $switched {
-            if {$kind eq "logic"} {
-                lassign $levels after_rise after_fall
-                set state [dict create kind logic sense [expr {$after_rise ? "positive" : "negative"}]]
-                foreach edge {rise fall} {
-                    set from [expr {($after_rise == ($edge eq "rise")) ? "rise_in" : "fall_in"}]
-                    dict set state cell_$edge [Grid $points $rows $columns delay_${from}($output)]
-                    dict set state ${edge}_transition [Grid $points $rows $columns slew_${from}($output)]
-                    dict set state ${edge}_power [Energy $points $rows $columns $loads $vdd $from $count 1]
-                }
-            } else {
-                set enable [dict get $table enable]
-                set energy [lmap on [Energy $points $rows $columns $loads $vdd enable $count 1] \
-                    off [Energy $points $rows $columns $loads $vdd disable $count 0] {
-                    lmap first $on second $off {expr {$first + $second}}
-                }]
-                set state [dict create kind three_state sense [expr {$enable ? "positive" : "negative"}] \
-                    level $levels energy $energy \
-                    enable_delay [Grid $points $rows $columns enable_delay($output)] \
-                    enable_slew [Grid $points $rows $columns enable_slew($output)] \
-                    disable_delay [Grid $points $rows $columns disable_delay($output)]]
-            }
-            dict lappend states "$output $pin" $state
+        set points [table_points $cell $job $slews $loads]
+        dict lappend charges $pin [input_capacitance $table $points $slews $vdd]
+        dict for {output levels} [dict get $table outputs] {
+            dict lappend states "$output $pin" [output_state $table $output $levels $points $slews $loads $vdd]
         }
     }
+    return [list $charges $states]
+}
 
+# points of one table run, every one settled
+proc char::table_points {cell job slews loads} {
+    set table [dict get $job table]
+    set outputs [dict keys [dict get $table outputs]]
+    if {[dict get $table kind] eq "logic"} {
+        set names [char::decks::columns $outputs]
+    } else {
+        set names [char::decks::three_state_columns $outputs]
+    }
+    set results [file join [dict get $job folder] results.txt]
+    set points [char::run::read_points $results [llength $slews] [llength $loads] $names]
+    dict for {at values} $points {
+        if {![dict get $values settled]} {
+            lassign $at row column
+            error "$cell: an output had not settled after [dict get $values tries] tries at slew\
+                [lindex $slews $row] ns, load [lindex $loads $column] pF; see [dict get $job folder]"
+        }
+    }
+    return $points
+}
+
+# Input capacitance {rise fall} (pF) of one table run, the input's charge over the swing
+proc char::input_capacitance {table points slews vdd} {
+    variable capacitance_slew
+    set values [dict get $points "[nearest $slews $capacitance_slew] 0"]
+    if {[dict get $table kind] eq "logic"} {
+        set edges {charge_rise_in charge_fall_in}
+    } elseif {[dict get $table enable]} {
+        set edges {charge_enable charge_disable}
+    } else {
+        set edges {charge_disable charge_enable}
+    }
+    return [lmap edge $edges {expr {[dict get $values $edge] / $vdd * 1e12}}]
+}
+
+# tables of one output in one table run
+proc char::output_state {table output levels points slews loads vdd} {
+    set rows [llength $slews]
+    set columns [llength $loads]
+    set count [dict size [dict get $table outputs]]
+    if {[dict get $table kind] eq "logic"} {
+        lassign $levels after_rise after_fall
+        set state [dict create kind logic sense [expr {$after_rise ? "positive" : "negative"}]]
+        foreach edge {rise fall} {
+            set from [expr {($after_rise == ($edge eq "rise")) ? "rise_in" : "fall_in"}]
+            dict set state cell_$edge [Grid $points $rows $columns delay_${from}($output)]
+            dict set state ${edge}_transition [Grid $points $rows $columns slew_${from}($output)]
+            dict set state ${edge}_power [Energy $points $rows $columns $loads $vdd $from $count 1]
+        }
+        return $state
+    }
+    set enable [dict get $table enable]
+    set energy [lmap on [Energy $points $rows $columns $loads $vdd enable $count 1] \
+        off [Energy $points $rows $columns $loads $vdd disable $count 0] {
+        lmap first $on second $off {expr {$first + $second}}
+    }]
+    return [dict create kind three_state sense [expr {$enable ? "positive" : "negative"}] \
+        level $levels energy $energy \
+        enable_delay [Grid $points $rows $columns enable_delay($output)] \
+        enable_slew [Grid $points $rows $columns enable_slew($output)] \
+        disable_delay [Grid $points $rows $columns disable_delay($output)]]
+}
+
+# function, arcs and internal power of each output
+proc char::output_arcs {entry plan states} {
     set outputs {}
     foreach output [concat [dict get $entry outputs] [dict get $entry tristate]] {
         set arcs {}
@@ -468,25 +492,32 @@ proc char::collect {cell entry plan corner area} {
             lappend arcs {*}$found
             lappend powers {*}$powered
         }
-        dict set outputs $output [dict create function [dict get $entry function $output] loads $loads \
-            arcs $arcs powers $powers]
+        dict set outputs $output [dict create function [dict get $entry function $output] \
+            loads [dict get $plan loads] arcs $arcs powers $powers]
     }
+    return $outputs
+}
 
-    # three-state outputs: capacitance with the driver off, the mean over floating states
+# Capacitance {rise fall} (pF) of each three-state output with its driver off, the mean over
+# its floating states
+proc char::off_capacitances {plan vdd} {
+    set found {}
     foreach job [dict get $plan capacitances] {
         set capacitance [dict get $job capacitance]
-        set output [dict get $capacitance output]
         set count [llength [dict get $capacitance states]]
-        set found [char::run::read_states [file join [dict get $job folder] results.txt] $count {rise fall}]
+        set charges [char::run::read_states [file join [dict get $job folder] results.txt] $count {rise fall}]
         set pair {}
         foreach edge {rise fall} {
-            set total [tcl::mathop::+ {*}[lmap {at values} $found {dict get $values $edge}]]
+            set total [tcl::mathop::+ {*}[lmap {at values} $charges {dict get $values $edge}]]
             lappend pair [expr {$total / $count / $vdd * 1e12}]
         }
-        dict set outputs $output three_state [dict get $entry three_state $output]
-        dict set outputs $output capacitance $pair
+        dict set found [dict get $capacitance output] $pair
     }
+    return $found
+}
 
+# input capacitance {rise fall}, the mean over the table runs of each pin
+proc char::pin_capacitances {cell entry charges} {
     set capacitances {}
     foreach pin [dict get $entry inputs] {
         if {![dict exists $charges $pin]} {
@@ -498,35 +529,41 @@ proc char::collect {cell entry plan corner area} {
         set fall [expr {[tcl::mathop::+ {*}[lmap pair $pairs {lindex $pair 1}]] / $count}]
         dict set capacitances $pin [list $rise $fall]
     }
+    return $capacitances
+}
 
-    # leakage by input state, with driven outputs checked against the function, and floating ones
-    # against their hold; a state whose outputs float is the mean of its rows
+# Leakage (pW) as a list of when and value, and its mean over the states. Driven outputs are
+# checked against the function and floating ones against their hold. A state in which outputs
+# float has a row for each rail that they are held at, and leaks the mean of its rows.
+proc char::leakage_power {cell plan vdd} {
     set job [dict get $plan leakage]
+    set folder [dict get $job folder]
     set leakage [dict get $job leakage]
-    set tristate [dict get $leakage tristate]
+    set outputs [dict get $leakage outputs]
     set rows [dict get $leakage rows]
-    set names [concat power [dict get $leakage outputs] [lmap output $tristate {string cat fed( $output )}]]
-    set found [char::run::read_states [file join [dict get $job folder] results.txt] [llength $rows] $names]
+    set names [concat power $outputs [lmap output [dict get $leakage tristate] {string cat fed( $output )}]]
+    set found [char::run::read_states [file join $folder results.txt] [llength $rows] $names]
     set watts {}
     for {set at 0} {$at < [llength $rows]} {incr at} {
         set row [lindex $rows $at]
         set state [dict get $row levels]
         set result [dict get $found $at]
-        foreach output [dict get $leakage outputs] {
+        foreach output $outputs {
             if {[dict exists $row holds $output]} {
                 check_floating $cell $state $output [expr {[dict get $row holds $output] * $vdd}] \
-                    [dict get $result fed($output)] [dict get $job folder]
+                    [dict get $result fed($output)] $folder
                 continue
             }
             set volts [dict get $result $output]
             set wanted [expr {[level [dict get $plan functions] [dict get $plan enables] $output $state] * $vdd}]
             if {abs($volts - $wanted) > 0.1 * $vdd} {
                 error "$cell: in state [char::logic::when $state] the operating point has $output at\
-                    [format %.3g $volts] V; see [dict get $job folder]"
+                    [format %.3g $volts] V; see $folder"
             }
         }
         dict lappend watts [dict get $row state] [expr {[dict get $result power] * 1e12}]
     }
+
     set listed {}
     set total 0.0
     dict for {at values} $watts {
@@ -534,16 +571,19 @@ proc char::collect {cell entry plan corner area} {
         lappend listed [char::logic::when [lindex [dict get $leakage states] $at]] $mean
         set total [expr {$total + $mean}]
     }
+    return [list $listed [expr {$total / [dict size $watts]}]]
+}
+
+# supply ports and their types
+proc char::supplies {ports} {
     set supplies {}
-    foreach port [dict get $plan ports] {
+    foreach port $ports {
         set type [char::cells::supply $port]
         if {$type ne ""} {
             dict set supplies $port $type
         }
     }
-    return [dict create kind logic area $area netlist [dict get $plan netlist] supplies $supplies \
-        inputs $capacitances outputs $outputs leakage $listed \
-        leakage_mean [expr {$total / [dict size $watts]}]]
+    return $supplies
 }
 
 proc char::Combine {states kind how} {
@@ -578,13 +618,13 @@ proc char::main {arguments} {
     if {[file rootname [file tail [dict get $options -out]]] ne $name} {
         error "the library at corner [dict get $corner name] is $name, so -out must be $name.lib"
     }
-    set library [char::cells::library [dict get $options -library]]
+    set library [common::library [dict get $options -library]]
     set cells [dict get $options -cells]
     if {![llength $cells]} {
         error "-cells names no cell"
     }
 
-    # every cell's facts first, so that a missing file fails before any simulation
+    # Every cell is planned first, so that a missing file fails before any simulation.
     set plans {}
     set areas {}
     foreach cell $cells {
@@ -597,6 +637,7 @@ proc char::main {arguments} {
         }
     }
 
+    # simulation
     set jobs {}
     dict for {cell plan} $plans {
         lappend jobs {*}[dict get $plan tables] [dict get $plan leakage] {*}[dict get $plan capacitances]
@@ -619,6 +660,7 @@ proc char::main {arguments} {
         error "only [dict size $statuses] of [llength $jobs] ngspice runs finished"
     }
 
+    # Liberty
     set data {}
     foreach cell $cells {
         set entry [char::cells::entry $library $cell]

@@ -1,9 +1,9 @@
-# ngspice decks: one per table (a switching pin in one side state) and one for leakage
+# ngspice decks for tables, leakage and off capacitance
 
 namespace eval char::decks {
     # Same numerical options as signoff's own re-simulation, so that both see the same waves.
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-    # An output that has not settled after this many doublings of the wait fails the run.
+    # An output that has not settled within this many tries, the wait doubled each time, fails the run.
     variable tries 5
     variable settle_share 0.01
     # A three-state output is held at the other rail through the first conductance until just before
@@ -75,7 +75,7 @@ proc char::decks::vector {name values} {
     return [list "compose $name values [join $values] 0"]
 }
 
-# Title, models, the cell, its supplies and the side inputs of a table deck
+# start of a table deck
 proc char::decks::Start {table doing corner models command} {
     dict with table {}
     set vdd [dict get $corner vdd]
@@ -94,8 +94,8 @@ proc char::decks::Sweep {slews loads} {
     concat [vector slews [lmap slew $slews {expr {$slew * 1e-9}}]] [vector loads [lmap load $loads {expr {$load * 1e-12}}]]
 }
 
-# The loops over slew and load, and the retry loop that doubles the wait. The ramp is a
-# straight 0-100% edge of slew / 0.6, so that 20-80% takes the index slew.
+# slew, load and retry loops
+# The ramp is a straight 0-100% edge of slew / 0.6, so that 20-80% takes the index slew.
 proc char::decks::Loops {slews loads resistance} {
     variable tries
     return [list "let i = 0" "while i lt [llength $slews]" "let j = 0" "while j lt [llength $loads]" \
@@ -104,7 +104,7 @@ proc char::decks::Loops {slews loads resistance} {
         "while (settled eq 0) and (tries lt $tries)"]
 }
 
-# The columns that a table deck echoes on each "point I J" line, in order.
+# columns of the "point I J" lines of a table deck
 proc char::decks::columns {outputs} {
     set found {tries settled}
     foreach output $outputs {
@@ -155,7 +155,7 @@ proc char::decks::table {table corner models command} {
     lappend lines "if (settled eq 0) and (tries lt $tries)" "let wait = 2 * wait" "destroy all" "end"
     lappend lines "end"
 
-    # delay and slew of each output, for the pin rising (after ta) and falling (after tb)
+    # delays and slews, pin rising at ta and falling at tb
     set echoed {$&i $&j $&tries $&settled}
     set index 0
     dict for {output levels} $outputs {
@@ -173,14 +173,12 @@ proc char::decks::table {table corner models command} {
         incr index
     }
 
-    # Energy of each half as the supply gives it and as ground takes it, and the input's charge,
-    # each less the standing current of the state that the half ends in
+    # energy and input charge of each half
     lappend lines {*}[Halves $ports $vdd $in $supply {a ta tb b tb tend}]
-    return [TableEnd $lines $echoed]
+    return [table_end $lines $echoed]
 }
 
-# The columns that a three-state deck echoes on each "point I J" line, in order. The enable
-# half runs from the edge that drives the outputs, and the disable half from the edge that lets go.
+# columns of the "point I J" lines of a three-state deck
 proc char::decks::three_state_columns {outputs} {
     set found {tries settled}
     foreach output $outputs {
@@ -269,7 +267,7 @@ proc char::decks::three_state {table corner models command} {
             $half V at the end of the run, more than $released_share of the \$&held_$out A it drove while enabled ($point)\"" "end"
     }
 
-    # enable delay and slew after ta, disable delay after td
+    # enable delay and slew at ta, disable delay at td
     set echoed {$&i $&j $&tries $&settled}
     set index 0
     set enabling [expr {$enable ? "rise" : "fall"}]
@@ -288,14 +286,13 @@ proc char::decks::three_state {table corner models command} {
         incr index
     }
 
-    # energy and the pin's charge of the enable and disable halves, each less the standing current
-    # of the state that it ends in
+    # energy and input charge of the enable and disable halves
     lappend lines {*}[Halves $ports $vdd $in $supply {a ta tb b tb tc}]
-    return [TableEnd $lines $echoed]
+    return [table_end $lines $echoed]
 }
 
-# Charge of the supply, ground and input over each half {edge from to ...}, each less the
-# standing current at the half's end
+# Charge of the supply, ground and input over each half {edge from to ...}. The standing current
+# at the end of a half, times its length, is taken off each, so that leakage does not count.
 proc char::decks::Halves {ports vdd in supply halves} {
     set ground [ground_source $ports]
     set lines {}
@@ -313,8 +310,8 @@ proc char::decks::Halves {ports vdd in supply halves} {
     return $lines
 }
 
-# The echo of one table point and the close of the two loops
-proc char::decks::TableEnd {lines echoed} {
+# point echo and loop ends
+proc char::decks::table_end {lines echoed} {
     append echoed { $&energya $&energyb $&grounda $&groundb $&chargea $&chargeb}
     lappend lines "echo \"point $echoed\" >> results.txt"
     lappend lines "destroy all" "let j = j + 1" "end" "let i = i + 1" "end" "quit" ".endc" ".end"

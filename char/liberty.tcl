@@ -1,4 +1,4 @@
-# Liberty writer, and a reader for the files it writes
+# Liberty writer and reader
 
 namespace eval char::liberty {}
 
@@ -23,8 +23,8 @@ proc char::liberty::table {indent kind template slews loads rows} {
     return $lines
 }
 
-# library: dict with name, command, corner, slews, loads, released (the share of its enabled current
-# at which a disabled output counts as let go), cells (dict of cell name and its data)
+# library: name, command, corner, slews, loads, released (the share of its enabled current at which
+# a disabled output counts as let go) and cells (each cell's data by name)
 proc char::liberty::write {path library} {
     dict with library {}
     set vdd [dict get $corner vdd]
@@ -32,8 +32,12 @@ proc char::liberty::write {path library} {
     set lines [list "/* Made by: $command */"]
     lappend lines "library ($name) \{"
     lappend lines "  comment : \"camux, characterised with ngspice at process [dict get $corner process], [number $vdd] V,\
-        [number $temp] C. A three_state_disable delay runs from the enable pin's 50% until the current that\
-        the output drives into a hold at VDD/2 has fallen to [number [expr {100 * $released}]]% of its enabled value.\";"
+        [number $temp] C. The internal energy of an edge is the mean of the energy that VDD gives and the\
+        charge that VSS takes times VDD, less half the load's C*V^2 where the output moves. Rise and fall add up\
+        to the energy that a cycle draws, less the load's C*V^2 and leakage. From the VDD current alone, the\
+        whole C*V^2 would lie in the rise and some falls would come out slightly negative. A\
+        three_state_disable delay runs from the enable pin's 50% until the current that the output drives\
+        into a hold at VDD/2 has fallen to [number [expr {100 * $released}]]% of its enabled value.\";"
     lappend lines "  delay_model : table_lookup;"
     lappend lines "  time_unit : \"1ns\";"
     lappend lines "  voltage_unit : \"1V\";"
@@ -65,9 +69,7 @@ proc char::liberty::write {path library} {
     }
     lappend lines "\}"
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    common::write_file $path [join $lines \n]\n
 }
 
 proc char::liberty::Cell {cell data slews} {
@@ -135,7 +137,7 @@ proc char::liberty::Cell {cell data slews} {
     return $lines
 }
 
-# related_pin, and when and sdf_cond where the arc has them
+# related_pin, when and sdf_cond
 proc char::liberty::Condition {arc indent} {
     set lines [list "${indent}related_pin : \"[dict get $arc related]\";"]
     foreach key {when sdf_cond} {
@@ -154,12 +156,14 @@ proc char::liberty::Related {data indent} {
     return $lines
 }
 
-# A small reader: returns a tree of groups {kind name attributes groups}, where attributes
-# is a list of key and value pairs in file order (values are lists of words).
+# Returns a tree of groups {kind name attributes groups}, where attributes is a list of key and
+# value pairs in file order (values are lists of words).
 proc char::liberty::read {path} {
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    return [parse [common::read_file $path "Liberty file"] $path]
+}
+
+# the same for text read from path, which the errors name
+proc char::liberty::parse {text path} {
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {\\\n} $text " " text
     if {[regexp -all {"} $text] % 2} {
@@ -177,8 +181,8 @@ proc char::liberty::read {path} {
     return [lindex $groups 0]
 }
 
-proc char::liberty::Groups {tokens positionName} {
-    upvar 1 $positionName position
+proc char::liberty::Groups {tokens position_name} {
+    upvar 1 $position_name position
     set groups {}
     set attributes {}
     set closed 0
@@ -215,11 +219,11 @@ proc char::liberty::Groups {tokens positionName} {
         incr position
         if {[lindex $tokens $position] eq "\{"} {
             incr position
-            lassign [Groups $tokens position] inner innerAttributes innerClosed
-            if {!$innerClosed} {
+            lassign [Groups $tokens position] inner inner_attributes inner_closed
+            if {!$inner_closed} {
                 error "Liberty group $word ([lindex $arguments 0]) is cut short"
             }
-            lappend groups [list $word [lindex $arguments 0] $innerAttributes $inner]
+            lappend groups [list $word [lindex $arguments 0] $inner_attributes $inner]
         } else {
             lappend attributes $word $arguments
             if {[lindex $tokens $position] eq ";"} { incr position }
@@ -256,7 +260,7 @@ proc char::liberty::child {group kind name} {
     error "no $kind ($name) in [lindex $group 0] ([lindex $group 1])"
 }
 
-# numbers of a table attribute such as values or index_1, as one flat list
+# numbers of values or index_1 as one flat list
 proc char::liberty::numbers {group key} {
     set words {}
     foreach text [attribute $group $key] {

@@ -1,4 +1,4 @@
-# Liberty function expressions: parse, evaluate, print as Verilog
+# Liberty functions, read, evaluated and printed as Verilog
 
 namespace eval char::logic {}
 
@@ -14,8 +14,8 @@ proc char::logic::parse {text} {
     return $tree
 }
 
-proc char::logic::Or {tokens positionName} {
-    upvar 1 $positionName position
+proc char::logic::Or {tokens position_name} {
+    upvar 1 $position_name position
     set tree [And $tokens position]
     while {[lindex $tokens $position] in {| +}} {
         incr position
@@ -24,8 +24,8 @@ proc char::logic::Or {tokens positionName} {
     return $tree
 }
 
-proc char::logic::And {tokens positionName} {
-    upvar 1 $positionName position
+proc char::logic::And {tokens position_name} {
+    upvar 1 $position_name position
     set tree [Xor $tokens position]
     while 1 {
         set token [lindex $tokens $position]
@@ -39,8 +39,8 @@ proc char::logic::And {tokens positionName} {
     return $tree
 }
 
-proc char::logic::Xor {tokens positionName} {
-    upvar 1 $positionName position
+proc char::logic::Xor {tokens position_name} {
+    upvar 1 $position_name position
     set tree [Unary $tokens position]
     while {[lindex $tokens $position] eq "^"} {
         incr position
@@ -49,8 +49,8 @@ proc char::logic::Xor {tokens positionName} {
     return $tree
 }
 
-proc char::logic::Unary {tokens positionName} {
-    upvar 1 $positionName position
+proc char::logic::Unary {tokens position_name} {
+    upvar 1 $position_name position
     set token [lindex $tokens $position]
     incr position
     if {$token eq "!"} {
@@ -76,7 +76,7 @@ proc char::logic::Unary {tokens positionName} {
     return $tree
 }
 
-# value of a parsed function, given a dict of pin levels (0 or 1)
+# value for a dict of pin levels
 proc char::logic::value {tree levels} {
     switch -- [lindex $tree 0] {
         const { return [lindex $tree 1] }
@@ -124,7 +124,7 @@ proc char::logic::Operand {tree} {
     return $text
 }
 
-# every assignment of 0 and 1 to the pins, first pin most significant
+# every input state, first pin most significant
 proc char::logic::states {pins} {
     set found {}
     set count [llength $pins]
@@ -138,7 +138,7 @@ proc char::logic::states {pins} {
     return $found
 }
 
-# Liberty "when" text for a state, such as "A&!B"
+# "when" of a state, such as "A&!B"
 proc char::logic::when {levels} {
     set terms {}
     dict for {pin level} $levels {
@@ -147,7 +147,7 @@ proc char::logic::when {levels} {
     return [join $terms &]
 }
 
-# "when" text for any of several states, such as "(A&!B)|(!A&B)"
+# "when" of any of several states, such as "(A&!B)|(!A&B)"
 proc char::logic::any_when {states} {
     if {[llength $states] == 1} {
         return [when [lindex $states 0]]
@@ -155,7 +155,7 @@ proc char::logic::any_when {states} {
     return [join [lmap state $states {string cat ( [when $state] )}] |]
 }
 
-# the same as an SDF condition, such as "A == 1'b1 && B == 1'b0"
+# the same as an sdf_cond, such as "A == 1'b1 && B == 1'b0"
 proc char::logic::sdf_cond {states} {
     set terms [lmap state $states {
         join [lmap {pin level} $state {string cat $pin " == 1'b" $level}] " && "

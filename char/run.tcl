@@ -1,4 +1,4 @@
-# Worker pool for ngspice runs, and strict reading of what they leave
+# ngspice worker pool and result readers
 
 namespace eval char::run {
     variable ngspice ngspice
@@ -16,27 +16,20 @@ proc char::run::workers {} {
     return $count
 }
 
-# Each job is a dict with name, folder and deck. The folder is emptied first so that
-# no result of an earlier run can be read as this run's.
+# A job is a dict of name, folder and deck. The folder is emptied first so that no result of
+# an earlier run can be read as this run's.
 proc char::run::prepare {job} {
     variable spiceinit
     set folder [dict get $job folder]
     file delete -force $folder
     file mkdir $folder
-    set channel [open $spiceinit]
-    set kit [read $channel]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel $kit
-    puts $channel "set num_threads=1"
-    close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel [dict get $job deck]
-    close $channel
+    set kit [common::read_file $spiceinit "ngspice settings of the kit"]
+    common::write_file [file join $folder .spiceinit] "$kit\nset num_threads=1\n"
+    common::write_file [file join $folder deck.sp] [dict get $job deck]
 }
 
-# Runs every job, at most workers at a time, and returns a dict of folder and status. A status is
-# "ok" or the reason that ngspice itself failed. After a failure no further job is started.
+# Runs every job, at most workers at a time, and returns a dict of folder and status, "ok" or
+# why ngspice failed. No job is started after a failure.
 proc char::run::pool {jobs workers} {
     variable waiting $jobs
     variable running 0
@@ -93,14 +86,12 @@ proc char::run::Done {channel log folder workers} {
     Next $workers
 }
 
-# lines of an ngspice log that void its results
+# log lines that void the results
 proc char::run::log_faults {log} {
     if {![file exists $log]} {
         return [list error "ngspice left no log at $log"]
     }
-    set channel [open $log]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [common::read_file $log "ngspice log"] \n]
     set measures {}
     set errors {}
     foreach line $lines {
@@ -111,7 +102,7 @@ proc char::run::log_faults {log} {
     foreach line $lines {
         set line [string trim $line]
         if {$line in $measures} continue
-        # a failed measure leaves its variable undefined for the echo that follows
+        # A failed measure leaves its variable undefined, so the echo after it reports no such variable.
         if {[llength $measures] && [regexp {^Error: &\w+: no such variable} $line]} continue
         if {[regexp -nocase {^(error|fatal)\b|error:|aborted|Timestep too small|no such command|not a valid .* line|Undefined parameter|Unable to open|Cannot alter|could not find|unknown subckt|singular matrix|doAnalyses|no such vector|no such variable} $line]} {
             lappend errors $line
@@ -126,15 +117,9 @@ proc char::run::log_faults {log} {
     return {}
 }
 
-# Result lines of a run: each starts with its keyword and holds exactly count numbers.
-# Returns the lines as lists of words, keyword dropped.
+# Every line must be the keyword and count numbers. Returns the numbers of each line.
 proc char::run::read_lines {path keyword count} {
-    if {![file exists $path]} {
-        error "no results at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [common::read_file $path results]
     set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
     set found {}
     foreach line [split [string trimright $text \n] \n] {
@@ -152,7 +137,7 @@ proc char::run::read_lines {path keyword count} {
     return $found
 }
 
-# Reads the "point I J value ..." lines of a table run. Every point must come exactly once.
+# "point I J value ..." lines of a table run, each point exactly once
 proc char::run::read_points {path rows columns names} {
     set points {}
     foreach words [read_lines $path point [expr {2 + [llength $names]}]] {
@@ -180,8 +165,7 @@ proc char::run::read_points {path rows columns names} {
     return $points
 }
 
-# Reads the "state K value ..." lines of a leakage or capacitance run, as a dict of each
-# state and its values by name. Every state must come exactly once.
+# "state K value ..." lines of a leakage or capacitance run, each state exactly once
 proc char::run::read_states {path count names} {
     set states {}
     foreach words [read_lines $path state [expr {1 + [llength $names]}]] {

@@ -1,14 +1,15 @@
 #!/usr/bin/env tclsh
-# Writes a Verilog model of each cell of the typical Liberty library.
+# Verilog models of the cells of the typical Liberty library
 
 set char_folder [file dirname [file normalize [info script]]]
+source [file join [file dirname $char_folder] common common.tcl]
 foreach part {logic liberty} {
     source [file join $char_folder $part.tcl]
 }
 
 namespace eval char::verilog {
-    # The specify delays are the tables' entries at this grid point (0-based row and column),
-    # a 40 ps input edge into 10 fF per unit of drive with the standard index.
+    # Specify delays are the table entries at this row and column (from 0), a 40 ps input edge
+    # into 10 fF per unit of drive on the standard grid.
     variable row 1
     variable column 2
 }
@@ -17,7 +18,7 @@ proc char::verilog::usage {} {
     return "usage: verilog.tcl -lib TYPICAL.lib \[-out DIR\] \[-cells \"CELL ...\"\]"
 }
 
-# {delay as printed in Liberty, its slew, its load} of a table at the typical point
+# {delay slew load} of a table at the typical point, the delay as printed in Liberty
 proc char::verilog::entry {table} {
     variable row
     variable column
@@ -73,7 +74,7 @@ proc char::verilog::module {cell library command} {
             lappend lines "    assign $output = [char::logic::Operand $tree] ? 1'bz : $function;"
         }
 
-        # the slowest entry of each kind of arc from each related pin
+        # slowest arc of each kind from each pin
         set related {}
         set worst {}
         foreach timing [char::liberty::children $pin timing] {
@@ -146,19 +147,7 @@ proc char::verilog::module {cell library command} {
 }
 
 proc char::verilog::main {arguments} {
-    set options [dict create -out build/verilog -cells {}]
-    if {[llength $arguments] % 2} {
-        error [usage]
-    }
-    foreach {key value} $arguments {
-        if {$key ni {-lib -out -cells}} {
-            error "unknown option $key\n[usage]"
-        }
-        dict set options $key $value
-    }
-    if {![dict exists $options -lib]} {
-        error "-lib is needed\n[usage]"
-    }
+    set options [common::options $arguments [dict create -out build/verilog -cells {}] -lib [usage]]
     set command "tclsh char/verilog.tcl [join [lmap word $arguments {
         expr {[regexp {^[\w./-]+$} $word] ? $word : "\"$word\""}
     }]]"
@@ -176,10 +165,7 @@ proc char::verilog::main {arguments} {
     foreach cell $cells {
         if {[llength $wanted] && [lindex $cell 1] ni $wanted} continue
         set path [file join [dict get $options -out] [lindex $cell 1].v]
-        set text [module $cell [lindex $library 1] $command]
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
+        common::write_file $path [module $cell [lindex $library 1] $command]
         incr written
     }
     puts "wrote $written Verilog models in [dict get $options -out]"

@@ -1,15 +1,8 @@
 Design review
 =============
 
-This table holds the findings from the reviews of the plan in the camuxgen
-architecture, each with its fix and the test or run that covers it. R1 to R9
-come from the design review of the camuxgen plan, and the plan was changed for
-every one of them except R9. S1 to S5 come from a second review, which worked
-from the plan alone and simulated nothing. U2 to U4 come from the review of
-the rewritten generator section of the plan, and each is now covered by a
-test of the generator as built. V1 to V11 come from a review of the
-generator as built, which ran each case on the shape list, in Magic, in the
-kit's KLayout deck or in OpenROAD.
+Each row is a case in which the design or its checks fail, with its
+severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

@@ -8,6 +8,14 @@ of shapes in nanometres, each with its layer and net, so the tests in
 ``tests/generator.test`` run it in plain tclsh. This page describes what it
 does today for ``camux_inv_1``, ``camux_mux2_1`` and ``camux_ebufn_2``.
 
+Before anything is drawn, the ``.subckt`` line of every requested cell is
+compared with the cell's entry in ``cells/library.tcl``: inputs, outputs and
+three-state outputs, then VDD and VSS, in that order. A pin that only one of
+them names, a pin named twice or another order stops the generator with one
+line on stderr that names the cell and the pin, for example
+``generate: camux_inv_1: pin Y is in the cell list but not on the .subckt
+line``. The traceback of any generator error goes to ``build/generate.log``.
+
 Folding
 -------
 

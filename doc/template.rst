@@ -124,4 +124,5 @@ The gate-end check has no slack. Diffusion ends 0.27 um from the rail centre
 in both mirrored rows and the gates reach 0.18 um further, which leaves
 exactly Gat.b (0.18 um) between the gate ends, so ``diff_bottom`` cannot move
 closer to VSS. The cases in ``tests/template.test`` try the check with rails
-of 0.26, 0.28 and 0.31 um and with diffusion moved towards each rail.
+of 0.26, 0.28 and 0.31 um, with diffusion moved towards each rail, and with
+each device band exactly Act.a (0.15 um) wide and 5 nm narrower.

@@ -1,29 +1,61 @@
-# Cell generator, run inside Magic with the kit's magicrc:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/generate.tcl
-# CAMUX_CELLS names the cells (default: all), CAMUX_BUILD the output folder,
-# CAMUX_RULES_JSON a replacement for the kit's KLayout rule table.
+# Cell generator, run inside Magic with the kit's magicrc
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {tech/rules.tcl tech/template.tcl gen/netlist.tcl gen/place.tcl gen/route.tcl gen/draw.tcl gen/magic.tcl cells/library.tcl} {
+foreach file {common/common.tcl tech/rules.tcl tech/template.tcl gen/netlist.tcl gen/place.tcl
+        gen/route.tcl gen/draw.tcl gen/magic.tcl} {
     source [file join $root $file]
 }
 
-proc fail {message} {
+# The message goes once to stderr, and the traceback to stdout, which make keeps
+# in build/generate.log.
+proc fail {message {trace ""}} {
+    if {$trace ne ""} {
+        puts stdout "generate: traceback\n$trace"
+    }
     puts stderr "generate: $message"
     exit 1
 }
 
-set build [expr {[info exists env(CAMUX_BUILD)] ? $env(CAMUX_BUILD) : [file join $root build]}]
-set build [file normalize $build]
-set cells [expr {[info exists env(CAMUX_CELLS)] && $env(CAMUX_CELLS) ne "" ? $env(CAMUX_CELLS) : [dict keys $library]}]
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# settings
+set build [file normalize [setting CAMUX_BUILD [file join $root build]]]
+set schematics [setting CAMUX_SCHEMATICS [file join $root cells]]
+if {[catch {common::library [setting CAMUX_LIBRARY [file join $root cells library.tcl]]} library]} {
+    fail $library
+}
+set cells [setting CAMUX_CELLS [dict keys $library]]
+
+# schematics against the cell list
+set schematic {}
+foreach cell $cells {
+    if {![dict exists $library $cell]} {
+        fail "$cell is not in the cell list"
+    }
+    if {[catch {
+        set read [netlist::read [file join $schematics $cell.spice]]
+        if {[dict get $read name] ne $cell} {
+            error "$cell: its schematic defines [dict get $read name]"
+        }
+        netlist::check_ports $cell [dict get $read ports] [dict get $library $cell]
+    } message]} {
+        fail $message $::errorInfo
+    }
+    dict set schematic $cell $read
+}
 
 # rules and template
 set options {}
-if {[info exists env(CAMUX_RULES_JSON)] && $env(CAMUX_RULES_JSON) ne ""} {
+if {[setting CAMUX_RULES_JSON ""] ne ""} {
     lappend options -json $env(CAMUX_RULES_JSON)
 }
 if {[catch {rules::load {*}$options} message]} {
-    fail $message
+    fail $message $::errorInfo
 }
 foreach folder {mag gds lef} {
     file mkdir [file join $build $folder]
@@ -35,23 +67,17 @@ if {[llength $problems]} {
 }
 magic_out::write_site_lef [file join $build lef camux8t_site.lef]
 
+# cells
 foreach cell $cells {
-    if {![dict exists $library $cell]} {
-        fail "$cell is not in cells/library.tcl"
-    }
     set entry [dict get $library $cell]
-    # Magic's interpreter has no clock ensemble, but has its command underneath
+    set ports [dict get $schematic $cell ports]
+    # Magic's interpreter has no clock ensemble, but has its command underneath.
     set started [::tcl::clock::milliseconds]
     if {[catch {
-        set schematic [netlist::read [file join $root cells $cell.spice]]
-        if {[dict get $schematic name] ne $cell} {
-            error "cells/$cell.spice defines [dict get $schematic name]"
-        }
-        set ports [dict get $schematic ports]
         switch -- [dict get $entry kind] {
             fill { set width [draw::filler [dict get $entry sites]] }
             tap { set width [draw::tap [dict get $entry sites]] }
-            default { set width [draw::logic $cell [dict get $schematic devices] $ports] }
+            default { set width [draw::logic $cell [dict get $schematic $cell devices] $ports] }
         }
         magic_out::paint_cell $cell $width $draw::shapes $draw::labels $ports $entry
         set errors [magic_out::drc_errors $cell]
@@ -61,9 +87,10 @@ foreach cell $cells {
         magic_out::save_cell $cell $build
         magic_out::write_lef [file join $build lef $cell.lef] $cell $width $draw::shapes $ports $entry
     } message]} {
-        fail "$cell: $message\n$::errorInfo"
+        fail "$cell: $message" $::errorInfo
     }
     set seconds [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]
-    puts "generate: $cell [format %.2f [expr {$width / 1000.0}]] um wide, [expr {$width / [draw::T site_width]}] sites, [format %.1f $seconds] s"
+    puts "generate: $cell [format %.2f [expr {$width / 1000.0}]] um wide,\
+        [expr {$width / [draw::T site_width]}] sites, [format %.1f $seconds] s"
 }
 quit -noprompt

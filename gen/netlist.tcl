@@ -21,12 +21,7 @@ proc netlist::length {text where} {
 # Returns a dict: name, ports, devices (list of dicts), classes (net -> class)
 proc netlist::read {file} {
     variable models
-    if {![file readable $file]} {
-        error "netlist $file cannot be read"
-    }
-    set channel [open $file]
-    set text [::read $channel]
-    close $channel
+    set text [common::read_file $file netlist]
 
     # join continuation lines
     regsub -all {\n\+} $text { } text
@@ -124,4 +119,32 @@ proc netlist::read {file} {
         }
     }
     return [dict create name $cell ports $ports devices $devices classes $classes]
+}
+
+# The .subckt line must name exactly the cell list's pins, in the same order:
+# inputs, outputs and three-state outputs, then VDD and VSS.
+proc netlist::check_ports {cell ports entry} {
+    set listed {}
+    foreach key {inputs outputs tristate} {
+        if {[dict exists $entry $key]} {
+            lappend listed {*}[dict get $entry $key]
+        }
+    }
+    lappend listed VDD VSS
+    foreach port $ports {
+        if {$port ni $listed} {
+            error "$cell: pin $port is on the .subckt line but not in the cell list"
+        }
+    }
+    foreach pin $listed {
+        if {$pin ni $ports} {
+            error "$cell: pin $pin is in the cell list but not on the .subckt line"
+        }
+    }
+    if {[llength $ports] != [llength [lsort -unique $ports]]} {
+        error "$cell: a pin appears twice on the .subckt line: $ports"
+    }
+    if {$ports ne $listed} {
+        error "$cell: pin order differs, the .subckt line has $ports and the cell list $listed"
+    }
 }

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
-# Sets our built cells beside their SG13G2 kit counterparts, from the Liberty files of both.
+# Our cells beside the SG13G2 kit's, from the Liberty files of both
 
 namespace eval kit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cells {camux_inv_1 camux_mux2_1 camux_ebufn_2}
-    # Slew (ns) and load (pF) pairs: fast into light, middle, slow into heavy. The slow slew and
+    # Slew (ns) and load (pF) pairs, fast into light, middle and slow into heavy. The slow slew and
     # heavy load are the last entries of our drive-1 tables, and the light load lies just inside
     # the kit's ebufn tables, whose load index starts at 1 fF plus the output pin's own capacitance.
     variable points {0.0186 0.01 0.16 0.04 1.28 0.16}
@@ -15,6 +15,7 @@ namespace eval kit {
     variable slew_variables {input_net_transition input_transition_time}
 }
 
+source [file join $kit::root common common.tcl]
 source [file join $kit::root char liberty.tcl]
 source [file join $kit::root tech template.tcl]
 
@@ -32,20 +33,12 @@ proc kit::options {arguments} {
         set pdk /opt/pdk
     }
     set kit_lib [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell lib]
-    set options [dict create -out doc/kit_comparison.md \
+    set defaults [dict create -out doc/kit_comparison.md \
         -ours {lib/camux_tt_1p20V_25C.lib lib/camux_ss_1p08V_125C.lib} \
         -kit [list [file join $kit_lib sg13g2_stdcell_typ_1p20V_25C.lib] \
             [file join $kit_lib sg13g2_stdcell_slow_1p08V_125C.lib]] \
         -cells $cells -points $points]
-    if {[llength $arguments] % 2} {
-        error [usage]
-    }
-    foreach {key value} $arguments {
-        if {$key ni {-out -ours -kit -cells -points}} {
-            error "unknown option $key; [usage]"
-        }
-        dict set options $key $value
-    }
+    set options [common::options $arguments $defaults {} [usage]]
     set ours [dict get $options -ours]
     set theirs [dict get $options -kit]
     if {[llength $ours] == 0 || [llength $ours] != [llength $theirs]} {
@@ -73,12 +66,10 @@ proc kit::options {arguments} {
 
 # Reading
 
-# The file's tree, or an error that names the file
+# tree of a Liberty file
 proc kit::read {path} {
-    if {![file readable $path]} {
-        error "$path cannot be read"
-    }
-    if {[catch {char::liberty::read $path} tree]} {
+    set text [common::read_file $path "Liberty file"]
+    if {[catch {char::liberty::parse $text $path} tree]} {
         error "garbled Liberty in $path: $tree"
     }
     if {[lindex $tree 0] ne "library"} {
@@ -106,7 +97,7 @@ proc kit::Number {group key where} {
     return $value
 }
 
-# The units every number of the report assumes. Energy is then in pJ.
+# units that the report assumes, which put energy in pJ
 proc kit::units {library path} {
     foreach {key wanted} {time_unit 1ns voltage_unit 1V capacitive_load_unit {1 pf}} {
         set found [string tolower [join [char::liberty::attribute $library $key]]]
@@ -130,24 +121,24 @@ proc kit::cell {library path name} {
     error "$path has no cell $name"
 }
 
-# Area, input pins and outputs of one cell, as a dict. Each output holds its arcs and its
-# internal_power groups, each as {label type group}.
+# Area, inputs and outputs of one cell. Each output holds its arcs as {label type group} and its
+# internal_power groups as {label pin group}.
 proc kit::facts {library path name} {
     set group [cell $library $path $name]
     set where "$path: $name"
     set facts [dict create area [Number $group area $where] inputs {} outputs {}]
     foreach pin [char::liberty::children $group pin] {
-        set pinName [lindex $pin 1]
-        set pinWhere "$where pin $pinName"
-        switch -- [Value $pin direction $pinWhere] {
+        set pin_name [lindex $pin 1]
+        set pin_where "$where pin $pin_name"
+        switch -- [Value $pin direction $pin_where] {
             input {
-                dict set facts inputs $pinName [Number $pin capacitance $pinWhere]
+                dict set facts inputs $pin_name [Number $pin capacitance $pin_where]
             }
             output {
-                dict set facts outputs $pinName [Output $pin $pinWhere]
+                dict set facts outputs $pin_name [Output $pin $pin_where]
             }
             default {
-                error "$pinWhere is neither input nor output"
+                error "$pin_where is neither input nor output"
             }
         }
     }
@@ -170,7 +161,7 @@ proc kit::Output {pin where} {
     return [dict create arcs $arcs powers $powers]
 }
 
-# Related pin, and the condition where there is one
+# related pin and when
 proc kit::Label {group where} {
     set label [Value $group related_pin "$where, a [lindex $group 0] group,"]
     set when [Value $group when $where -]
@@ -230,7 +221,7 @@ proc kit::bracket {index x what} {
     return [list $at [expr {($x - $low) / double($high - $low)}]]
 }
 
-# A table's value at a slew and load, by bilinear interpolation between the four entries around it
+# table value at a slew and load, interpolated bilinearly
 proc kit::at {library table slew load where} {
     variable slew_variables
     set template [Template $library [lindex $table 1] $where]
@@ -253,17 +244,17 @@ proc kit::at {library table slew load where} {
     }
     lassign [bracket $slews $slew "$where: the slew"] row t
     lassign [bracket $loads $load "$where: the load"] column u
-    set nextRow [expr {min($row + 1, [llength $slews] - 1)}]
-    set nextColumn [expr {min($column + 1, [llength $loads] - 1)}]
+    set next_row [expr {min($row + 1, [llength $slews] - 1)}]
+    set next_column [expr {min($column + 1, [llength $loads] - 1)}]
     set width [llength $loads]
     set low [expr {(1 - $u) * [lindex $values [expr {$row * $width + $column}]]
-        + $u * [lindex $values [expr {$row * $width + $nextColumn}]]}]
-    set high [expr {(1 - $u) * [lindex $values [expr {$nextRow * $width + $column}]]
-        + $u * [lindex $values [expr {$nextRow * $width + $nextColumn}]]}]
+        + $u * [lindex $values [expr {$row * $width + $next_column}]]}]
+    set high [expr {(1 - $u) * [lindex $values [expr {$next_row * $width + $column}]]
+        + $u * [lindex $values [expr {$next_row * $width + $next_column}]]}]
     return [expr {(1 - $t) * $low + $t * $high}]
 }
 
-# The largest of {label value} pairs; the first one wins a tie
+# largest of {label value} pairs, the first on a tie
 proc kit::largest {pairs} {
     set best {}
     foreach {label value} $pairs {
@@ -314,18 +305,18 @@ proc kit::counterpart {cell} {
 }
 
 # Rows of one output at every point, each the largest over a list of groups {label type group}
-proc kit::rows {ours theirs output ourGroups kitGroups kinds points {prefix ""}} {
-    lassign $ours ourLibrary - ourWhere
-    lassign $theirs kitLibrary - kitWhere
+proc kit::rows {ours theirs output our_groups kit_groups kinds points {prefix ""}} {
+    lassign $ours our_library - our_where
+    lassign $theirs kit_library - kit_where
     set lines {}
     foreach kind $kinds {
         lassign [expr {[string match *_power $kind] ? {fJ %.2f} : {ps %.1f}}] unit form
         foreach {slew load} $points {
-            lassign [worst $ourLibrary $ourGroups $kind $slew $load "$ourWhere pin $output"] ourLabel ourValue
-            lassign [worst $kitLibrary $kitGroups $kind $slew $load "$kitWhere pin $output"] kitLabel kitValue
+            lassign [worst $our_library $our_groups $kind $slew $load "$our_where pin $output"] our_label our_value
+            lassign [worst $kit_library $kit_groups $kind $slew $load "$kit_where pin $output"] kit_label kit_value
             lappend lines "| $prefix$kind ($unit) | [point $slew $load]\
-                | [format $form [expr {$ourValue * 1000}]] | [code $ourLabel]\
-                | [format $form [expr {$kitValue * 1000}]] | [code $kitLabel] | [ratio $ourValue $kitValue] |"
+                | [format $form [expr {$our_value * 1000}]] | [code $our_label]\
+                | [format $form [expr {$kit_value * 1000}]] | [code $kit_label] | [ratio $our_value $kit_value] |"
         }
     }
     return $lines
@@ -347,65 +338,65 @@ proc kit::powers {output} {
 proc kit::compare {ours theirs cell points} {
     variable delays
     variable energies
-    lassign $ours - ourFacts
-    lassign $theirs - kitFacts
-    set kitCell [counterpart $cell]
-    foreach {side other sideName otherName} [list $ourFacts $kitFacts $cell $kitCell $kitFacts $ourFacts $kitCell $cell] {
+    lassign $ours - our_facts
+    lassign $theirs - kit_facts
+    set kit_cell [counterpart $cell]
+    foreach {side other side_name other_name} [list $our_facts $kit_facts $cell $kit_cell $kit_facts $our_facts $kit_cell $cell] {
         foreach key {inputs outputs} {
             foreach pin [dict keys [dict get $side $key]] {
                 if {![dict exists $other $key $pin]} {
-                    error "$sideName has the [string trimright $key s] $pin and $otherName has not"
+                    error "$side_name has the [string trimright $key s] $pin and $other_name has not"
                 }
             }
         }
     }
-    if {![dict size [dict get $ourFacts outputs]]} {
+    if {![dict size [dict get $our_facts outputs]]} {
         return {}
     }
 
-    set lines [list "### $cell and $kitCell" "" "| input | $cell (fF) | $kitCell (fF) | ratio |" "|---|---|---|---|"]
-    foreach pin [lsort [dict keys [dict get $ourFacts inputs]]] {
-        set ourCap [dict get $ourFacts inputs $pin]
-        set kitCap [dict get $kitFacts inputs $pin]
-        lappend lines "| $pin | [fF $ourCap] | [fF $kitCap] | [ratio $ourCap $kitCap] |"
+    set lines [list "### $cell and $kit_cell" "" "| input | $cell (fF) | $kit_cell (fF) | ratio |" "|---|---|---|---|"]
+    foreach pin [lsort [dict keys [dict get $our_facts inputs]]] {
+        set our_cap [dict get $our_facts inputs $pin]
+        set kit_cap [dict get $kit_facts inputs $pin]
+        lappend lines "| $pin | [fF $our_cap] | [fF $kit_cap] | [ratio $our_cap $kit_cap] |"
     }
 
-    foreach output [lsort [dict keys [dict get $ourFacts outputs]]] {
-        set ourOutput [dict get $ourFacts outputs $output]
-        set kitOutput [dict get $kitFacts outputs $output]
-        lappend lines "" "| output $output | point | $cell | arc | $kitCell | arc | ratio |" \
+    foreach output [lsort [dict keys [dict get $our_facts outputs]]] {
+        set our_output [dict get $our_facts outputs $output]
+        set kit_output [dict get $kit_facts outputs $output]
+        lappend lines "" "| output $output | point | $cell | arc | $kit_cell | arc | ratio |" \
             "|---|---|---|---|---|---|---|"
-        lappend lines {*}[rows $ours $theirs $output [Select [dict get $ourOutput arcs] combinational] \
-            [Select [dict get $kitOutput arcs] combinational] $delays $points]
-        lappend lines {*}[rows $ours $theirs $output [powers $ourOutput] [powers $kitOutput] $energies $points]
-        lappend lines {*}[ThreeState $ours $theirs $cell $output $points]
+        lappend lines {*}[rows $ours $theirs $output [Select [dict get $our_output arcs] combinational] \
+            [Select [dict get $kit_output arcs] combinational] $delays $points]
+        lappend lines {*}[rows $ours $theirs $output [powers $our_output] [powers $kit_output] $energies $points]
+        lappend lines {*}[three_state $ours $theirs $cell $output $points]
     }
     return $lines
 }
 
 # Enable and disable delays, where both libraries have the arc
-proc kit::ThreeState {ours theirs cell output points} {
-    set kitCell [counterpart $cell]
-    set ourArcs [dict get [lindex $ours 1] outputs $output arcs]
-    set kitArcs [dict get [lindex $theirs 1] outputs $output arcs]
+proc kit::three_state {ours theirs cell output points} {
+    set kit_cell [counterpart $cell]
+    set our_arcs [dict get [lindex $ours 1] outputs $output arcs]
+    set kit_arcs [dict get [lindex $theirs 1] outputs $output arcs]
     set lines {}
     set rows {}
     foreach type {three_state_enable three_state_disable} {
-        set ourGroups [Select $ourArcs $type]
-        set kitGroups [Select $kitArcs $type]
-        set ourHas [llength $ourGroups]
-        set kitHas [llength $kitGroups]
-        if {$ourHas && $kitHas} {
-            lappend rows {*}[rows $ours $theirs $output $ourGroups $kitGroups {cell_rise cell_fall} $points "$type "]
-        } elseif {$ourHas || $kitHas} {
-            set has [expr {$ourHas ? $cell : $kitCell}]
-            set lacks [expr {$ourHas ? $kitCell : $cell}]
+        set our_groups [Select $our_arcs $type]
+        set kit_groups [Select $kit_arcs $type]
+        set our_has [llength $our_groups]
+        set kit_has [llength $kit_groups]
+        if {$our_has && $kit_has} {
+            lappend rows {*}[rows $ours $theirs $output $our_groups $kit_groups {cell_rise cell_fall} $points "$type "]
+        } elseif {$our_has || $kit_has} {
+            set has [expr {$our_has ? $cell : $kit_cell}]
+            set lacks [expr {$our_has ? $kit_cell : $cell}]
             lappend lines "" "$has has $type arcs into $output and $lacks has none, so they are not compared."
         }
     }
     if {[llength $rows]} {
         set lines [linsert $lines 0 "" "Three-state delays of $output, the slowest arc of each kind:" "" \
-            "| arc and table | point | $cell | arc | $kitCell | arc | ratio |" \
+            "| arc and table | point | $cell | arc | $kit_cell | arc | ratio |" \
             "|---|---|---|---|---|---|---|" {*}$rows]
     }
     return $lines
@@ -437,49 +428,49 @@ proc kit::main {arguments} {
 
     set corners {}
     set areas {}
-    foreach ourPath [dict get $options -ours] kitPath [dict get $options -kit] {
-        set ourLibrary [read $ourPath]
-        set kitLibrary [read $kitPath]
-        units $ourLibrary $ourPath
-        units $kitLibrary $kitPath
-        set corner [corner $ourLibrary $ourPath]
-        set kitCorner [corner $kitLibrary $kitPath]
-        if {[lindex $corner 0] != [lindex $kitCorner 0] || [lindex $corner 1] != [lindex $kitCorner 1]} {
-            error "$ourPath is at [join $corner { V, }] C and $kitPath at [join $kitCorner { V, }] C"
+    foreach our_path [dict get $options -ours] kit_path [dict get $options -kit] {
+        set our_library [read $our_path]
+        set kit_library [read $kit_path]
+        units $our_library $our_path
+        units $kit_library $kit_path
+        set corner [corner $our_library $our_path]
+        set kit_corner [corner $kit_library $kit_path]
+        if {[lindex $corner 0] != [lindex $kit_corner 0] || [lindex $corner 1] != [lindex $kit_corner 1]} {
+            error "$our_path is at [join $corner { V, }] C and $kit_path at [join $kit_corner { V, }] C"
         }
         set sections {}
         foreach cell $cells {
-            set kitCell [counterpart $cell]
-            set ourFacts [facts $ourLibrary $ourPath $cell]
-            set kitFacts [facts $kitLibrary $kitPath $kitCell]
-            foreach name [list $cell $kitCell] facts [list $ourFacts $kitFacts] path [list $ourPath $kitPath] {
+            set kit_cell [counterpart $cell]
+            set our_facts [facts $our_library $our_path $cell]
+            set kit_facts [facts $kit_library $kit_path $kit_cell]
+            foreach name [list $cell $kit_cell] facts [list $our_facts $kit_facts] path [list $our_path $kit_path] {
                 set area [dict get $facts area]
                 if {[dict exists $areas $name] && [lindex [dict get $areas $name] 0] != $area} {
                     error "$name has the area $area in $path and [join [dict get $areas $name] { in }]"
                 }
                 dict set areas $name [list $area $path]
             }
-            set section [compare [list $ourLibrary $ourFacts "$ourPath: $cell"] \
-                [list $kitLibrary $kitFacts "$kitPath: $kitCell"] $cell $points]
+            set section [compare [list $our_library $our_facts "$our_path: $cell"] \
+                [list $kit_library $kit_facts "$kit_path: $kit_cell"] $cell $points]
             if {[llength $section]} {
                 lappend sections {*}$section ""
             }
         }
-        lappend corners [list $corner $ourPath $kitPath $sections]
+        lappend corners [list $corner $our_path $kit_path $sections]
     }
 
-    set ourHeight [template::get height]
+    set our_height [template::get height]
     set lines [list "Generated by `$command` at commit $commit. Edit the script, not this file." ""]
     lappend lines "# Our cells beside the kit's" ""
-    set taller [format %.1f [expr {100.0 * ($kit_height / $ourHeight - 1)}]]
+    set taller [format %.1f [expr {100.0 * ($kit_height / $our_height - 1)}]]
     lappend lines "Each built camux cell is set here beside its counterpart in the kit's sg13g2_stdcell\
         library, with all figures read from the Liberty files of both. Our cells are drawn on the\
-        $ourHeight um camux8t template and the kit's on its $kit_height um CoreSite, which makes a kit\
+        $our_height um camux8t template and the kit's on its $kit_height um CoreSite, which makes a kit\
         cell $taller % larger in area than one of ours of the same width." ""
     lappend lines "| corner | ours | kit |" "|---|---|---|"
     foreach corner $corners {
-        lassign $corner at ourPath kitPath
-        lappend lines "| [join $at { V, }] C | `$ourPath` | `$kitPath` |"
+        lassign $corner at our_path kit_path
+        lappend lines "| [join $at { V, }] C | `$our_path` | `$kit_path` |"
     }
 
     lappend lines "" "## How figures are read" ""
@@ -504,12 +495,12 @@ proc kit::main {arguments} {
         "| cell | area (um2) | width (um) | kit cell | area (um2) | width (um) | ratio |" \
         "|---|---|---|---|---|---|---|"
     foreach cell $cells {
-        set kitCell [counterpart $cell]
-        set ourArea [lindex [dict get $areas $cell] 0]
-        set kitArea [lindex [dict get $areas $kitCell] 0]
-        lappend lines "| $cell | [format %.2f $ourArea] | [format %.2f [expr {$ourArea / $ourHeight}]]\
-            | $kitCell | [format %.2f $kitArea] | [format %.2f [expr {$kitArea / $kit_height}]]\
-            | [ratio $ourArea $kitArea] |"
+        set kit_cell [counterpart $cell]
+        set our_area [lindex [dict get $areas $cell] 0]
+        set kit_area [lindex [dict get $areas $kit_cell] 0]
+        lappend lines "| $cell | [format %.2f $our_area] | [format %.2f [expr {$our_area / $our_height}]]\
+            | $kit_cell | [format %.2f $kit_area] | [format %.2f [expr {$kit_area / $kit_height}]]\
+            | [ratio $our_area $kit_area] |"
     }
 
     foreach corner $corners {
@@ -524,9 +515,7 @@ proc kit::main {arguments} {
 
     set out [dict get $options -out]
     file mkdir [file dirname $out]
-    set channel [open $out w]
-    puts $channel [join $lines \n]
-    close $channel
+    common::write_file $out [join $lines \n]\n
     puts "wrote $out: [llength $cells] cells at [llength $corners] corners"
 }
 

@@ -1,4 +1,4 @@
-# Rule reader for the SG13G2 Magic DRC tech, KLayout rule table and technology LEF
+# SG13G2 design rules, read from the kit
 
 package require json
 
@@ -9,7 +9,7 @@ namespace eval rules {
     variable files {}
     variable notes {}
 
-    # rule kinds read from the Magic tech, with the field that holds the value
+    # Magic rule kinds and their value field
     variable kinds {width 2 spacing 3 surround 3 overhang 3 extend 3 area 2 widespacing {}}
 }
 
@@ -22,16 +22,6 @@ proc rules::KitFile {root which} {
     }
 }
 
-proc rules::ReadText {path what} {
-    if {![file isfile $path]} {
-        error "rules: $what file $path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc rules::larger {first second} {
     expr {$second > $first ? $second : $first}
 }
@@ -39,49 +29,12 @@ proc rules::larger {first second} {
 # Magic DRC tech
 proc rules::ReadMagic {path} {
     variable kinds
-    set text [ReadText $path "Magic DRC tech"]
     set found {}
     set notes {}
     set scale ""
-    set logical ""
-    set continued 0
-    set number 0
 
-    # Magic drops every line that starts with "#", even one inside a
-    # continuation, so we do the same before joining backslash lines.
-    foreach line [split $text \n] {
-        incr number
-        set line [string trimright $line \r]
-        if {[string index [string trimleft $line] 0] eq "#"} continue
-        if {!$continued} {
-            set first $number
-            set logical ""
-        }
-        if {[string index $line end] eq "\\"} {
-            append logical [string range $line 0 end-1]
-            set continued 1
-            continue
-        }
-        append logical $line
-        set continued 0
-
-        # fields and message
-        set quote [string first \" $logical]
-        set close -1
-        set message ""
-        if {$quote < 0} {
-            set fields [regexp -all -inline {\S+} $logical]
-        } else {
-            set fields [regexp -all -inline {\S+} [string range $logical 0 $quote-1]]
-            set message [string range $logical $quote+1 end]
-            set close [string first \" $message]
-            if {$close >= 0} {
-                if {[string trim [string range $message $close+1 end]] ne ""} {
-                    error "rules: $path line $first has text after its message"
-                }
-                set message [string range $message 0 $close-1]
-            }
-        }
+    foreach {first line} [MagicLines [common::read_file $path "Magic DRC tech"]] {
+        lassign [MagicFields $path $first $line] fields message unclosed
         set kind [lindex $fields 0]
         if {$kind eq "scalefactor"} {
             set scale [lindex $fields 1]
@@ -89,14 +42,8 @@ proc rules::ReadMagic {path} {
         }
         if {![dict exists $kinds $kind]} continue
 
-        # One bracket of the message must hold a rule name and nothing else.
-        # Brackets without a name, such as "(recommended)", do not count.
-        set named {}
-        foreach {whole inner} [regexp -all -inline {\(([^()]*)\)} $message] {
-            if {[regexp {[A-Za-z][A-Za-z0-9]*\.[A-Za-z0-9_]} $inner]} {
-                lappend named [string trim $inner]
-            }
-        }
+        # rule name
+        set named [MagicNames $message]
         set name [lindex $named 0]
         if {[llength $named] != 1 || ![regexp {^[A-Za-z][A-Za-z0-9]*\.[A-Za-z0-9_]+$} $name]} {
             if {[llength $named]} {
@@ -112,36 +59,11 @@ proc rules::ReadMagic {path} {
             continue
         }
 
-        # value field
-        set at [dict get $kinds $kind]
-        if {$kind eq "widespacing"} {
-            set at [expr {[regexp {^\d+$} [lindex $fields 3]] ? 5 : 4}]
-        }
-        set raw [lindex $fields $at]
-        if {![regexp {^\d+$} $raw]} {
-            error "rules: $path line $first, $kind rule for $name has no whole-number value where \"$raw\" stands"
-        }
-        scan $raw %d raw
-        if {$kind eq "area"} {
-            set value [expr {$raw / 1.0e6}]
-        } else {
-            set value [expr {$raw / 1000.0}]
-        }
-        if {$quote >= 0 && $close < 0} {
+        set value [MagicValue $path $first $kind $fields $name]
+        if {$unclosed} {
             lappend notes "line $first $kind ($name) has no closing quote, read to the end of the line as Magic does"
         }
-
-        # keep the largest value of a name and every line that gave one
-        set key [string tolower $name]
-        set used $value
-        set lines {}
-        if {[dict exists $found $key]} {
-            set name [dict get $found $key name]
-            set used [larger $value [dict get $found $key value]]
-            set lines [dict get $found $key lines]
-        }
-        lappend lines [list $first $kind $value]
-        dict set found $key [dict create name $name value $used lines $lines]
+        set found [KeepLargest $found $name $value [list $first $kind $value]]
     }
 
     # Magic reads these numbers in units of lambda over the scalefactor, and
@@ -155,15 +77,106 @@ proc rules::ReadMagic {path} {
     list $found $notes
 }
 
+# Magic drops every line that starts with "#", even one inside a
+# continuation, so we do the same before joining backslash lines.
+proc rules::MagicLines {text} {
+    set lines {}
+    set number 0
+    set continued 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trimright $line \r]
+        if {[string index [string trimleft $line] 0] eq "#"} continue
+        if {!$continued} {
+            set first $number
+            set joined ""
+        }
+        if {[string index $line end] eq "\\"} {
+            append joined [string range $line 0 end-1]
+            set continued 1
+            continue
+        }
+        append joined $line
+        set continued 0
+        lappend lines $first $joined
+    }
+    return $lines
+}
+
+# fields, message, and whether the quote is left open
+proc rules::MagicFields {path first line} {
+    set quote [string first \" $line]
+    if {$quote < 0} {
+        return [list [regexp -all -inline {\S+} $line] "" 0]
+    }
+    set fields [regexp -all -inline {\S+} [string range $line 0 $quote-1]]
+    set message [string range $line $quote+1 end]
+    set close [string first \" $message]
+    if {$close < 0} {
+        return [list $fields $message 1]
+    }
+    if {[string trim [string range $message $close+1 end]] ne ""} {
+        error "rules: $path line $first has text after its message"
+    }
+    list $fields [string range $message 0 $close-1] 0
+}
+
+# Brackets without a rule name, such as "(recommended)", do not count
+proc rules::MagicNames {message} {
+    set named {}
+    foreach {whole inner} [regexp -all -inline {\(([^()]*)\)} $message] {
+        if {[regexp {[A-Za-z][A-Za-z0-9]*\.[A-Za-z0-9_]} $inner]} {
+            lappend named [string trim $inner]
+        }
+    }
+    return $named
+}
+
+# value in um, or um^2 for an area
+proc rules::MagicValue {path first kind fields name} {
+    variable kinds
+    set at [dict get $kinds $kind]
+
+    # A widespacing line may give a length after its width.
+    if {$kind eq "widespacing"} {
+        set at [expr {[regexp {^\d+$} [lindex $fields 3]] ? 5 : 4}]
+    }
+    set raw [lindex $fields $at]
+    if {![regexp {^\d+$} $raw]} {
+        error "rules: $path line $first, $kind rule for $name has no whole-number value where \"$raw\" stands"
+    }
+    scan $raw %d raw
+    if {$kind eq "area"} {
+        return [expr {$raw / 1.0e6}]
+    }
+    expr {$raw / 1000.0}
+}
+
+# largest value of a name, with every line that gave one
+proc rules::KeepLargest {found name value line} {
+    set key [string tolower $name]
+    set used $value
+    set lines {}
+    if {[dict exists $found $key]} {
+        set name [dict get $found $key name]
+        set used [larger $value [dict get $found $key value]]
+        set lines [dict get $found $key lines]
+    }
+    lappend lines $line
+    dict set found $key [dict create name $name value $used lines $lines]
+    return $found
+}
+
 # KLayout rule table
 proc rules::ReadJson {path} {
-    set text [ReadText $path "rule table"]
+    set text [common::read_file $path "rule table"]
 
     if {[catch {json::json2dict $text} data]} {
         error "rules: rule table $path is not valid JSON ($data)"
     }
 
-    # tcllib stops after the first value and ignores whatever follows it
+    # The tcllib parser ignores whatever follows the first value, so text
+    # after the closing brace is caught here.
     if {[string index [string trimright $text] end] ne "\}"} {
         error "rules: rule table $path is not valid JSON (text after the closing brace)"
     }
@@ -172,6 +185,7 @@ proc rules::ReadJson {path} {
     }
     set found {}
     set notes {}
+
     # The table writes Mim_a where the Magic tech writes MIM.a, so names are
     # kept in lower case and matched without regard to case.
     dict for {key raw} $entries {
@@ -190,7 +204,7 @@ proc rules::ReadJson {path} {
 
 # technology LEF
 proc rules::ReadLef {path} {
-    set text [ReadText $path "technology LEF"]
+    set text [common::read_file $path "technology LEF"]
     set found {}
     set layer ""
     foreach line [split $text \n] {
@@ -219,7 +233,7 @@ proc rules::ReadLef {path} {
             }
         }
         if {[dict exists $entry type] && [dict get $entry type] eq "ROUTING"} {
-            # a two-value PITCH is x then y, and tracks of a horizontal layer step in y
+            # A two-value PITCH is x then y, and a horizontal layer's tracks step in y.
             if {[dict exists $entry pitch]} {
                 set pitch [dict get $entry pitch]
                 if {[llength $pitch] == 2 && [dict exists $entry direction] && [dict get $entry direction] eq "HORIZONTAL"} {
@@ -252,18 +266,10 @@ proc rules::load {args} {
     variable files
     variable notes
 
-    set options {-kit "" -json "" -magic "" -lef ""}
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "rules::load: unknown option \"$option\", expected -kit, -json, -magic or -lef"
-        }
-        dict set options $option $value
-    }
-    if {[llength $args] % 2} {
-        error "rules::load: option \"[lindex $args end]\" has no value"
-    }
+    set options [common::options $args {-kit "" -json "" -magic "" -lef ""} {} \
+        "usage: rules::load ?-kit root? ?-magic path? ?-json path? ?-lef path?"]
 
-    # kit root, needed unless every file is given
+    # kit root, unless every file is given
     set root [dict get $options -kit]
     set needed [expr {$root ne ""}]
     foreach which {magic json lef} {
@@ -291,15 +297,15 @@ proc rules::load {args} {
 
     # Read everything before replacing the loaded set, so a failed load
     # leaves the earlier rules in place.
-    lassign [ReadMagic [dict get $paths magic]] newMagic magicNotes
-    lassign [ReadJson [dict get $paths json]] newTable jsonNotes
-    set newLayers [ReadLef [dict get $paths lef]]
+    lassign [ReadMagic [dict get $paths magic]] new_magic magic_notes
+    lassign [ReadJson [dict get $paths json]] new_table json_notes
+    set new_layers [ReadLef [dict get $paths lef]]
 
-    set magic $newMagic
-    set table $newTable
-    set layers $newLayers
+    set magic $new_magic
+    set table $new_table
+    set layers $new_layers
     set files $paths
-    set notes [dict create magic $magicNotes json $jsonNotes]
+    set notes [dict create magic $magic_notes json $json_notes]
     return
 }
 
@@ -334,12 +340,12 @@ proc rules::source {name} {
     if {[dict size $held] == 1} {
         return [lindex [dict keys $held] 0]
     }
-    set fromMagic [dict get $held magic]
-    set fromJson [dict get $held json]
-    if {abs($fromMagic - $fromJson) < 1e-9} {
+    set from_magic [dict get $held magic]
+    set from_json [dict get $held json]
+    if {abs($from_magic - $from_json) < 1e-9} {
         return both
     }
-    expr {$fromMagic > $fromJson ? "magic" : "json"}
+    expr {$from_magic > $from_json ? "magic" : "json"}
 }
 
 proc rules::Layer {layer field} {
@@ -367,11 +373,11 @@ proc rules::report {path} {
     # compare the two sources
     set shared 0
     set differ {}
-    set magicOnly {}
+    set magic_only {}
     set spelled {}
     dict for {key entry} $magic {
         if {![dict exists $table $key]} {
-            lappend magicOnly [dict get $entry name]
+            lappend magic_only [dict get $entry name]
             continue
         }
         incr shared
@@ -379,15 +385,15 @@ proc rules::report {path} {
         if {[dict get $entry name] ne [dict get $other name]} {
             lappend spelled "[dict get $entry name] (magic), [dict get $other name] (json)"
         }
-        set fromMagic [dict get $entry value]
-        set fromJson [dict get $other value]
-        if {abs($fromMagic - $fromJson) >= 1e-9} {
+        set from_magic [dict get $entry value]
+        set from_json [dict get $other value]
+        if {abs($from_magic - $from_json) >= 1e-9} {
             lappend differ [format "%-12s %10s %10s %10s" [dict get $entry name] \
-                $fromMagic $fromJson [larger $fromMagic $fromJson]]
+                $from_magic $from_json [larger $from_magic $from_json]]
         }
     }
 
-    # rules named on more than one Magic line with unequal values
+    # rules with several values
     set several {}
     dict for {key entry} $magic {
         set values [lsort -unique -real [lmap line [dict get $entry lines] {lindex $line 2}]]
@@ -396,8 +402,8 @@ proc rules::report {path} {
             lappend several "[dict get $entry name]  [join $where {, }]"
         }
     }
-    if {[llength $magicOnly]} {
-        set magicOnly [list [join [lsort -dictionary $magicOnly] " "]]
+    if {[llength $magic_only]} {
+        set magic_only [list [join [lsort -dictionary $magic_only] " "]]
     }
 
     set lines {}
@@ -415,7 +421,7 @@ proc rules::report {path} {
     foreach {title body} [list \
             "Rules with several values in the Magic tech (the largest is kept)" $several \
             "Names spelled differently in the two sources" $spelled \
-            "Rules held only by the Magic tech" $magicOnly \
+            "Rules held only by the Magic tech" $magic_only \
             "Notes on the Magic tech" [dict get $notes magic] \
             "Notes on the rule table" [dict get $notes json]] {
         lappend lines "" $title
@@ -427,8 +433,6 @@ proc rules::report {path} {
     }
 
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    common::write_file $path "[join $lines \n]\n"
     return
 }

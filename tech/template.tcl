@@ -1,4 +1,4 @@
-# camux8t template: the numbers every cell is drawn to, in um
+# camux8t row template, in um
 
 namespace eval template {
     variable value {
@@ -14,7 +14,6 @@ namespace eval template {
         psd_y           1.40
         diff_bottom     0.27
         diff_top        3.09
-        tap_cell        camux_tap_1
     }
 }
 
@@ -26,7 +25,7 @@ proc template::get {name} {
     return [dict get $value $name]
 }
 
-# Metal1 tracks k = 1 .. tracks-1, Metal2 tracks over a width
+# Metal1 and Metal2 pin tracks
 proc template::m1_tracks {} {
     set tracks {}
     for {set k 1} {$k < [get tracks]} {incr k} {
@@ -43,16 +42,15 @@ proc template::m2_tracks {width} {
     return $tracks
 }
 
-# Latch-up: no Activ may lie further than LU.a (from an n tie) or LU.b
-# (from a p tie). Taps in every row at this pitch keep every point of a
-# row within half a pitch of a tap.
+# Every point of a row lies within half this pitch of a tap, so no Activ is
+# further than LU.a or LU.b from a tie.
 proc template::tap_pitch {} {
     set reach [expr {min([rules::get LU.a], [rules::get LU.b])}]
     set sites [expr {int(floor(2.0 * $reach / [get site_width]))}]
     return [expr {round($sites * [get site_width] * 1000) / 1000.0}]
 }
 
-# The n and p device bands that the NWell and pSD edges leave
+# n and p device bands
 proc template::n_band {} {
     set top [expr {min([get nwell_y] - [rules::get NW.d], [get psd_y] - [rules::get pSD.d])}]
     return [list [get diff_bottom] [snap $top -1]]
@@ -63,7 +61,7 @@ proc template::p_band {} {
     return [list [snap $bottom 1] [get diff_top]]
 }
 
-# Round to the 5 nm grid, towards the side given by direction
+# snap to the 5 nm grid
 proc template::snap {value direction} {
     set grid 0.005
     set steps [expr {$value / $grid}]
@@ -77,9 +75,7 @@ proc template::snap {value direction} {
     return [expr {round($steps) * 5 / 1000.0}]
 }
 
-# Check the template against the rule dictionary. Returns a list of
-# problems, empty when the template can be drawn cleanly. Options
-# override template values, which the tests use.
+# Values given as arguments replace the template's for this check only.
 proc template::check {args} {
     variable value
     set saved $value
@@ -100,7 +96,7 @@ proc template::Check {} {
     set rail [get rail_width]
     set pitch [get m1_track_pitch]
 
-    # height and site against the technology LEF pitches
+    # LEF pitches
     if {abs($height - [get tracks] * $pitch) > $eps} {
         lappend problems "height $height is not [get tracks] Metal1 tracks of $pitch"
     }
@@ -114,7 +110,7 @@ proc template::Check {} {
         lappend problems "site width [get site_width] is not one Metal2 pitch"
     }
 
-    # rail against a minimum wire on track 1
+    # rail to track 1 wire
     set rail_edge [expr {$rail / 2.0}]
     set wire [rules::get M1.a]
     set gap [expr {$pitch - $wire / 2.0 - $rail_edge}]
@@ -129,7 +125,8 @@ proc template::Check {} {
         lappend problems "track 1 wire is [format %.3f $gap] from the rail, under $space ($reason)"
     }
 
-    # a Via1 pad centred on tracks 1 and 7, long side along the track
+    # A Via1 pad on track 1 or 7 lies along the track, so only V1.c of its
+    # enclosure reaches towards the rail.
     set pad [expr {[rules::get V1.a] / 2.0 + [rules::get V1.c]}]
     foreach track [list $pitch [expr {$height - $pitch}]] {
         set near [expr {min(abs($track - 0), abs($track - $height))}]
@@ -139,7 +136,7 @@ proc template::Check {} {
         }
     }
 
-    # NWell and pSD bands
+    # device bands and wells
     lassign [n_band] n_bottom n_top
     lassign [p_band] p_bottom p_top
     if {$n_top - $n_bottom < [rules::get Act.a] - $eps} {
@@ -154,6 +151,8 @@ proc template::Check {} {
     if {$height - [get psd_y] < [rules::get pSD.a] - $eps} {
         lappend problems "pSD from [get psd_y] to the top is narrower than pSD.a"
     }
+
+    # mirrored rows across the rails
     foreach {edge distance} [list VSS [get diff_bottom] VDD [expr {$height - [get diff_top]}]] {
         if {2 * ($distance - [rules::get Gat.c]) < [rules::get Gat.b] - $eps} {
             lappend problems "gate ends in mirrored rows closer than Gat.b across the $edge rail"

@@ -1,4 +1,4 @@
-# Tests of char/area.tcl, the cell area check that stands in for signoff's area rows
+# Tests of char/area.tcl
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -7,12 +7,13 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
+source [file join $root common common.tcl]
 source [file join $root char area.tcl]
 
 # the built cells of signoff/camux.toml
 proc built_cells {} {
     global root
-    set text [char::cells::text [file join $root signoff camux.toml] configuration]
+    set text [common::read_file [file join $root signoff camux.toml] configuration]
     if {![regexp {cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
         error "signoff/camux.toml lists no cells"
     }

@@ -10,18 +10,12 @@ set cases [file join $here cases]
 set scratch [file join $root build tests char]
 file delete -force $scratch
 file mkdir $scratch
+source [file join $root common common.tcl]
 foreach part {logic cells decks run liberty} {
     source [file join $root char $part.tcl]
 }
 
-proc readFile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Runs the characteriser on the test cells at tt, in a folder of the test's own.
+# characteriser on the test cells at tt, in a folder of the test's own
 proc characterise {name cells args} {
     global root cases scratch
     set out [file join $scratch $name camux_tt_1p20V_25C.lib]
@@ -32,10 +26,10 @@ proc characterise {name cells args} {
     return $out
 }
 
-proc tableEntry {lib cell related kind row column} {
+proc table_entry {lib cell related kind row column} {
     set library [char::liberty::read $lib]
-    set cellGroup [char::liberty::child $library cell $cell]
-    foreach pin [char::liberty::children $cellGroup pin] {
+    set cell_group [char::liberty::child $library cell $cell]
+    foreach pin [char::liberty::children $cell_group pin] {
         foreach group [concat [char::liberty::children $pin timing] [char::liberty::children $pin internal_power]] {
             if {[lindex [char::liberty::attribute $group related_pin] 0] ne $related} continue
             set table [lindex [char::liberty::children $group $kind] 0]
@@ -64,6 +58,10 @@ test char-read-1.2 {the small test library reads whole} -body {
     lindex [char::liberty::read [file join $cases char_small.lib]] 1
 } -result char_small
 
+test char-read-1.4 {a missing Liberty file fails} -body {
+    char::liberty::read [file join $cases no_such.lib]
+} -returnCodes error -match glob -result {no Liberty file: *no_such.lib cannot be read}
+
 test char-fail-1.0 {an ngspice error fails the run} -body {
     characterise broken char_broken_1 -slews 0.05 -loads 0.005
 } -returnCodes error -match glob -result {*ngspice error in *char_broken_1*ngspice.log*}
@@ -82,12 +80,33 @@ test char-fail-3.1 {a result line with a value missing fails} -body {
 
 test char-fail-3.2 {a point that never came fails} -setup {
     set path [file join $scratch short.txt]
-    set channel [open $path w]
-    puts $channel [lindex [split [readFile [file join $cases char_unparsed.txt]] \n] 0]
-    close $channel
+    set text [common::read_file [file join $cases char_unparsed.txt] results]
+    common::write_file $path [lindex [split $text \n] 0]\n
 } -body {
     char::run::read_points $path 1 2 [char::decks::columns Y]
 } -returnCodes error -match glob -result {*point 0 1 is missing*}
+
+test char-fail-3.3 {a run that left no results fails} -body {
+    char::run::read_points [file join $scratch no_results.txt] 1 2 [char::decks::columns Y]
+} -returnCodes error -match glob -result {no results: *no_results.txt cannot be read}
+
+# This ngspice has no OpenMP, so nothing but the setting itself shows the number of threads.
+test char-run-1.0 {each worker's .spiceinit sets ngspice to one thread} -setup {
+    set folder [file join $scratch spiceinit]
+    char::run::prepare [dict create name spiceinit folder $folder deck "* empty\n.end\n"]
+} -body {
+    set text [common::read_file [file join $folder .spiceinit] "ngspice settings"]
+    lindex [regexp -all -inline -line -nocase {^\s*set\s+num_threads\s*=\s*(\S+)\s*$} $text] end
+} -result 1
+
+test char-run-1.1 {a missing .spiceinit of the kit fails} -setup {
+    set kit $char::run::spiceinit
+    set char::run::spiceinit [file join $scratch no_such_spiceinit]
+} -body {
+    char::run::prepare [dict create name spiceinit folder [file join $scratch spiceinit] deck ""]
+} -cleanup {
+    set char::run::spiceinit $kit
+} -returnCodes error -match glob -result {no ngspice settings of the kit: *no_such_spiceinit cannot be read}
 
 test char-fail-4.0 {a missing netlist fails} -body {
     characterise nonetlist char_inv_1 -netlists [file join $cases char_lef]
@@ -97,10 +116,18 @@ test char-fail-4.1 {a missing LEF fails} -body {
     characterise nolef char_inv_1 -lefs [file join $cases char_netlists]
 } -returnCodes error -match glob -result {*no LEF for char_inv_1*}
 
+test char-fail-4.2 {a missing cell list fails} -body {
+    characterise nolist char_inv_1 -library [file join $cases no_such_cells.tcl]
+} -returnCodes error -match glob -result {*no cell list: *no_such_cells.tcl cannot be read*}
+
 test char-fail-5.0 {a file name that does not state the corner fails} -body {
     exec [info nameofexecutable] [file join $root char characterise.tcl] -corner ss -cells char_inv_1 \
         -out [file join $scratch camux_tt_1p20V_25C.lib] -library [file join $cases char_cells.tcl] 2>@1
 } -returnCodes error -match glob -result {*-out must be camux_ss_1p08V_125C.lib*}
+
+test char-fail-5.1 {an unknown option fails with the usage} -body {
+    characterise unknown char_inv_1 -colour red
+} -returnCodes error -match glob -result "characterise: unknown option -colour\nusage: characterise.tcl *"
 
 # Verilog
 test char-verilog-1.0 {each specify delay is the Liberty entry at the stated point} -setup {
@@ -108,9 +135,8 @@ test char-verilog-1.0 {each specify delay is the Liberty entry at the stated poi
     exec [info nameofexecutable] [file join $root char verilog.tcl] \
         -lib [file join $cases char_small.lib] -out $folder
 } -body {
-    set text [readFile [file join $folder char_nand2_1.v]]
+    set text [common::read_file [file join $folder char_nand2_1.v] "Verilog model"]
     regexp {index_1 entry (\d+)\).*index_2 entry (\d+)\)} $text -> row column
-    set found {}
     set lib [file join $cases char_small.lib]
     set found {}
     foreach {- related rise fall} [regexp -all -inline {\((\w+) => Y\) = \(([^,]+), ([^)]+)\);} $text] {
@@ -118,35 +144,77 @@ test char-verilog-1.0 {each specify delay is the Liberty entry at the stated poi
         set base [dict get {A {1 2} B {3 4}} $related]
         set at [list [expr {$row - 1}] [expr {$column - 1}]]
         lappend found $related \
-            [expr {$rise == "0.[lindex $base 0][join $at {}]" && $rise == [tableEntry $lib char_nand2_1 $related cell_rise {*}$at]}] \
-            [expr {$fall == "0.[lindex $base 1][join $at {}]" && $fall == [tableEntry $lib char_nand2_1 $related cell_fall {*}$at]}]
+            [expr {$rise == "0.[lindex $base 0][join $at {}]" && $rise == [table_entry $lib char_nand2_1 $related cell_rise {*}$at]}] \
+            [expr {$fall == "0.[lindex $base 1][join $at {}]" && $fall == [table_entry $lib char_nand2_1 $related cell_fall {*}$at]}]
     }
     set found
 } -result {A 1 1 B 1 1}
 
 test char-verilog-1.1 {the first line names the command} -body {
-    set line [lindex [split [readFile [file join $scratch verilog char_nand2_1.v]] \n] 0]
+    set line [lindex [split [common::read_file [file join $scratch verilog char_nand2_1.v] "Verilog model"] \n] 0]
     string match "// Made by: tclsh char/verilog.tcl -lib *char_small.lib -out *" $line
 } -result 1
 
 test char-verilog-1.2 {the function is the Liberty function} -body {
-    regexp -inline {assign Y = [^;]*;} [readFile [file join $scratch verilog char_nand2_1.v]]
+    regexp -inline {assign Y = [^;]*;} [common::read_file [file join $scratch verilog char_nand2_1.v] "Verilog model"]
 } -result {{assign Y = ~(A & B);}}
 
-# A plain transient of char_skew_1, written apart from char/: the first instance drives 20 fF and the
-# second 5 fF, both from an input with 83.3 ps edges (a 50 ps slew from 20% to 80%). Trapezoidal
-# ringing makes a current at one instant unreliable, so standing currents are taken as means.
-proc plainRun {} {
-    global cases scratch
-    set folder [file join $scratch plain]
+# A missing iverilog fails here too.
+test char-verilog-1.3 {a written model compiles in Icarus Verilog} -setup {
+    set folder [file join $scratch verilog_compiled]
+    exec [info nameofexecutable] [file join $root char verilog.tcl] \
+        -lib [file join $cases char_small.lib] -out $folder -cells char_nand2_1
+} -body {
+    exec iverilog -o /dev/null [file join $folder char_nand2_1.v] 2>@1
+} -result {}
+
+test char-verilog-1.4 {a missing Liberty file fails} -body {
+    exec [info nameofexecutable] [file join $root char verilog.tcl] \
+        -lib [file join $cases no_such.lib] -out [file join $scratch verilog_missing] 2>@1
+} -returnCodes error -match glob -result {verilog: no Liberty file: *no_such.lib cannot be read*}
+
+# plain ngspice runs, written apart from char/
+proc plain_deck {name text} {
+    global scratch
+    set folder [file join $scratch $name]
     file mkdir $folder
     file copy -force $char::run::spiceinit [file join $folder .spiceinit]
+    common::write_file [file join $folder plain.sp] $text\n
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set log [exec ngspice -b plain.sp 2>@1]
+    cd $here
+    return $log
+}
+
+# the numbers that follow "NAME =" in a log
+proc plain_values {log name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(.*)$" $log -> values]} {
+        error "a plain run gave no $name"
+    }
+    set found {}
+    foreach word $values {
+        if {![string is double -strict $word]} break
+        lappend found [expr {double($word)}]
+    }
+    return $found
+}
+
+proc plain_header {cell} {
+    global cases
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set channel [open [file join $folder plain.sp] w]
-    puts $channel "* char_skew_1 in a plain transient
+    return "* $cell in a plain run
 .lib \"$models/cornerMOSlv.lib\" mos_tt
 .temp 25
-.include \"[file join $cases char_netlists char_skew_1.spice]\"
+.include \"[file join $cases char_netlists $cell.spice]\""
+}
+
+# The first instance of char_skew_1 drives 20 fF and the second 5 fF, both from an input with
+# 83.3 ps edges (a 50 ps slew from 20% to 80%). Trapezoidal ringing makes a current at one
+# instant unreliable, so standing currents are taken as means.
+proc plain_run {} {
+    set log [plain_deck plain "[plain_header char_skew_1]
 x1 in out supply 0 char_skew_1
 vsupply supply 0 1.2
 vin in 0 pulse(0 1.2 100p 83.333p 83.333p 2n 5n)
@@ -163,62 +231,57 @@ cout2 out2 0 5f
 .meas tran low_supply avg i(vsupply) from=10p to=90p
 .meas tran high_supply avg i(vsupply) from=1.5n to=2n
 .meas tran high_input avg i(vin) from=1.5n to=2n
-.end"
-    close $channel
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set log [exec ngspice -b plain.sp 2>@1]
-    cd $here
+.end"]
     set found {}
     foreach name {plain_rise plain_fall supply_charge input_charge low_supply high_supply high_input} {
-        if {![regexp "\\m$name\\s*=\\s*(\\S+)" $log -> value]} {
-            error "the plain run gave no $name"
-        }
-        dict set found $name $value
+        dict set found $name [lindex [plain_values $log $name] 0]
     }
     return $found
 }
 
-set skewLib [characterise skew char_skew_1 -slews 0.05 -loads {0.005 0.02}]
-set plain [plainRun]
+set skew_lib [characterise skew char_skew_1 -slews 0.05 -loads {0.005 0.02}]
+set plain [plain_run]
 
 # A narrow pull-up makes rise at least 1.5 times fall here, so the comparison below fails if
 # rise and fall were swapped, as it does for a factor of 2.
 test char-delay-1.0 {delays agree with a plain transient of the same cell} -body {
-    set rise [expr {[tableEntry $skewLib char_skew_1 A cell_rise 0 1] * 1e-9}]
-    set fall [expr {[tableEntry $skewLib char_skew_1 A cell_fall 0 1] * 1e-9}]
-    set plainRise [dict get $plain plain_rise]
-    set plainFall [dict get $plain plain_fall]
-    list [expr {$plainRise > 1.5 * $plainFall}] \
-        [expr {abs($rise - $plainRise) < 0.03 * $plainRise}] \
-        [expr {abs($fall - $plainFall) < 0.03 * $plainFall}]
+    set rise [expr {[table_entry $skew_lib char_skew_1 A cell_rise 0 1] * 1e-9}]
+    set fall [expr {[table_entry $skew_lib char_skew_1 A cell_fall 0 1] * 1e-9}]
+    set plain_rise [dict get $plain plain_rise]
+    set plain_fall [dict get $plain plain_fall]
+    list [expr {$plain_rise > 1.5 * $plain_fall}] \
+        [expr {abs($rise - $plain_rise) < 0.03 * $plain_rise}] \
+        [expr {abs($fall - $plain_fall) < 0.03 * $plain_fall}]
 } -result {1 1 1}
 
 test char-delay-1.1 {the Liberty's first line names the command} -body {
-    set line [lindex [split [readFile $skewLib] \n] 0]
+    set line [lindex [split [common::read_file $skew_lib Liberty] \n] 0]
     string match "/\* Made by: tclsh char/characterise.tcl -corner tt -cells char_skew_1 *" $line
 } -result 1
 
 # Over a whole cycle the supply gives the load's CV2 and the cell's internal energy, and
 # leakage over 4.4 ns is under 0.01 fJ.
 test char-energy-1.0 {rise plus fall energy is the supply's over a cycle, less the load's CV2} -body {
-    set table [expr {([tableEntry $skewLib char_skew_1 A rise_power 0 1] + \
-        [tableEntry $skewLib char_skew_1 A fall_power 0 1]) * 1e-12}]
+    set table [expr {([table_entry $skew_lib char_skew_1 A rise_power 0 1] + \
+        [table_entry $skew_lib char_skew_1 A fall_power 0 1]) * 1e-12}]
     set supply [expr {-1.2 * [dict get $plain supply_charge] - 20e-15 * 1.2 * 1.2}]
     expr {abs($table - $supply) < 0.03 * $supply}
 } -result 1
 
+test char-energy-1.1 {the library comment states how energy is split between rise and fall} -body {
+    lindex [char::liberty::attribute [char::liberty::read $skew_lib] comment] 0
+} -match glob -result {*The internal energy of an edge is the mean of the energy that VDD gives and the charge that VSS takes times VDD, less half the load's C?V^2 where the output moves.*}
+
 test char-capacitance-1.0 {rise capacitance is the input's charge over the swing} -body {
-    set library [char::liberty::read $skewLib]
+    set library [char::liberty::read $skew_lib]
     set pin [char::liberty::child [char::liberty::child $library cell char_skew_1] pin A]
     set stated [expr {[lindex [char::liberty::attribute $pin rise_capacitance] 0] * 1e-12}]
-    set plainFarads [expr {abs([dict get $plain input_charge]) / 1.2}]
-    expr {abs($stated - $plainFarads) < 0.03 * $plainFarads}
+    set plain_farads [expr {abs([dict get $plain input_charge]) / 1.2}]
+    expr {abs($stated - $plain_farads) < 0.03 * $plain_farads}
 } -result 1
 
 test char-leakage-1.0 {leakage of each state is its supply and input power} -body {
-    set library [char::liberty::read $skewLib]
+    set library [char::liberty::read $skew_lib]
     set stated {}
     foreach group [char::liberty::children [char::liberty::child $library cell char_skew_1] leakage_power] {
         dict set stated [lindex [char::liberty::attribute $group when] 0] \
@@ -255,7 +318,7 @@ test char-combine-1.1 {energy is the mean of the side states} -body {
 } -result {{2.0 3.0}}
 
 # side states and arcs
-proc arcSummary {arcs} {
+proc arc_summary {arcs} {
     lmap arc $arcs {
         set found [list [dict get $arc related]]
         foreach key {type sense when sdf_cond} {
@@ -267,7 +330,7 @@ proc arcSummary {arcs} {
     }
 }
 
-proc logicState {sense rise fall} {
+proc logic_state {sense rise fall} {
     dict create kind logic sense $sense cell_rise $rise rise_transition {{0.1 0.1}} cell_fall $fall \
         fall_transition {{0.1 0.1}} rise_power $rise fall_power $fall
 }
@@ -299,33 +362,33 @@ test char-arcs-1.0 {three-state arcs and energy take each edge from the side sta
     set found {}
     foreach order [list [list $high $low] [list $low $high]] {
         lassign [char::Arcs Z EN $order {}] arcs powers
-        lappend found [list [arcSummary $arcs] [arcSummary $powers]]
+        lappend found [list [arc_summary $arcs] [arc_summary $powers]]
     }
     list [expr {[lindex $found 0] eq [lindex $found 1]}] {*}[lindex $found 0]
 } -result {1 {{EN three_state_enable positive_unate {cell_fall {{0.41}} cell_rise {{0.31}} fall_transition {{0.42}} rise_transition {{0.32}}}} {EN three_state_disable negative_unate {cell_fall {{0.33}} cell_rise {{0.43}} fall_transition 0 rise_transition 0}}} {{EN {fall_power 0.44 rise_power 0.34}}}}
 
 test char-arcs-1.1 {a pin of both senses gets a when per sense, and each arc the slowest of its own side states, in both orders} -body {
-    set first [logicState positive {{0.2 0.9}} {{0.6 0.1}}]
-    set second [logicState positive {{0.5 0.3}} {{0.2 0.4}}]
-    set other [logicState negative {{0.7 0.7}} {{0.8 0.8}}]
+    set first [logic_state positive {{0.2 0.9}} {{0.6 0.1}}]
+    set second [logic_state positive {{0.5 0.3}} {{0.2 0.4}}]
+    set other [logic_state negative {{0.7 0.7}} {{0.8 0.8}}]
     set sides [dict create {X S logic positive} {{A0 0 A1 1} {A0 1 A1 1}} {X S logic negative} {{A0 1 A1 0}}]
     set found {}
     foreach order [list [list $first $second $other] [list $other $second $first]] {
         lassign [char::Arcs X S $order $sides] arcs
-        lappend found [lmap arc [arcSummary $arcs] {lreplace $arc end end [dict remove [lindex $arc end] rise_transition fall_transition]}]
+        lappend found [lmap arc [arc_summary $arcs] {lreplace $arc end end [dict remove [lindex $arc end] rise_transition fall_transition]}]
     }
     list [expr {[lindex $found 0] eq [lindex $found 1]}] {*}[lindex $found 0]
 } -result {1 {S combinational negative_unate A0&!A1 {A0 == 1'b1 && A1 == 1'b0} {cell_fall {{0.8 0.8}} cell_rise {{0.7 0.7}}}} {S combinational positive_unate (!A0&A1)|(A0&A1) {(A0 == 1'b0 && A1 == 1'b1) || (A0 == 1'b1 && A1 == 1'b1)} {cell_fall {{0.6 0.4}} cell_rise {{0.5 0.9}}}}}
 
 test char-arcs-1.2 {energy is the mean of a group, and internal power has a when but no sdf_cond} -body {
     set sides [dict create {X S logic positive} {{A0 0 A1 1}} {X S logic negative} {{A0 1 A1 0}}]
-    set states [list [logicState positive {{1.0 4.0}} {{2.0 2.0}}] [logicState positive {{3.0 2.0}} {{4.0 4.0}}] \
-        [logicState negative {{5.0 5.0}} {{6.0 6.0}}]]
-    arcSummary [lindex [char::Arcs X S $states $sides] 1]
+    set states [list [logic_state positive {{1.0 4.0}} {{2.0 2.0}}] [logic_state positive {{3.0 2.0}} {{4.0 4.0}}] \
+        [logic_state negative {{5.0 5.0}} {{6.0 6.0}}]]
+    arc_summary [lindex [char::Arcs X S $states $sides] 1]
 } -result {{S A0&!A1 {fall_power {{6.0 6.0}} rise_power {{5.0 5.0}}}} {S !A0&A1 {fall_power {{3.0 3.0}} rise_power {{2.0 3.0}}}}}
 
 test char-arcs-1.3 {a pin of one sense needs no when} -body {
-    set states [list [logicState positive {{1.0}} {{1.0}}] [logicState positive {{2.0}} {{2.0}}]]
+    set states [list [logic_state positive {{1.0}} {{1.0}}] [logic_state positive {{2.0}} {{2.0}}]]
     lmap arc [lindex [char::Arcs X A0 $states {}] 0] {dict exists $arc when}
 } -result 0
 
@@ -336,9 +399,9 @@ test char-floating-1.0 {a floating output that its hold feeds with just over 1 u
 } -result {1 1 0}
 
 # cell list, plan and result faults of three-state cells
-proc planFor {cell changes} {
+proc plan_for {cell changes} {
     global root cases scratch
-    set library [char::cells::library [file join $cases char_cells.tcl]]
+    set library [common::library [file join $cases char_cells.tcl]]
     set entry [dict merge [char::cells::entry $library $cell] $changes]
     set options [char::options [list -corner tt -cells $cell -out $cell.lib \
         -netlists [file join $cases char_netlists] -work [file join $scratch plan]]]
@@ -347,11 +410,11 @@ proc planFor {cell changes} {
 }
 
 test char-fail-6.0 {an output that its three_state never lets float fails} -body {
-    planFor char_einv_1 {three_state {Z 0}}
+    plan_for char_einv_1 {three_state {Z 0}}
 } -returnCodes error -result {char_einv_1: by its three_state, Z never floats}
 
 test char-fail-6.1 {a three_state that reads no input fails} -body {
-    planFor char_einv_1 {three_state {Z !OE}}
+    plan_for char_einv_1 {three_state {Z !OE}}
 } -returnCodes error -result {char_einv_1: the three_state of Z reads OE, which is no input}
 
 test char-fail-6.2 {a three-state output with no three_state fails} -body {
@@ -389,30 +452,29 @@ test char-fail-7.4 {an output that drives no more than 1 uA into its hold while 
 } -returnCodes error -match glob -result {*char_weak_1*ngspice.log: Error: z drives 9.7* A into its hold at 0.6 V while enabled, no more than the 1e-6 A of a floating output (slew 5E-11 s, load 1E-15 F)*}
 
 # Verilog of three-state and conditional arcs
-set tristateLib [file join $cases char_tristate.lib]
-set tristateFolder [file join $scratch verilog_tristate]
-exec [info nameofexecutable] [file join $root char verilog.tcl] -lib $tristateLib -out $tristateFolder \
+set tristate_lib [file join $cases char_tristate.lib]
+set tristate_folder [file join $scratch verilog_tristate]
+exec [info nameofexecutable] [file join $root char verilog.tcl] -lib $tristate_lib -out $tristate_folder \
     -cells "char_tbuf_1 char_mux2_1"
 
 test char-verilog-2.0 {a three-state output floats where its three_state holds} -body {
-    regexp -inline {assign Z = [^;]*;} [readFile [file join $tristateFolder char_tbuf_1.v]]
+    regexp -inline {assign Z = [^;]*;} [common::read_file [file join $tristate_folder char_tbuf_1.v] "Verilog model"]
 } -result {{assign Z = ~EN ? 1'bz : ~A;}}
 
 # The case file holds 0.<table><row><column>: 1 and 2 for A, 3 and 4 for enable, 5 and 6 for disable.
 test char-verilog-2.1 {three-state paths list 01, 10, 0z, z1, 1z and z0 from the enable and disable arcs} -body {
-    set text [readFile [file join $tristateFolder char_tbuf_1.v]]
+    set text [common::read_file [file join $tristate_folder char_tbuf_1.v] "Verilog model"]
     regexp -all -inline {\(\w+ => Z\) = \([^)]*\);} $text
 } -result {{(A => Z) = (0.112, 0.212);} {(EN => Z) = (0.312, 0.412, 0.512, 0.312, 0.612, 0.412);}}
 
 # One arc of S is the slower in rise, the other in fall.
 test char-verilog-2.2 {a path takes the slowest of its conditional arcs, edge by edge} -body {
-    regexp -inline {\(S => X\) = \([^)]*\);} [readFile [file join $tristateFolder char_mux2_1.v]]
+    regexp -inline {\(S => X\) = \([^)]*\);} [common::read_file [file join $tristate_folder char_mux2_1.v] "Verilog model"]
 } -result {{(S => X) = (0.912, 0.812);}}
 
 test char-verilog-2.3 {Icarus floats the three-state model and times it by the Liberty} -setup {
-    set bench [file join $tristateFolder bench.v]
-    set channel [open $bench w]
-    puts $channel {`timescale 1ns / 1ps
+    set bench [file join $tristate_folder bench.v]
+    common::write_file $bench {`timescale 1ns / 1ps
 module bench;
     reg a, en;
     wire z;
@@ -427,60 +489,21 @@ module bench;
         #10 en = 0;
         #10 $finish;
     end
-endmodule}
-    close $channel
+endmodule
+}
 } -body {
-    set compiled [file join $tristateFolder bench.vvp]
-    exec iverilog -g2012 -gspecify -o $compiled $bench [file join $tristateFolder char_tbuf_1.v]
+    set compiled [file join $tristate_folder bench.vvp]
+    exec iverilog -g2012 -gspecify -o $compiled $bench [file join $tristate_folder char_tbuf_1.v]
     regexp -all -inline {Z \S+ \S} [exec vvp -n $compiled]
 } -result {{Z 10.312 1} {Z 20.612 z} {Z 40.412 0} {Z 50.512 z}}
 
 test char-verilog-2.4 {three-state arcs with no disable arc fail} -body {
-    exec [info nameofexecutable] [file join $root char verilog.tcl] -lib $tristateLib \
+    exec [info nameofexecutable] [file join $root char verilog.tcl] -lib $tristate_lib \
         -out [file join $scratch verilog_half] -cells char_half_1 2>@1
 } -returnCodes error -match glob -result {*char_half_1: the three-state arcs from EN to Z give no 0z delay*}
 
-# A plain ngspice run in a folder of its own; returns its log
-proc plainDeck {name text} {
-    global scratch
-    set folder [file join $scratch $name]
-    file mkdir $folder
-    file copy -force $char::run::spiceinit [file join $folder .spiceinit]
-    set channel [open [file join $folder plain.sp] w]
-    puts $channel $text
-    close $channel
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set log [exec ngspice -b plain.sp 2>@1]
-    cd $here
-    return $log
-}
-
-# the numbers that follow "NAME =" in a log
-proc plainValues {log name} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(.*)$" $log -> values]} {
-        error "a plain run gave no $name"
-    }
-    set found {}
-    foreach word $values {
-        if {![string is double -strict $word]} break
-        lappend found [expr {double($word)}]
-    }
-    return $found
-}
-
-proc plainHeader {cell} {
-    global cases
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    return "* $cell in a plain run
-.lib \"$models/cornerMOSlv.lib\" mos_tt
-.temp 25
-.include \"[file join $cases char_netlists $cell.spice]\""
-}
-
 # the entry of one timing group's table, chosen by related pin, timing_type and when
-proc arcEntry {lib cell related type kind row column {when ""}} {
+proc arc_entry {lib cell related type kind row column {when ""}} {
     set library [char::liberty::read $lib]
     foreach pin [char::liberty::children [char::liberty::child $library cell $cell] pin] {
         foreach group [char::liberty::children $pin timing] {
@@ -495,11 +518,11 @@ proc arcEntry {lib cell related type kind row column {when ""}} {
     error "no $type $kind from $related in $cell"
 }
 
-set einvLib [characterise einv char_einv_1 -slews 0.05 -loads {0.005 0.02}]
+set einv_lib [characterise einv char_einv_1 -slews 0.05 -loads {0.005 0.02}]
 
 # Z starts at the other rail, and EN rises with an 83.3 ps edge (50 ps from 20% to 80%) into 20 fF.
 # Rise is at least 1.5 times fall, so the comparison fails if the edges were swapped.
-set einvEnable [plainDeck einv_enable "[plainHeader char_einv_1]
+set einv_enable [plain_deck einv_enable "[plain_header char_einv_1]
 vsupply supply 0 1.2
 ven en 0 pwl(0 0 100p 0 183.333p 1.2)
 x1 a1 en z1 supply 0 char_einv_1
@@ -515,19 +538,19 @@ c2 z2 0 20f
 .end"]
 
 test char-enable-1.0 {enable delays agree with a plain transient from the other rail} -body {
-    set rise [arcEntry $einvLib char_einv_1 EN three_state_enable cell_rise 0 1]
-    set fall [arcEntry $einvLib char_einv_1 EN three_state_enable cell_fall 0 1]
-    set plainRise [lindex [plainValues $einvEnable enable_rise] 0]
-    set plainFall [lindex [plainValues $einvEnable enable_fall] 0]
-    list [expr {$plainRise > 1.5 * $plainFall}] \
-        [expr {abs($rise - $plainRise) < 0.03 * $plainRise}] \
-        [expr {abs($fall - $plainFall) < 0.03 * $plainFall}]
+    set rise [arc_entry $einv_lib char_einv_1 EN three_state_enable cell_rise 0 1]
+    set fall [arc_entry $einv_lib char_einv_1 EN three_state_enable cell_fall 0 1]
+    set plain_rise [lindex [plain_values $einv_enable enable_rise] 0]
+    set plain_fall [lindex [plain_values $einv_enable enable_fall] 0]
+    list [expr {$plain_rise > 1.5 * $plain_fall}] \
+        [expr {abs($rise - $plain_rise) < 0.03 * $plain_rise}] \
+        [expr {abs($fall - $plain_fall) < 0.03 * $plain_fall}]
 } -result {1 1 1}
 
 # Z is held at 0.6 V by a source while EN falls with an 83.3 ps edge, and its disable delay runs from
 # EN at 50% until the source's current has fallen to 10% of its enabled mean. Z at 1 lets go only
 # after the EN inverter turns the narrow pull-up off, so 1Z is over 1.5 times 0Z and a swap fails.
-set einvDisable [plainDeck einv_disable "[plainHeader char_einv_1]
+set einv_disable [plain_deck einv_disable "[plain_header char_einv_1]
 vsupply supply 0 1.2
 ven en 0 pwl(0 1.2 1n 1.2 1.083333n 0)
 x1 0 en z1 supply 0 char_einv_1
@@ -549,19 +572,19 @@ meas tran disable_zero trig v(en) val=0.6 fall=1 targ i(vz2) val=\$&sunk_end ris
 
 # Liberty's 0Z is the disable arc's cell_rise, and 1Z its cell_fall.
 test char-disable-1.0 {disable delays agree with a plain transient into a source at mid-rail} -body {
-    set rise [arcEntry $einvLib char_einv_1 EN three_state_disable cell_rise 0 1]
-    set fall [arcEntry $einvLib char_einv_1 EN three_state_disable cell_fall 0 1]
-    set plainRise [lindex [plainValues $einvDisable disable_zero] 0]
-    set plainFall [lindex [plainValues $einvDisable disable_one] 0]
-    list [expr {$plainFall > 1.5 * $plainRise}] \
-        [expr {abs($rise - $plainRise) < 0.03 * $plainRise}] \
-        [expr {abs($fall - $plainFall) < 0.03 * $plainFall}]
+    set rise [arc_entry $einv_lib char_einv_1 EN three_state_disable cell_rise 0 1]
+    set fall [arc_entry $einv_lib char_einv_1 EN three_state_disable cell_fall 0 1]
+    set plain_rise [lindex [plain_values $einv_disable disable_zero] 0]
+    set plain_fall [lindex [plain_values $einv_disable disable_one] 0]
+    list [expr {$plain_fall > 1.5 * $plain_rise}] \
+        [expr {abs($rise - $plain_rise) < 0.03 * $plain_rise}] \
+        [expr {abs($fall - $plain_fall) < 0.03 * $plain_fall}]
 } -result {1 1 1}
 
 test char-disable-1.1 {a disable delay changes by under 1% from 5 fF to 20 fF} -body {
     lmap kind {cell_rise cell_fall} {
-        set light [arcEntry $einvLib char_einv_1 EN three_state_disable $kind 0 0]
-        set heavy [arcEntry $einvLib char_einv_1 EN three_state_disable $kind 0 1]
+        set light [arc_entry $einv_lib char_einv_1 EN three_state_disable $kind 0 0]
+        set heavy [arc_entry $einv_lib char_einv_1 EN three_state_disable $kind 0 1]
         expr {abs($heavy - $light) < 0.01 * $light}
     }
 } -result {1 1}
@@ -569,16 +592,16 @@ test char-disable-1.1 {a disable delay changes by under 1% from 5 fF to 20 fF} -
 # The 580 kohm in series leaves char_firm_1 with 1.01 uA and more into the hold.
 test char-disable-1.2 {an output that drives just over 1 uA into its hold while enabled is timed} -body {
     set lib [characterise firm char_firm_1 -slews 0.05 -loads 0.001]
-    lmap kind {cell_rise cell_fall} {expr {[arcEntry $lib char_firm_1 EN three_state_disable $kind 0 0] > 0}}
+    lmap kind {cell_rise cell_fall} {expr {[arc_entry $lib char_firm_1 EN three_state_disable $kind 0 0] > 0}}
 } -result {1 1}
 
 test char-disable-1.3 {the library comment states how a disable delay is measured} -body {
-    lindex [char::liberty::attribute [char::liberty::read $einvLib] comment] 0
+    lindex [char::liberty::attribute [char::liberty::read $einv_lib] comment] 0
 } -match glob -result {*A three_state_disable delay runs from the enable pin's 50% until the current that the output drives into a hold at VDD/2 has fallen to 10% of its enabled value.}
 
 # With the driver off, the small-signal capacitance of Z at 1 GHz, averaged over 0 to 1.2 V, is its
 # charge over the swing. The same deck holds Z at each rail with A and EN low.
-set einvOff [plainDeck einv_off "[plainHeader char_einv_1]
+set einv_off [plain_deck einv_off "[plain_header char_einv_1]
 vsupply1 supply1 0 1.2
 x1 0 0 z1 supply1 0 char_einv_1
 vz1 z1 0 dc 0 ac 1
@@ -613,12 +636,12 @@ echo \"held_high = \$&held\"
 .end"]
 
 test char-capacitance-2.0 {the capacitance of Z with its driver off agrees with a small-signal sweep} -body {
-    set library [char::liberty::read $einvLib]
+    set library [char::liberty::read $einv_lib]
     set pin [char::liberty::child [char::liberty::child $library cell char_einv_1] pin Z]
     set stated [expr {[lindex [char::liberty::attribute $pin capacitance] 0] * 1e-12}]
     set total 0.0
     for {set step 0} {$step < 12} {incr step} {
-        foreach low [plainValues $einvOff farads$step] high [plainValues $einvOff farads[expr {$step + 1}]] {
+        foreach low [plain_values $einv_off farads$step] high [plain_values $einv_off farads[expr {$step + 1}]] {
             set total [expr {$total + ($low + $high) / 2.0 * 0.1}]
         }
     }
@@ -627,18 +650,18 @@ test char-capacitance-2.0 {the capacitance of Z with its driver off agrees with 
 } -result 1
 
 test char-leakage-2.0 {a state in which Z floats leaks the mean of Z held at either rail} -body {
-    set library [char::liberty::read $einvLib]
+    set library [char::liberty::read $einv_lib]
     foreach group [char::liberty::children [char::liberty::child $library cell char_einv_1] leakage_power] {
         if {[lindex [char::liberty::attribute $group when] 0] eq "!A&!EN"} {
             set stated [expr {[lindex [char::liberty::attribute $group value] 0] * 1e-12}]
         }
     }
-    set plainWatts [expr {([plainValues $einvOff held_low] + [plainValues $einvOff held_high]) / 2.0}]
-    expr {abs($stated - $plainWatts) < 0.02 * $plainWatts}
+    set plain_watts [expr {([plain_values $einv_off held_low] + [plain_values $einv_off held_high]) / 2.0}]
+    expr {abs($stated - $plain_watts) < 0.02 * $plain_watts}
 } -result 1
 
 test char-liberty-2.0 {Z is three-state, enabled by EN rising and disabled by it falling, with no slew of its own when released} -body {
-    set library [char::liberty::read $einvLib]
+    set library [char::liberty::read $einv_lib]
     set pin [char::liberty::child [char::liberty::child $library cell char_einv_1] pin Z]
     set found [list [char::liberty::attribute $pin three_state]]
     foreach group [char::liberty::children $pin timing] {
@@ -655,8 +678,8 @@ test char-liberty-2.0 {Z is three-state, enabled by EN rising and disabled by it
 
 # B low takes A through the slow inverter, so A to Y with B low is over 1.5 times as slow as with
 # B high. A rises and falls with 83.3 ps edges into 10 fF.
-set xorLib [characterise xor char_xor2_1 -slews 0.05 -loads 0.01]
-set xorPlain [plainDeck xor "[plainHeader char_xor2_1]
+set xor_lib [characterise xor char_xor2_1 -slews 0.05 -loads 0.01]
+set xor_plain [plain_deck xor "[plain_header char_xor2_1]
 vsupply supply 0 1.2
 va a 0 pulse(0 1.2 100p 83.333p 83.333p 2n 5n)
 x1 a 0 y1 supply 0 char_xor2_1
@@ -670,7 +693,7 @@ c2 y2 0 10f
 .end"]
 
 test char-when-1.0 {a pin of both senses has one arc for each side state, with its when and sdf_cond} -body {
-    set library [char::liberty::read $xorLib]
+    set library [char::liberty::read $xor_lib]
     set pin [char::liberty::child [char::liberty::child $library cell char_xor2_1] pin Y]
     lmap group [char::liberty::children $pin timing] {
         lmap key {related_pin when sdf_cond timing_sense} {lindex [char::liberty::attribute $group $key] 0}
@@ -678,13 +701,13 @@ test char-when-1.0 {a pin of both senses has one arc for each side state, with i
 } -result {{A B {B == 1'b1} negative_unate} {A !B {B == 1'b0} positive_unate} {B A {A == 1'b1} negative_unate} {B !A {A == 1'b0} positive_unate}}
 
 test char-when-1.1 {each conditional arc holds the delay of its own side state} -body {
-    set slow [arcEntry $xorLib char_xor2_1 A combinational cell_fall 0 0 !B]
-    set fast [arcEntry $xorLib char_xor2_1 A combinational cell_fall 0 0 B]
-    set plainSlow [lindex [plainValues $xorPlain slow_fall] 0]
-    set plainFast [lindex [plainValues $xorPlain fast_fall] 0]
-    list [expr {$plainSlow > 1.5 * $plainFast}] \
-        [expr {abs($slow - $plainSlow) < 0.03 * $plainSlow}] \
-        [expr {abs($fast - $plainFast) < 0.03 * $plainFast}]
+    set slow [arc_entry $xor_lib char_xor2_1 A combinational cell_fall 0 0 !B]
+    set fast [arc_entry $xor_lib char_xor2_1 A combinational cell_fall 0 0 B]
+    set plain_slow [lindex [plain_values $xor_plain slow_fall] 0]
+    set plain_fast [lindex [plain_values $xor_plain fast_fall] 0]
+    list [expr {$plain_slow > 1.5 * $plain_fast}] \
+        [expr {abs($slow - $plain_slow) < 0.03 * $plain_slow}] \
+        [expr {abs($fast - $plain_fast) < 0.03 * $plain_fast}]
 } -result {1 1 1}
 
 cleanupTests

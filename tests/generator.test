@@ -1,4 +1,4 @@
-# Tests of the generator: schematic reader, placement, and rules read at run time
+# Tests of the generator
 
 package require tcltest 2.5
 package require json
@@ -11,15 +11,8 @@ set root [file dirname $here]
 set cases [file join $here cases]
 set scratch [file join $root build tests generator]
 file mkdir $scratch
-foreach file {tech/rules.tcl tech/template.tcl gen/netlist.tcl gen/place.tcl gen/route.tcl gen/draw.tcl} {
+foreach file {common/common.tcl tech/rules.tcl tech/template.tcl gen/netlist.tcl gen/place.tcl gen/route.tcl gen/draw.tcl} {
     source [file join $root $file]
-}
-
-proc readText {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # schematic reader
@@ -63,7 +56,7 @@ proc fingers {device} {
     lmap finger [place::fold [list $device] $n_limit $p_limit] {dict get $finger w}
 }
 
-# breaks of diffusion in each band of a placement
+# diffusion breaks in a placement
 proc breaks {columns} {
     set count 0
     foreach band {n p} {
@@ -147,8 +140,7 @@ test gen-route-twelve {a six-input NAND with every device folded routes} -body {
     lindex [cell gen_nand6] 0
 } -match glob -result {*}
 
-# a synthetic placement: two columns, and count nets with a contact at
-# each end of the cell, so each crosses the cut between the columns
+# two columns with count nets across the cut between them
 proc crowded {count} {
     set columns [list [dict create n [list [dict create gate G0 l 0.13] 0] p {}] \
         [dict create n [list [dict create gate G1 l 0.13] 0] p {}]]
@@ -201,7 +193,7 @@ test gen-route-blocked {a net walled in by another net's fixed nodes fails with 
     route::run [dict create $b WALL] [dict create X [list [list $a] [list $c]] WALL [list [list $b]]]
 } -returnCodes error -result {net X could not be routed (no way to m1 800 0)}
 
-# U4: an uncontacted slot beside a gate contact pad
+# uncontacted slot beside a gate pad
 test gen-pad-gap {two gates with a pad between keep Gat.b across a slot with no contact} -body {
     cell gen_series2
     set poly [lsearch -all -inline -index 0 -exact $draw::shapes poly]
@@ -222,8 +214,8 @@ test gen-pad-gap {two gates with a pad between keep Gat.b across a slot with no 
     list [expr {$least >= [draw::R Gat.b]}] [expr {$slot < $contacted}]
 } -result {1 1}
 
-# a tap's pSD stops short of its n tie, so a neighbour's implant must not
-# reach past the side (found with a tap beside gen_long in flipped rows)
+# A tap's pSD stops short of its n tie, so a neighbour's implant must not
+# reach past the side of the cell.
 test gen-psd-margin {p diffusion keeps pSD.c from both sides of the cell} -body {
     set found {}
     foreach name {gen_long gen_nand2 gen_nor2} {
@@ -240,9 +232,7 @@ test gen-psd-margin {p diffusion keeps pSD.c from both sides of the cell} -body 
     set found
 } -result {1 1 1}
 
-# A block-level Via1 on each pin crossing, with its Metal1 pad and its
-# Metal2 pad each turned whichever way fits, keeps the spacing to every
-# other net's metal
+# room for a block Via1 pad
 proc pad_clear {layer x y dx dy pin} {
     set space [expr {$layer eq "m1" ? [draw::R M1.b] : [draw::R M2.b]}]
     foreach item [lsearch -all -inline -index 0 -exact $draw::shapes $layer] {
@@ -367,7 +357,7 @@ test gen-merge {merged rectangles cover the same area and do not overlap} -body 
     list [draw::Area [lmap r $rects {linsert $r 0 m1}]] [draw::Area [lmap r $merged {linsert $r 0 m1}]] $overlap
 } -result {13500 13500 0}
 
-# LEF class and directions come from the cell list, never from the name
+# LEF class and pin directions
 test gen-lef-kind {a tap-kind cell without tap in its name, and a three-state pin} -setup {
     source [file join $root gen magic.tcl]
     set lef [file join $scratch kind.lef]
@@ -375,14 +365,14 @@ test gen-lef-kind {a tap-kind cell without tap in its name, and a three-state pi
     set draw::shapes {}
     draw::filler 2
     magic_out::write_lef $lef gen_well_2 960 $draw::shapes {VDD VSS} {kind tap}
-    set tap [regexp -inline {CLASS [^;]*;} [readText $lef]]
+    set tap [regexp -inline {CLASS [^;]*;} [common::read_file $lef LEF]]
     cell gen_nand2
     magic_out::write_lef $lef gen_nand2 1920 $draw::shapes {A B Y VDD VSS} {kind logic inputs {A B} tristate {Y}}
-    list $tap [regexp -inline {PIN Y\s+DIRECTION [^;]*;} [readText $lef]]
+    list $tap [regexp -inline {PIN Y\s+DIRECTION [^;]*;} [common::read_file $lef LEF]]
 } -result {{{CLASS CORE WELLTAP ;}} {{PIN Y
     DIRECTION OUTPUT TRISTATE ;}}}
 
-# rules read at run time: a wider contact-to-gate spacing moves the contacts
+# rules read at run time
 proc generate {name json} {
     global root scratch
     set build [file join $scratch $name]
@@ -393,21 +383,18 @@ proc generate {name json} {
     return [file join $build mag camux_inv_1.mag]
 }
 
-# x distance in um from the left edge of the n gate to the right edge of the
-# n diffusion contact on its left, read from a .mag file (5 nm units)
+# n gate to the nearest n contact on its left, in um
 proc contact_to_gate {mag} {
-    set channel [open $mag]
     set layer ""
     set gates {}
     set contacts {}
-    foreach line [split [read $channel] \n] {
+    foreach line [split [common::read_file $mag layout] \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
             if {$layer eq "nmos"} { lappend gates $x0 }
             if {$layer eq "ndiffc"} { lappend contacts $x1 }
         }
     }
-    close $channel
     if {[llength $gates] != 1 || ![llength $contacts]} {
         error "$mag: expected one nmos and an ndiffc, found [llength $gates] and [llength $contacts]"
     }
@@ -422,21 +409,15 @@ proc contact_to_gate {mag} {
 proc wider_rules {} {
     global cases scratch
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
-    set channel [open $kit]
-    set table [json::json2dict [read $channel]]
-    close $channel
-    set channel [open [file join $cases gen_wider_contact_space.json]]
-    set change [json::json2dict [read $channel]]
-    close $channel
+    set table [json::json2dict [common::read_file $kit "rule table"]]
+    set change [json::json2dict [common::read_file [file join $cases gen_wider_contact_space.json] "rule change"]]
     set rules [dict merge [dict get $table drc_rules] [dict get $change drc_rules]]
     set pairs {}
     dict for {name value} $rules {
         lappend pairs $name [expr {[string is double -strict $value] ? $value : [json::write string $value]}]
     }
     set copy [file join $scratch wider_contact_space.json]
-    set channel [open $copy w]
-    puts $channel [json::write object drc_rules [json::write object {*}$pairs]]
-    close $channel
+    common::write_file $copy "[json::write object drc_rules [json::write object {*}$pairs]]\n"
     return $copy
 }
 

@@ -13,34 +13,22 @@ set excerpt [file join $here fixtures kit_sg13g2_typ_excerpt.lib]
 set scratch [file join $root build tests kit_comparison]
 file delete -force $scratch
 file mkdir $scratch
+source [file join $root common common.tcl]
 source $script
 
 # The middle point lies between grid entries of both libraries.
 set points {0.0186 0.01 0.1 0.03 1.28 0.16}
 
-proc readFile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc writeFile {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Writes a report from the case library and the kit excerpt; later options win.
+# report from the case library and the kit excerpt, later options winning
 proc compare {name args} {
     global script ours excerpt scratch points
     set out [file join $scratch $name.md]
     exec [info nameofexecutable] $script -ours $ours -kit $excerpt -cells camux_inv_1 -points $points \
         -out $out {*}$args 2>@1
-    return [readFile $out]
+    return [common::read_file $out report]
 }
 
-# The one line a failed run prints, after checking that it wrote no report
+# the one line that a failed run prints, with no report written
 proc failure {args} {
     global script ours excerpt scratch points
     set out [file join $scratch failed.md]
@@ -59,16 +47,16 @@ proc failure {args} {
     return [lindex $lines 0]
 }
 
-# The case library with some text replaced, in the scratch folder
+# the case library with some text replaced
 proc variant {name replacements} {
     global ours scratch
-    set text [readFile $ours]
+    set text [common::read_file $ours Liberty]
     set changed [string map $replacements $text]
     if {$changed eq $text} {
         error "the variant $name changes nothing"
     }
     set path [file join $scratch $name.lib]
-    writeFile $path $changed
+    common::write_file $path $changed
     return $path
 }
 
@@ -85,8 +73,8 @@ proc row {report cell kind point} {
     error "no row $kind at $point for $cell"
 }
 
-# A table read straight from the Liberty text: the first KIND table at or after position START.
-proc handTable {text start kind} {
+# first KIND table at or after START, read straight from the Liberty text
+proc hand_table {text start kind} {
     set pattern [string cat $kind {\s*\([^)]*\)\s*\{\s*index_1\s*\("([^"]*)"\);\s*index_2\s*\("([^"]*)"\);\s*values\s*\(([^;]*)\);}]
     if {![regexp -start $start $pattern $text -> slews loads values]} {
         error "no $kind table after position $start"
@@ -94,7 +82,7 @@ proc handTable {text start kind} {
     return [lmap list [list $slews $loads $values] {regexp -all -inline {[0-9.eE+-]+} $list}]
 }
 
-proc handInterpolate {table slew load} {
+proc hand_interpolate {table slew load} {
     lassign $table slews loads values
     for {set i 0} {[lindex $slews $i+1] < $slew} {incr i} {}
     for {set j 0} {[lindex $loads $j+1] < $load} {incr j} {}
@@ -178,6 +166,13 @@ test kit-fail-5.1 {more of our files than the kit's fails} -body {
     failure -ours [list $ours $ours]
 } -result {kit_comparison: -ours and -kit must name the same number of files, one pair per corner}
 
+test kit-fail-5.2 {an unknown option fails with the usage} -body {
+    set out [file join $scratch unknown.md]
+    list [catch {exec [info nameofexecutable] $script -out $out -colour red 2>@1} output] \
+        [string match "kit_comparison: unknown option -colour\nusage: kit_comparison.tcl *" $output] \
+        [file exists $out]
+} -result {1 1 0}
+
 # index range
 test kit-range-1.0 {a point on the last slew and load of our table is read there} -body {
     lindex [row [compare at_last -points {1.28 0.16}] camux_inv_1 "cell_rise (ps)" "1280 ps, 160 fF"] 0
@@ -222,7 +217,7 @@ test kit-worst-1.1 {our slowest arc is picked whichever place it has among the a
 
 test kit-worst-1.2 {the kit's slowest arc is the largest of its arcs read from the table text in the test, when conditions included} -body {
     set report [compare mux2_kit -cells camux_mux2_1]
-    set text [readFile $excerpt]
+    set text [common::read_file $excerpt Liberty]
     set start [string first "cell (sg13g2_mux2_1)" $text]
     set starts [lmap pair [regexp -all -inline -indices -start $start {timing \(\) \{} $text] {lindex $pair 0}]
     set found {}
@@ -235,7 +230,7 @@ test kit-worst-1.2 {the kit's slowest arc is the largest of its arcs read from t
                 if {[regexp {when : "([^"]*)"} $head -> when]} {
                     append label " when $when"
                 }
-                set value [expr {[handInterpolate [handTable $text $at $kind] $slew $load] * 1000}]
+                set value [expr {[hand_interpolate [hand_table $text $at $kind] $slew $load] * 1000}]
                 if {$best eq "" || $value > [lindex $best 1]} {
                     set best [list $label $value]
                 }
@@ -252,15 +247,15 @@ test kit-delay-1.0 {a cell_fall in the report matches a reading of both Liberty 
     set report [compare inv]
     set found {}
     foreach path [list $ours $excerpt] cell {camux_inv_1 sg13g2_inv_1} {
-        set text [readFile $path]
+        set text [common::read_file $path Liberty]
         set start [string first "cell ($cell)" $text]
-        dict set found $cell fall [expr {1000 * [handInterpolate [handTable $text $start cell_fall] 0.1 0.03]}]
-        dict set found $cell rise [expr {1000 * [handInterpolate [handTable $text $start cell_rise] 0.1 0.03]}]
+        dict set found $cell fall [expr {1000 * [hand_interpolate [hand_table $text $start cell_fall] 0.1 0.03]}]
+        dict set found $cell rise [expr {1000 * [hand_interpolate [hand_table $text $start cell_rise] 0.1 0.03]}]
     }
-    lassign [row $report camux_inv_1 "cell_fall (ps)" "100 ps, 30 fF"] ourFall - kitFall
+    lassign [row $report camux_inv_1 "cell_fall (ps)" "100 ps, 30 fF"] our_fall - kit_fall
     # rise and fall differ by far more than the tolerance, so a swapped edge fails
-    list [expr {abs($ourFall - [dict get $found camux_inv_1 fall]) <= 0.051}] \
-        [expr {abs($kitFall - [dict get $found sg13g2_inv_1 fall]) <= 0.051}] \
+    list [expr {abs($our_fall - [dict get $found camux_inv_1 fall]) <= 0.051}] \
+        [expr {abs($kit_fall - [dict get $found sg13g2_inv_1 fall]) <= 0.051}] \
         [expr {abs([dict get $found camux_inv_1 rise] - [dict get $found camux_inv_1 fall]) > 1}] \
         [expr {abs([dict get $found sg13g2_inv_1 rise] - [dict get $found sg13g2_inv_1 fall]) > 1}]
 } -result {1 1 1 1}
@@ -293,13 +288,13 @@ test kit-report-1.3 {energies leave out the enable pin's internal_power} -body {
 
 test kit-report-1.4 {the committed libraries and the kit's give a report for camux_inv_1} -body {
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set kitFolder [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+    set kit_folder [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell lib]
     set out [file join $scratch committed.md]
     exec [info nameofexecutable] $script -cells camux_inv_1 -out $out \
         -ours [list [file join $root lib camux_tt_1p20V_25C.lib] [file join $root lib camux_ss_1p08V_125C.lib]] \
-        -kit [list [file join $kitFolder sg13g2_stdcell_typ_1p20V_25C.lib] \
-            [file join $kitFolder sg13g2_stdcell_slow_1p08V_125C.lib]] 2>@1
-    set report [readFile $out]
+        -kit [list [file join $kit_folder sg13g2_stdcell_typ_1p20V_25C.lib] \
+            [file join $kit_folder sg13g2_stdcell_slow_1p08V_125C.lib]] 2>@1
+    set report [common::read_file $out report]
     list [regexp -all {\n## 1\.2 V, 25 C\n|\n## 1\.08 V, 125 C\n} $report] \
         [regexp -all -line {^\| (cell|rise|fall)_\w+ \((ps|fJ)\) \| } $report]
 } -result {2 36}

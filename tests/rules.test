@@ -9,20 +9,14 @@ set root [file dirname $here]
 set cases [file join $here cases]
 set scratch [file join $root build tests rules]
 file mkdir $scratch
+source [file join $root common common.tcl]
 source [file join $root tech rules.tcl]
 
-proc loadSmall {} {
+proc load_small {} {
     global cases
     rules::load -magic [file join $cases rules_small.tech] \
         -json [file join $cases rules_small.json] \
         -lef [file join $cases rules_small.lef]
-}
-
-proc readFile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # errors
@@ -38,31 +32,75 @@ test rules-garbled-1.0 {a garbled rule table fails} -body {
 
 test rules-garbled-1.1 {text after the rule table fails} -setup {
     set copy [file join $scratch tail.json]
-    set channel [open $copy w]
-    puts $channel "[readFile [file join $cases rules_small.json]] x"
-    close $channel
+    common::write_file $copy "[common::read_file [file join $cases rules_small.json] {rule table}] x\n"
 } -body {
     rules::load -json $copy
 } -returnCodes error -match glob -result {*tail.json is not valid JSON*}
+
+test rules-garbled-1.2 {a rule table without a drc_rules object fails} -body {
+    rules::load -json [file join $cases rules_noobject.json]
+} -returnCodes error -match glob -result {*rules_noobject.json has no "drc_rules" object}
+
+test rules-garbled-1.3 {a rule table with no numeric rule fails} -body {
+    rules::load -json [file join $cases rules_nonumeric.json]
+} -returnCodes error -match glob -result {*rules_nonumeric.json holds no numeric rule}
 
 test rules-garbled-2.0 {a Magic rule line with a bad value fails} -body {
     rules::load -magic [file join $cases rules_badvalue.tech]
 } -returnCodes error -match glob -result {*line 5, width rule for Tst.a*"15O"*}
 
+test rules-garbled-2.1 {text after the closing quote of a Magic message fails} -body {
+    rules::load -magic [file join $cases rules_trailing.tech]
+} -returnCodes error -match glob -result {*rules_trailing.tech line 5 has text after its message}
+
+test rules-garbled-2.2 {a Magic tech without scalefactor 10 fails} -body {
+    rules::load -magic [file join $cases rules_noscale.tech]
+} -returnCodes error -match glob -result {*rules_noscale.tech has no "scalefactor 10" line*}
+
+test rules-garbled-2.3 {a Magic tech that names no rule fails} -body {
+    rules::load -magic [file join $cases rules_unnamed.tech]
+} -returnCodes error -match glob -result {*rules_unnamed.tech holds no named width*}
+
 test rules-garbled-3.0 {a LEF with no Metal1 pitch fails} -body {
     rules::load -lef [file join $cases rules_nopitch.lef]
 } -returnCodes error -match glob -result {*gives no PITCH for Metal1*}
 
+test rules-garbled-3.1 {a LEF routing layer whose PITCH is not a number fails} -body {
+    rules::load -lef [file join $cases rules_badpitch.lef]
+} -returnCodes error -match glob -result {*rules_badpitch.lef gives Metal1 the PITCH "0.5O"}
+
+test rules-garbled-3.2 {a LEF routing layer whose WIDTH is not a number fails} -body {
+    rules::load -lef [file join $cases rules_badwidth.lef]
+} -returnCodes error -match glob -result {*rules_badwidth.lef gives Metal2 the WIDTH "O.21"}
+
 test rules-file-1.0 {a missing file fails} -body {
     rules::load -json [file join $scratch none.json]
-} -returnCodes error -match glob -result {*none.json does not exist*}
+} -returnCodes error -match glob -result {no rule table: */none.json cannot be read}
 
 test rules-nokit-1.0 {a kit root that does not exist fails} -body {
     rules::load -kit nokit
 } -returnCodes error -result {rules::load: kit root nokit does not exist}
 
+# A child tclsh runs without PDK_ROOT, so this suite keeps its own.
+test rules-nokit-1.1 {no PDK_ROOT and no paths fails} -setup {
+    set script [join [list \
+        [list source [file join $root common common.tcl]] \
+        [list source [file join $root tech rules.tcl]] \
+        {puts [list [catch rules::load message] $message]}] \n]
+} -body {
+    exec env -u PDK_ROOT [info nameofexecutable] << $script
+} -result {1 {rules::load: PDK_ROOT is not set and no -kit was given}}
+
+test rules-options-1.0 {an unknown option fails} -body {
+    rules::load -pdk nokit
+} -returnCodes error -match glob -result {unknown option -pdk*usage: rules::load*}
+
+test rules-options-1.1 {an option with no value fails} -body {
+    rules::load -json
+} -returnCodes error -match glob -result {usage: rules::load*}
+
 test rules-keep-1.0 {a failed load keeps the rules loaded before} -setup {
-    loadSmall
+    load_small
     catch {rules::load -kit nokit}
 } -body {
     rules::get Tst.a
@@ -118,55 +156,61 @@ test rules-larger-1.0 {the larger of two values in both orders} -body {
 } -result {0.15 0.15}
 
 test rules-larger-2.0 {the Magic value is used when it is larger} -setup {
-    loadSmall
+    load_small
 } -body {
     list [rules::get Tst.a] [rules::source Tst.a]
 } -result {0.15 magic}
 
 test rules-larger-2.1 {the JSON value is used when it is larger} -setup {
-    loadSmall
+    load_small
 } -body {
     list [rules::get Tst.b] [rules::source Tst.b]
 } -result {0.25 json}
 
 # reading the Magic tech
 test rules-magic-1.0 {a comment inside a continuation is dropped} -setup {
-    loadSmall
+    load_small
 } -body {
     list [rules::get Tst.c] [rules::source Tst.c]
 } -result {0.12 both}
 
 test rules-magic-1.1 {a combined message gives no value} -setup {
-    loadSmall
+    load_small
 } -body {
     list [rules::get Tst.d] [rules::source Tst.d]
 } -result {0.05 json}
 
 test rules-magic-1.2 {area and widespacing lines} -setup {
-    loadSmall
+    load_small
 } -body {
     list [rules::get Tst.e] [rules::get Tst.f]
 } -result {0.09 0.22}
 
+test rules-magic-1.3 {a message that begins with its rule name} -setup {
+    load_small
+} -body {
+    list [rules::get Tst.h] [rules::source Tst.h]
+} -result {0.16 magic}
+
 test rules-lef-1.0 {spacing table rows are not the layer width} -setup {
-    loadSmall
+    load_small
 } -body {
     list [rules::pitch Metal1] [rules::width Metal1] [rules::pitch Metal2]
 } -result {0.5 0.17 0.6}
 
 test rules-lef-1.1 {a cut layer has no pitch} -setup {
-    loadSmall
+    load_small
 } -body {
     rules::pitch Via1
 } -returnCodes error -match glob -result {*no PITCH for routing layer Via1*}
 
 # report
 test rules-report-1.0 {a disagreement and its counts appear in the report} -setup {
-    loadSmall
+    load_small
     rules::report [file join $scratch small_report.txt]
 } -body {
-    set text [readFile [file join $scratch small_report.txt]]
-    list [regexp {\nmagic +5 rules} $text] [regexp {\njson +5 rules} $text] \
+    set text [common::read_file [file join $scratch small_report.txt] report]
+    list [regexp {\nmagic +6 rules} $text] [regexp {\njson +5 rules} $text] \
         [regexp {\nTst\.a +0\.15 +0\.13 +0\.15\n} $text] \
         [regexp {\nTst\.b +0\.2 +0\.25 +0\.25\n} $text] \
         [regexp {\nTst\.a +0\.15 on line 9, 0\.14 on line 10\n} $text]
@@ -174,14 +218,12 @@ test rules-report-1.0 {a disagreement and its counts appear in the report} -setu
 
 test rules-report-2.0 {a changed copy of the kit table shows in the report} -setup {
     set copy [file join $scratch changed.json]
-    set text [readFile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]]
-    set channel [open $copy w]
-    puts -nonewline $channel [regsub {"Gat_b": 0\.18,} $text {"Gat_b": 0.2,}]
-    close $channel
+    set text [common::read_file [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json] {rule table}]
+    common::write_file $copy [regsub {"Gat_b": 0\.18,} $text {"Gat_b": 0.2,}]
     rules::load -json $copy
     rules::report [file join $scratch changed_report.txt]
 } -body {
-    set text [readFile [file join $scratch changed_report.txt]]
+    set text [common::read_file [file join $scratch changed_report.txt] report]
     list [rules::get Gat.b] [rules::source Gat.b] [regexp {\nGat\.b +0\.18 +0\.2 +0\.2\n} $text]
 } -result {0.2 json 1}
 

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root common common.tcl]
 source [file join $root tech rules.tcl]
 source [file join $root tech template.tcl]
 rules::load
@@ -42,6 +43,23 @@ test template-nwell-low {an NWell edge too low leaves no n band} -body {
     problems nwell_y 0.50 psd_y 0.50
 } -match glob -result {*n band*narrower than Act.a*}
 
+# bands exactly Act.a (0.15 um) wide and one grid step narrower
+test template-n-band-at {an n band exactly Act.a wide passes} -body {
+    list [rules::get Act.a] [template::check diff_bottom 0.94]
+} -result {0.15 {}}
+
+test template-n-band-under {an n band 5 nm narrower than Act.a fails} -body {
+    problems diff_bottom 0.945
+} -result {n band 0.945 to 1.09 is narrower than Act.a}
+
+test template-p-band-at {a p band exactly Act.a wide passes} -body {
+    list [rules::get Act.a] [template::check diff_top 1.86]
+} -result {0.15 {}}
+
+test template-p-band-under {a p band 5 nm narrower than Act.a fails} -body {
+    problems diff_top 1.855
+} -result {p band 1.71 to 1.855 is narrower than Act.a}
+
 test template-gate-ends {diffusion too close to the rail brings mirrored gate ends within Gat.b} -body {
     problems diff_bottom 0.26
 } -match glob -result {*gate ends in mirrored rows closer than Gat.b across the VSS rail*}
@@ -57,6 +75,20 @@ test template-unknown {an unknown template value fails} -body {
 test template-bands {bands follow the NWell edge and the NW rules} -body {
     list [template::n_band] [template::p_band]
 } -result {{0.27 1.09} {1.71 3.09}}
+
+# pSD.d and pSD.c (0.18 um) against NW.d and NW.c (0.31 um)
+test template-bands-psd {a pSD edge further from the NWell edge than the NW rules sets the band} -setup {
+    set saved $template::value
+} -body {
+    set bands {}
+    foreach psd_y {1.20 1.60} {
+        dict set template::value psd_y $psd_y
+        lappend bands [template::n_band] [template::p_band]
+    }
+    set bands
+} -cleanup {
+    set template::value $saved
+} -result {{0.27 1.02} {1.71 3.09} {0.27 1.09} {1.78 3.09}}
 
 test template-tap-pitch {tap pitch is the whole sites within twice LU} -body {
     template::tap_pitch

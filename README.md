@@ -15,28 +15,32 @@ make compare  # doc/kit_comparison.md from the committed Liberty and the kit's
 make cell-camux_mux2_1   # draw and extract one cell alone
 ```
 
-`PDK_ROOT` defaults to `/opt/pdk`, where the kit is `ihp-sg13g2`.
+`PDK_ROOT` defaults to `/opt/pdk`, where the kit is `ihp-sg13g2`. A generator error is printed as one line, and its traceback is kept in `build/generate.log`.
 
-## Tools
+## Set-up
+
+The machine comes with every tool the build uses, and the kit lies under `PDK_ROOT`. `.ci/run` installs only the Debian packages `tcl`, `tcllib` and `make` where they are missing, and stops with the tool's name if any other tool is not on `PATH`. On a fresh machine of another kind, these must be installed first:
 
 | tool | used for |
 |---|---|
 | Magic 8.3 with the kit's `ihp-sg13g2.magicrc` | drawing, GDS, extraction |
-| netgen | LVS, through signoff |
+| Netgen | LVS, through signoff |
 | ngspice 45 with the kit's PSP models | characterisation and benches |
 | KLayout with the kit's DRC deck | DRC, through signoff |
 | OpenROAD and its flow scripts, OpenSTA | the read-port block and Liberty reading |
-| Yosys, Icarus Verilog | Liberty reading and gate-level tests, and the Verilog model tests |
-| tclsh 8.6 with tcllib | the generator's rule reader, characteriser and tests |
-| `signoff` | sign-off of the library |
+| Yosys, Icarus Verilog | Liberty reading, gate-level tests and the Verilog model tests |
+| tclsh 8.6 with tcllib | the generator's rule reader, the characteriser and the tests |
+| IHP SG13G2 under `PDK_ROOT` (`ihp-sg13g2`) | rules, models and the kit's cells for comparison |
+| `signoff` | extraction and sign-off of the library |
 
-`signoff` is the project's sign-off command, installed on the machine (`signoff help`). CI runs `signoff run signoff/camux.toml` whole on what it has just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+`make` already needs `signoff`, because each cell is extracted with `signoff extract`. `signoff` is the project's sign-off command (`signoff help`). CI runs `signoff run signoff/camux.toml` whole on what it has just built, and `make signoff` does the same after a build. Both exit 0 on SIGNOFF OPEN, which means only that everything that failed is listed in `signoff/pending`. Only a last line of SIGNOFF PASS means the library is signed off.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `cells/` | each cell's schematic, which is never derived from the layout, and `library.tcl` with kinds, pins and functions |
+| `common/` | file, option and cell-list readers shared by the tools |
 | `tech/` | `rules.tcl` (the rule reader) and `template.tcl` (the template numbers) |
 | `gen/` | the generator |
 | `char/` | characteriser, Liberty and Verilog writers |
@@ -44,4 +48,4 @@ make cell-camux_mux2_1   # draw and extract one cell alone
 | `lef/`, `lib/`, `verilog/` | committed views, compared with freshly built ones by signoff |
 | `signoff/` | `camux.toml`, the locked `camux.limits.toml`, and `pending` |
 | `tests/` | tcltest suites, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches), and `misses.txt`, the failing cases that stay in |
-| `doc/` | template, generator, design review, budget and the kit comparison |
+| `doc/` | template, generator, characterisation, design review, budget and the kit comparison |

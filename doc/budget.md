@@ -1,6 +1,6 @@
 # CI time budget
 
-CI must end within 60 minutes on a machine that may have only two cores. The project's budget gives each step a share, and a step that grows past its share is made faster before more cells are added.
+CI must end within 60 minutes on a machine that may have only two cores. The hour is shared out between the steps as below, and a step that grows past its share is made faster before more cells are added.
 
 The library today holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2`. The times below come from `CI=true bash .ci/run` in two fresh clones of commit 21f56bf, run at the same time on this eight-core machine, one held to two cores by `taskset -c 0,1` (so `nproc` gave 2) and the other to the remaining six by `taskset -c 2-7`. Each step is the time that `.ci/run` prints for it.
 
