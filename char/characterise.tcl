@@ -29,7 +29,8 @@ namespace eval char {
 proc char::usage {} {
     return "usage: characterise.tcl -corner tt|ss -cells \"CELL ...\" -out FILE.lib
        \[-netlists DIR\] \[-lefs DIR\] \[-library FILE\] \[-limits FILE\] \[-work DIR\] \[-jobs N\]
-       \[-slews \"NS ...\"\] \[-loads \"PF ...\"\]"
+       \[-slews \"NS ...\"\] \[-loads \"PF ...\"\]
+       \[-reltol R\] \[-trtol T\] \[-ramp_steps N\] \[-longest_step S\]"
 }
 
 proc char::options {arguments} {
@@ -37,11 +38,18 @@ proc char::options {arguments} {
     variable loads
     set defaults [dict create -netlists build/extracted -lefs build/lef -library cells/library.tcl \
         -limits signoff/camux.limits.toml -work build/char -jobs [char::run::workers] \
-        -slews $slews -loads $loads]
+        -slews $slews -loads $loads -reltol $char::decks::reltol -trtol $char::decks::trtol \
+        -ramp_steps $char::decks::ramp_steps -longest_step $char::decks::longest_step]
     set options [common::options $arguments $defaults {-corner -cells -out} [usage]]
     set jobs [dict get $options -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "-jobs takes a whole number of workers"
+    }
+    foreach key {-reltol -trtol -ramp_steps -longest_step} {
+        set value [dict get $options $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$key takes a number above zero, not \"$value\""
+        }
     }
     foreach key {-slews -loads} {
         set values [dict get $options $key]
@@ -610,6 +618,9 @@ proc char::Combine {states kind how} {
 proc char::main {arguments} {
     set started [clock milliseconds]
     set options [options $arguments]
+    foreach key {reltol trtol ramp_steps longest_step} {
+        set char::decks::$key [dict get $options -$key]
+    }
     set command "tclsh char/characterise.tcl [join [lmap word $arguments {
         expr {[regexp {^[\w./-]+$} $word] ? $word : "\"$word\""}
     }]]"

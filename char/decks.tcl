@@ -1,8 +1,13 @@
 # ngspice decks for tables, leakage and off capacitance
 
 namespace eval char::decks {
-    # Same numerical options as signoff's own re-simulation, so that both see the same waves.
-    variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    # Tighter than signoff's own re-simulation (reltol 1e-3, trtol 0.15), which is up to 3% off a
+    # converged run on delay and 5% on energy. A small trtol holds the step's truncation error near
+    # reltol times trtol. study/convergence.tcl compares these settings with a converged run.
+    variable reltol 1e-4
+    variable trtol 0.005
+    variable ramp_steps 10
+    variable longest_step 10e-12
     # An output that has not settled within this many tries, the wait doubled each time, fails the run.
     variable tries 5
     variable settle_share 0.01
@@ -25,12 +30,24 @@ proc char::decks::node {port} {
     return [string tolower $port]
 }
 
+proc char::decks::options {} {
+    variable reltol
+    variable trtol
+    return "klu method=gear reltol=$reltol chgtol=1e-16 trtol=$trtol"
+}
+
+# largest step of a transient, from its ramp
+proc char::decks::Step {} {
+    variable ramp_steps
+    variable longest_step
+    return [list "let tmax = ramp / $ramp_steps" "if tmax gt $longest_step" "let tmax = $longest_step" "end"]
+}
+
 proc char::decks::header {title corner models netlist command} {
-    variable options
     set lines [list "* $title, made by: $command"]
     lappend lines ".lib \"$models/cornerMOSlv.lib\" mos_[dict get $corner process]"
     lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".option $options"
+    lappend lines ".option [options]"
     lappend lines ".include \"$netlist\""
     return $lines
 }
@@ -135,8 +152,7 @@ proc char::decks::table {table corner models command} {
     set supply [power_source $ports]
     lappend lines {*}[Loops $slews $loads $resistance]
     lappend lines "let ta = 20p" "let tb = ta + ramp + wait" "let tend = tb + ramp + wait"
-    lappend lines "let ta2 = ta + ramp" "let tb2 = tb + ramp" "let tmax = ramp / 10"
-    lappend lines "if tmax gt 20p" "let tmax = 20p" "end"
+    lappend lines "let ta2 = ta + ramp" "let tb2 = tb + ramp" {*}[Step]
     lappend lines "alter @vin_$in\[pwl\] = \[ 0 0 \$&ta 0 \$&ta2 $vdd \$&tb $vdd \$&tb2 0 \]"
     foreach output [dict keys $outputs] {
         lappend lines "alter cload_[node $output] = \$&load"
@@ -232,8 +248,7 @@ proc char::decks::three_state {table corner models command} {
     lappend lines "let ta = 20p" "let tb = ta + ramp + wait" "let tc = tb + ramp + wait" "let td = tc + ramp + wait" \
         "let tend = td + ramp + wait"
     lappend lines "let ta2 = ta + ramp" "let tb2 = tb + ramp" "let tc2 = tc + ramp" "let td2 = td + ramp" \
-        "let free = ta - 1p" "let joined = tc2 + 5p" "let tmax = ramp / 10"
-    lappend lines "if tmax gt 20p" "let tmax = 20p" "end"
+        "let free = ta - 1p" "let joined = tc2 + 5p" {*}[Step]
     lappend lines "alter @vin_$in\[pwl\] = \[ 0 $off \$&ta $off \$&ta2 $on \$&tb $on \$&tb2 $off \$&tc $off \$&tc2 $on \$&td $on \$&td2 $off \]"
     dict for {output level} $outputs {
         set out [node $output]
@@ -387,6 +402,8 @@ proc char::decks::leakage {leakage corner models command} {
 # states in which it floats), slew (ns). The output is driven up and back down by a source,
 # and each edge's charge, less the standing current, is echoed on a "state K RISE FALL" line.
 proc char::decks::off_capacitance {capacitance corner models command} {
+    variable ramp_steps
+    variable longest_step
     dict with capacitance {}
     set vdd [dict get $corner vdd]
     set lines [header "$cell, capacitance of $output with its driver off, corner [dict get $corner name]" \
@@ -417,7 +434,7 @@ proc char::decks::off_capacitance {capacitance corner models command} {
         set in [node $input]
         lappend lines "let now = level_$in\[k\]" "alter vin_$in dc = \$&now"
     }
-    lappend lines "tran 0.1p [expr {1.001 * $tend}] 0 [expr {min($ramp / 10, 20e-12)}]"
+    lappend lines "tran 0.1p [expr {1.001 * $tend}] 0 [format %.4g [expr {min($ramp / $ramp_steps, $longest_step)}]]"
     foreach {edge from to} [list rise $ta $tb fall $tb $tend] {
         lappend lines "meas tran q$edge integ i(vout_$out) from=$from to=$to" "meas tran i$edge find i(vout_$out) at=$to"
         lappend lines "let charge_$edge = abs(q$edge - i$edge * [expr {$to - $from}])"
