@@ -3,7 +3,8 @@
 namespace eval char::decks {
     # Tighter than signoff's own re-simulation (reltol 1e-3, trtol 0.15), which is up to 3% off a
     # converged run on delay and 5% on energy. A small trtol holds the step's truncation error near
-    # reltol times trtol. study/convergence.tcl compares these settings with a converged run.
+    # reltol times trtol, and the 10 ps cap brings in the energy of slow ramps. Tighter still
+    # (reltol 1e-5, trtol 0.03) stopped ngspice on camux_ebufn_2 with its time step too small.
     variable reltol 1e-4
     variable trtol 0.005
     variable ramp_steps 10

@@ -162,6 +162,18 @@ proc char::liberty::read {path} {
     return [parse [common::read_file $path "Liberty file"] $path]
 }
 
+# tree of a whole library, with any fault named as garbled Liberty
+proc char::liberty::library {path} {
+    set text [common::read_file $path "Liberty file"]
+    if {[catch {parse $text $path} tree]} {
+        error "garbled Liberty in $path: $tree"
+    }
+    if {[lindex $tree 0] ne "library"} {
+        error "garbled Liberty in $path: it holds no library group"
+    }
+    return $tree
+}
+
 # the same for text read from path, which the errors name
 proc char::liberty::parse {text path} {
     regsub -all {/\*.*?\*/} $text " " text

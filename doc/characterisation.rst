@@ -64,6 +64,29 @@ energy is the mean of the side states. Where a pin switches an output in
 both senses, as the select of ``camux_mux2_1`` does, each sense gets an arc
 of its own with a ``when`` and an ``sdf_cond`` that list its side states.
 
+Simulator settings
+------------------
+
+Every deck runs with ``reltol=1e-4`` and ``trtol=0.005`` (with ``klu``,
+``method=gear`` and ``chgtol=1e-16``), and a largest time step of a tenth
+of the input ramp, never more than 10 ps. These are tighter than signoff's
+own re-simulation. ngspice holds the truncation error of a step to about
+reltol times trtol, so a small trtol brings the edges in, and the 10 ps cap
+brings in the energy of slow ramps. At the settings of signoff's
+re-simulation (``reltol=1e-3``, ``trtol=0.15``, steps up to 20 ps) our
+values were up to 1% off a converged run on transition, 3% on delay and 5%
+on energy.
+
+The converged run uses ``reltol=1e-5`` and a step of a five-hundredth of
+the ramp. ``tclsh study/convergence.tcl run`` characterises both corners at
+both settings and fails if any table value, capacitance or leakage moves by
+more than 0.2%, taken against the larger value and never against less than
+0.001 in the library's units. On the code of commit a9d9e3b it passed, with
+the largest moves in the switching energy of ``camux_inv_1`` at heavy loads
+(0.17% at tt and 0.13% at ss). Delays and transitions moved by less than
+0.03%. The run takes about 75 minutes on two workers, so CI does not run
+it.
+
 Delay and transition
 --------------------
 

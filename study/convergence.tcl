@@ -39,17 +39,6 @@ proc conv::options {arguments defaults} {
 
 # Reading
 
-proc conv::read {path} {
-    set text [common::read_file $path "Liberty file"]
-    if {[catch {char::liberty::parse $text $path} tree]} {
-        error "garbled Liberty in $path: $tree"
-    }
-    if {[lindex $tree 0] ne "library"} {
-        error "garbled Liberty in $path: it holds no library group"
-    }
-    return $tree
-}
-
 proc conv::Number {text where} {
     if {![string is double -strict $text]} {
         error "garbled Liberty: $where holds \"$text\", which is no number"
@@ -74,7 +63,7 @@ proc conv::Arc {group} {
 # Every value of a library as a dict of key and {kind value place}. A key names the cell, pin,
 # arc and kind, and for a table entry its row and column.
 proc conv::values {path} {
-    set library [read $path]
+    set library [char::liberty::library $path]
     set found {}
     foreach cell [char::liberty::children $library cell] {
         set name [lindex $cell 1]

@@ -66,18 +66,6 @@ proc kit::options {arguments} {
 
 # Reading
 
-# tree of a Liberty file
-proc kit::read {path} {
-    set text [common::read_file $path "Liberty file"]
-    if {[catch {char::liberty::parse $text $path} tree]} {
-        error "garbled Liberty in $path: $tree"
-    }
-    if {[lindex $tree 0] ne "library"} {
-        error "garbled Liberty in $path: it holds no library group"
-    }
-    return $tree
-}
-
 proc kit::Value {group key where {default ""}} {
     set value [lindex [char::liberty::attribute $group $key] 0]
     if {$value eq ""} {
@@ -429,8 +417,8 @@ proc kit::main {arguments} {
     set corners {}
     set areas {}
     foreach our_path [dict get $options -ours] kit_path [dict get $options -kit] {
-        set our_library [read $our_path]
-        set kit_library [read $kit_path]
+        set our_library [char::liberty::library $our_path]
+        set kit_library [char::liberty::library $kit_path]
         units $our_library $our_path
         units $kit_library $kit_path
         set corner [corner $our_library $our_path]

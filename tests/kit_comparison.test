@@ -188,7 +188,7 @@ test kit-range-1.2 {a load just under our first index fails} -body {
 
 # The kit's ebufn_2 fall tables start at 1 fF plus the output pin's 7.40361 fF.
 test kit-range-1.3 {a load just under the first index of a kit table fails, and the index itself is read} -setup {
-    set library [kit::read $excerpt]
+    set library [char::liberty::library $excerpt]
     set arc [lindex [char::liberty::children [char::liberty::child \
         [kit::cell $library $excerpt sg13g2_ebufn_2] pin Z] timing] 0]
     set table [lindex [char::liberty::children $arc cell_fall] 0]

@@ -2,27 +2,29 @@
 
 CI must end within 60 minutes on a machine that may have only two cores. The hour is shared out between the steps as below, and a step that grows past its share is made faster before more cells are added.
 
-The library today holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2`. The times below come from `CI=true bash .ci/run` in two fresh clones of commit 21f56bf, run at the same time on this eight-core machine, one held to two cores by `taskset -c 0,1` (so `nproc` gave 2) and the other to the remaining six by `taskset -c 2-7`. Each step is the time that `.ci/run` prints for it.
+The library today holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2`. The times below come from `CI=true bash .ci/run` in two fresh clones of commit 01245c5, run at the same time on this eight-core machine, one held to two cores by `taskset -c 0,1` (so `nproc` gave 2) and the other to four by `taskset -c 2-5`. Each step is the time that `.ci/run` prints for it.
 
-| step | share | 6 cores | 2 cores |
+| step | share | 4 cores | 2 cores |
 |---|---|---|---|
-| unit tests (`make test`) | 5 min | 183 s | 180 s |
-| build (`make all`: drawing, extraction, characterisation, Verilog) | 20 min | 96 s | 202 s |
+| unit tests (`make test`) | 5 min | 265 s | 266 s |
+| build (`make all`: drawing, extraction, characterisation, Verilog) | 20 min | 271 s | 487 s |
 | block | 5 min | not built yet | not built yet |
-| signoff (`signoff run`, with the `mux2_swap` fault) | 25 min | 42 s | 63 s |
-| whole `.ci/run` | 60 min | 5.4 min | 7.4 min |
+| signoff (`signoff run`, with the `mux2_swap` fault) | 25 min | 54 s | 90 s |
+| sum of the steps | 60 min | 9.8 min | 14.0 min |
 
-The unit tests are mostly the generator's three listed misses. `gen-route-nand3-folded` alone takes about 150 s, since the generator tries three placements at three widths with twelve choices of pin crossings each before it gives up. The characteriser's own tests take about 15 s. Characterisation at tt and ss runs both corners at once, each with one worker per core, and took 67 s a corner on six cores and 165 s a corner on two, for 14 ngspice runs a corner.
+The unit tests run one suite at a time and are close to their share. Most of their time goes to the generator's three listed misses, and `gen-route-nand3-folded` alone takes about 150 s, since the generator tries three placements at three widths with twelve choices of pin crossings each before it gives up. The characteriser's own tests take about 36 s.
+
+Characterisation at tt and ss runs both corners at once, each with one worker per core, for 14 ngspice runs a corner. It took 449 s (tt) and 443 s (ss) on two cores and about 230 s on four. The simulator settings set its cost: at `reltol=1e-4`, `trtol=0.005` and steps of at most 10 ps, a corner took 186 s (tt) and 166 s (ss) on two workers of an otherwise quiet machine, against 89 s and 84 s at signoff's settings (`reltol=1e-3`, `trtol=0.15`, steps up to 20 ps), which were up to 5% off a converged run. The convergence check itself (`tclsh study/convergence.tcl run`, about 75 minutes on two workers) is not part of CI.
 
 Magic runs on one core. The time that `generate.tcl` prints for each cell in the two-core run includes the placement and routing, the painting, Magic's full DRC and the writing of the views:
 
 | cell | width | time |
 |---|---|---|
-| `camux_inv_1` | 3 sites | 1.0 s |
-| `camux_mux2_1` | 9 sites | 4.6 s |
-| `camux_ebufn_2` | 10 sites | 25.3 s |
+| `camux_inv_1` | 3 sites | 0.9 s |
+| `camux_mux2_1` | 9 sites | 4.4 s |
+| `camux_ebufn_2` | 10 sites | 27.4 s |
 | `camux_tap_1`, `camux_fill_1`, `camux_fill_2` | 2, 1 and 2 sites | under 0.05 s each |
 
-`camux_ebufn_2` takes longest because its best placement does not route with any of its twelve choices of pin crossings, and the second placement routes at its seventh choice; each failed choice costs up to 30 rounds of the router.
+`camux_ebufn_2` takes longest because its best placement does not route with any of its twelve choices of pin crossings, and the second placement routes at its seventh choice. Each failed choice costs up to 30 rounds of the router.
 
-The shares will be spent by the clocked multiplexers' constraint searches, the Monte Carlo rows (50 samples at six corners) and the routed block, and each issue that adds them updates this table.
+The rest of each share is held for the clocked multiplexers' constraint searches, the Monte Carlo rows (50 samples at six corners) and the routed block.
