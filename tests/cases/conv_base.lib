@@ -1,4 +1,4 @@
-/* Made by hand for tests/convergence.test */
+/* Case of tests/convergence.test: the library the other cases differ from */
 library (conv_base) {
   time_unit : "1ns";
   voltage_unit : "1V";

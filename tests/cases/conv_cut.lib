@@ -1,4 +1,4 @@
-/* Made by hand for tests/convergence.test */
+/* Case of tests/convergence.test: a library cut short */
 library (conv_cut) {
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -1,4 +1,4 @@
-/* Made by hand for tests/convergence.test */
+/* Case of tests/convergence.test: a table value that is no number */
 library (conv_garbled) {
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -1,4 +1,4 @@
-/* Made by hand for tests/convergence.test */
+/* Case of tests/convergence.test: values moved up to just inside the limit, and one tiny value doubled under the floor */
 library (conv_inside) {
   time_unit : "1ns";
   voltage_unit : "1V";

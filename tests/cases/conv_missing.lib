@@ -1,4 +1,4 @@
-/* Made by hand for tests/convergence.test */
+/* Case of tests/convergence.test: one table left out */
 library (conv_missing) {
   time_unit : "1ns";
   voltage_unit : "1V";

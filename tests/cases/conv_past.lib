@@ -1,4 +1,4 @@
-/* Made by hand for tests/convergence.test */
+/* Case of tests/convergence.test: values moved, one of them just past the limit */
 library (conv_past) {
   time_unit : "1ns";
   voltage_unit : "1V";
