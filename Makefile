@@ -8,6 +8,7 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
 CONFIG   := signoff/camux.toml
 LIMITS   := signoff/camux.limits.toml
+FLOW_HOME ?= /opt/orfs/flow
 
 LOGIC_CELLS := camux_inv_1 camux_mux2_1 camux_ebufn_2
 OTHER_CELLS := camux_tap_1 camux_fill_1 camux_fill_2
@@ -23,9 +24,14 @@ VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 GENERATOR := common/common.tcl tech/rules.tcl tech/template.tcl cells/library.tcl $(wildcard gen/*.tcl)
 CHARACTERISER := common/common.tcl cells/library.tcl $(wildcard char/*.tcl) $(LIMITS)
 
-.PHONY: all cells extract liberty verilog test signoff views compare clean
+PLATFORM  := $(BUILD)/platform
+BLOCK     := $(BUILD)/block
+ROUTED    := $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.v
+FLOW_RUN  := $(BLOCK)/flow
 
-all: cells extract liberty verilog
+.PHONY: all cells extract liberty verilog platform block test signoff views compare clean
+
+all: cells extract liberty verilog block
 
 cells: $(GDS) $(LEF)
 
@@ -64,7 +70,32 @@ verilog: $(VERILOG)
 $(VERILOG) &: $(BUILD)/lib/camux_tt_1p20V_25C.lib common/common.tcl char/verilog.tcl char/liberty.tcl char/logic.tcl
 	tclsh char/verilog.tcl -lib $< -out $(BUILD)/verilog
 
-test:
+# OpenROAD flow scripts platform: the kit's technology LEF and KLayout files,
+# our views, and the scripts in blocks/platform
+platform: $(PLATFORM)/config.mk
+
+$(PLATFORM)/config.mk: blocks/platform/assemble.tcl $(wildcard blocks/platform/*.mk blocks/platform/*.tcl) \
+        $(GDS) $(LEF) $(LIBERTY) tech/template.tcl tech/rules.tcl common/common.tcl
+	tclsh blocks/platform/assemble.tcl -build $(BUILD) -out $(PLATFORM) -cells "$(CELLS)" -lib "$(LIBERTY)"
+	@touch $@
+
+# The readport block, placed and routed from its cell netlist. The flow's own
+# make lvs is not run; signoff's routed check takes DRC and LVS of the GDS.
+block: $(ROUTED)
+
+$(ROUTED) &: $(PLATFORM)/config.mk $(wildcard blocks/readport/*)
+	rm -rf $(FLOW_RUN)
+	@mkdir -p $(FLOW_RUN)
+	$(MAKE) -C $(FLOW_RUN) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/blocks/readport/config.mk \
+	    PLATFORM_DIR=$(CURDIR)/$(PLATFORM) CAMUX_ROOT=$(CURDIR) \
+	    WORK_HOME=$(CURDIR)/$(FLOW_RUN) NUM_CORES=$$(nproc) \
+	    > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; echo "see $(BLOCK)/flow.log"; exit 1; }
+	cp $(FLOW_RUN)/results/camux/readport/base/6_final.odb \
+	    $(FLOW_RUN)/results/camux/readport/base/6_final.gds \
+	    $(FLOW_RUN)/results/camux/readport/base/6_final.v $(BLOCK)/
+
+test: $(ROUTED) $(VERILOG)
 	tclsh tests/all.tcl
 
 signoff: all

@@ -1,0 +1,8 @@
+# Three-state drivers kept through eliminate_dead_logic
+
+source $::env(PLATFORM_DIR)/three_state.tcl
+set drivers [camux_three_state_drivers]
+if {[llength $drivers] > 0} {
+    set_dont_touch [get_cells $drivers]
+}
+puts "keep_three_state: [llength $drivers] three-state drivers marked dont_touch"

@@ -1,0 +1,28 @@
+# Routing tracks on the camux8t rows
+
+# Metal1 and the other horizontal layers sit on the template's pin tracks
+# (every 0.42 um from the row edge), which both row orientations share. The
+# vertical layers sit on the Metal2 pin tracks, half a site from each site edge.
+source $::env(PLATFORM_DIR)/template.tcl
+
+set block [ord::get_db_block]
+set die [$block getDieArea]
+set core [$block getCoreArea]
+set core_x [expr {[ord::dbu_to_microns [$core xMin]] - [ord::dbu_to_microns [$die xMin]]}]
+set core_y [expr {[ord::dbu_to_microns [$core yMin]] - [ord::dbu_to_microns [$die yMin]]}]
+
+proc camux_offset {origin pitch} {
+    set offset [expr {fmod($origin, $pitch)}]
+    if {$offset < 0} {
+        set offset [expr {$offset + $pitch}]
+    }
+    return [expr {round($offset * 1000) / 1000.0}]
+}
+
+set horizontal [camux_offset $core_y $camux::m1_track_pitch]
+set vertical [camux_offset [expr {$core_x + $camux::m2_track_offset}] $camux::m2_track_pitch]
+
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset $vertical -x_pitch $camux::m2_track_pitch \
+        -y_offset $horizontal -y_pitch $camux::m1_track_pitch
+}

@@ -1,0 +1,112 @@
+# Tests of the flow platform: tap columns and the assembly of build/platform
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+set work [file join $root build tests platform]
+source [file join $root blocks platform assemble.tcl]
+
+# OpenROAD's unit conversion, at the kit's 1000 database units per um
+namespace eval ord {}
+proc ord::microns_to_dbu {value} { return [expr {round($value * 1000)}] }
+proc ord::dbu_to_microns {value} { return [expr {$value / 1000.0}] }
+namespace eval camux {
+    variable site_width 0.48
+    variable tap_pitch 39.84
+}
+source [file join $root blocks platform tap_columns.tcl]
+
+# the largest distance from a point of the row to its nearest column, in um
+proc widest_reach {start end columns} {
+    set worst 0
+    for {set x $start} {$x <= $end} {incr x 10} {
+        set nearest [tcl::mathfunc::min {*}[lmap c $columns {expr {abs($x - $c)}}]]
+        set worst [expr {max($worst, $nearest)}]
+    }
+    return [expr {$worst / 1000.0}]
+}
+
+# tap columns
+test platform-taps-one {a row of 72 sites takes one column at its middle} -body {
+    camux::tap_columns 4800 39360
+} -result 22080
+
+test platform-taps-at-reach {a row of 82 sites, the longest that one column covers, takes one} -body {
+    set columns [camux::tap_columns 0 39360]
+    list [llength $columns] [widest_reach 0 39360 $columns]
+} -result {1 19.68}
+
+test platform-taps-past-reach {a row of 83 sites, whose middle is no site edge, takes two columns} -body {
+    set columns [camux::tap_columns 0 39840]
+    list [llength $columns] [expr {[widest_reach 0 39840 $columns] <= 19.92}]
+} -result {2 1}
+
+test platform-taps-long {a row of 400 sites is covered within half the tap pitch} -body {
+    set columns [camux::tap_columns 0 192000]
+    list [llength $columns] [expr {[widest_reach 0 192000 $columns] <= 19.92}] \
+        [expr {[lindex $columns 1] - [lindex $columns 0] == [lindex $columns end] - [lindex $columns end-1]}]
+} -result {5 1 1}
+
+test platform-taps-on-grid {every column is on a site edge} -body {
+    lsort -unique [lmap c [camux::tap_columns 960 97920] {expr {($c - 960) % 480}}]
+} -result 0
+
+test platform-taps-part-site {a row that is not whole sites fails} -body {
+    camux::tap_columns 0 40000
+} -returnCodes error -match glob -result {tap_columns: a row of 40.0 um is not a whole number of sites}
+
+# assembly
+test platform-lef-merged {the merged LEF holds the site before every macro, with one header} -body {
+    set text [platform::merge_lef [file join $root lef camux8t_site.lef] \
+        [list [file join $root lef camux_inv_1.lef] [file join $root lef camux_tap_1.lef]]]
+    list [regexp -all {VERSION 5.8} $text] [regexp -all {END LIBRARY} $text] \
+        [regexp -all -inline -line {^(?:SITE|MACRO) \w+} $text]
+} -result {1 1 {{SITE camux8t} {MACRO camux_inv_1} {MACRO camux_tap_1}}}
+
+test platform-lef-garbled {a cell LEF with no MACRO fails} -body {
+    platform::merge_lef [file join $root lef camux8t_site.lef] [list [file join $cases rules_small.tech]]
+} -returnCodes error -match glob -result {*holds no SITE or MACRO}
+
+test platform-lef-missing {a missing cell LEF fails} -body {
+    platform::merge_lef [file join $root lef camux8t_site.lef] [list [file join $cases no_such_cell.lef]]
+} -returnCodes error -match glob -result {no cell LEF: *}
+
+test platform-map-file {the KLayout technology file names the platform's layer map by its full path} -body {
+    file mkdir $work
+    set lyt [file join $work map.lyt]
+    common::write_file $lyt "<a>\n <map-file>sg13g2.map</map-file>\n</a>\n"
+    platform::set_map_file $lyt /abs/sg13g2.map
+    common::read_file $lyt lyt
+} -result "<a>\n <map-file>/abs/sg13g2.map</map-file>\n</a>\n"
+
+test platform-map-file-none {a KLayout technology file with no map-file element fails} -body {
+    file mkdir $work
+    set lyt [file join $work none.lyt]
+    common::write_file $lyt "<a/>\n"
+    platform::set_map_file $lyt /abs/sg13g2.map
+} -returnCodes error -match glob -result {*has no map-file element}
+
+test platform-no-kit {a kit root that does not exist fails} -body {
+    platform::assemble [list -kit [file join $cases nokit] -cells camux_inv_1 -lib x.lib -out [file join $work out]]
+} -returnCodes error -match glob -result {kit root * does not exist}
+
+test platform-missing-gds {a cell with no GDS fails} -body {
+    platform::assemble [list -build [file join $cases no_such_build] -cells camux_inv_1 \
+        -lib [file join $root lib camux_tt_1p20V_25C.lib] -out [file join $work out]]
+} -returnCodes error -match glob -result {no GDS of camux_inv_1: *}
+
+test platform-assembled {the assembled folder holds the kit's files, our views and scripts} -body {
+    set out [file join $work assembled]
+    platform::assemble [list -build [file join $root build] -cells {camux_inv_1 camux_tap_1} \
+        -lib [file join $root lib camux_tt_1p20V_25C.lib] -out $out]
+    set names [lsort [lmap path [glob -directory $out -tails * */*] {set path}]]
+    set template [common::read_file [file join $out template.tcl] template]
+    list [expr {"lef/sg13g2_tech.lef" in $names}] [expr {"gds/camux_tap_1.gds" in $names}] \
+        [expr {"tapcell.tcl" in $names}] [regexp {variable tap_pitch 39.84} $template]
+} -result {1 1 1 1}
+
+cleanupTests

@@ -2,24 +2,26 @@
 
 camuxgen draws the `camux` standard-cell library for IHP SG13G2. Its first purpose is the read port of a register file: wide dynamic multiplexers (a static-switching pulse domino multiplexer and its footless domino peer) with tri-state drivers beside them. The generator runs inside Magic with the kit's tech file, takes each cell from a hand-written transistor netlist in `cells/`, reads every width, spacing and enclosure from the kit's Magic DRC tech, KLayout rule table and technology LEF, and writes the layout, GDS and LEF. Each cell is then extracted, characterised with our own ngspice runs, and signed off.
 
-Today the library holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2` on the eight-track `camux8t` template (see `doc/template.rst`). How the generator places and routes a cell is described in `doc/generator.rst`, and `doc/kit_comparison.md` sets each cell beside the kit's. Everything not built yet is listed in `signoff/pending`.
+Today the library holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2` on the eight-track `camux8t` template (see `doc/template.rst`). How the generator places and routes a cell is described in `doc/generator.rst`, and `doc/kit_comparison.md` sets each cell beside the kit's. Every row cell is also placed and routed in `readport`, a small read-port block built with OpenROAD flow scripts on our own platform folder (`doc/readport.rst`). Everything not built yet is listed in `signoff/pending`.
 
 ## Use
 
 ```
-make          # draw, extract and characterise every cell into build/
-make test     # unit tests; the last line reads "N passed, N failed"
+make          # draw, extract and characterise every cell, then place and route the readport block, into build/
+make test     # unit tests and the block's gate-level test; the last line reads "N passed, N failed"
+make platform # the flow platform folder build/platform alone
+make block    # the readport block in build/block (6_final.odb, 6_final.gds, 6_final.v)
 make signoff  # signoff run signoff/camux.toml on what make built
 make views    # copy the built LEF, Liberty and Verilog over lef/, lib/ and verilog/
 make compare  # doc/kit_comparison.md from the committed Liberty and the kit's
 make cell-camux_mux2_1   # draw and extract one cell alone
 ```
 
-`PDK_ROOT` defaults to `/opt/pdk`, where the kit is `ihp-sg13g2`. A generator error is printed as one line, and its traceback is kept in `build/generate.log`.
+`PDK_ROOT` defaults to `/opt/pdk`, where the kit is `ihp-sg13g2`, and `FLOW_HOME` to `/opt/orfs/flow`. `make test` builds the block first if it is missing, since one of its suites simulates the routed netlist. A generator error is printed as one line, and its traceback is kept in `build/generate.log`.
 
 ## Set-up
 
-The machine comes with every tool the build uses, and the kit lies under `PDK_ROOT`. `.ci/run` installs only the Debian packages `tcl`, `tcllib` and `make` where they are missing, and stops with the tool's name if any other tool is not on `PATH`. On a fresh machine of another kind, these must be installed first:
+The machine comes with every tool the build uses, and the kit lies under `PDK_ROOT`. `.ci/run` installs only the Debian packages `tcl`, `tcllib`, `make` and `patch` where they are missing, and stops with the tool's name if any other tool is not on `PATH`. On a fresh machine of another kind, these must be installed first:
 
 | tool | used for |
 |---|---|
@@ -27,7 +29,7 @@ The machine comes with every tool the build uses, and the kit lies under `PDK_RO
 | Netgen | LVS, through signoff |
 | ngspice 45 with the kit's PSP models | characterisation and benches |
 | KLayout with the kit's DRC deck | DRC, through signoff |
-| OpenROAD and its flow scripts, OpenSTA | the read-port block and Liberty reading |
+| OpenROAD and its flow scripts (`FLOW_HOME`), OpenSTA | the read-port block and Liberty reading |
 | Yosys, Icarus Verilog | Liberty reading, gate-level tests and the Verilog model tests |
 | tclsh 8.6 with tcllib | the generator's rule reader, the characteriser and the tests |
 | IHP SG13G2 under `PDK_ROOT` (`ihp-sg13g2`) | rules, models and the kit's cells for comparison |
@@ -45,7 +47,9 @@ The machine comes with every tool the build uses, and the kit lies under `PDK_RO
 | `gen/` | the generator |
 | `char/` | characteriser, Liberty and Verilog writers |
 | `study/` | the comparison with the kit's cells |
+| `blocks/platform/` | the flow platform's own files and `assemble.tcl`, which makes `build/platform` from them, the kit's technology LEF and KLayout files, and our views |
+| `blocks/readport/` | the readport block: cell netlist, SDC, flow configuration, gate-level testbench and its runner |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with freshly built ones by signoff |
 | `signoff/` | `camux.toml`, the locked `camux.limits.toml`, and `pending` |
 | `tests/` | tcltest suites, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches), and `misses.txt`, the failing cases that stay in |
-| `doc/` | template, generator, characterisation, design review, budget and the kit comparison |
+| `doc/` | template, generator, characterisation, the readport block, design review, budget and the kit comparison |
