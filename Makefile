@@ -81,12 +81,14 @@ $(PLATFORM)/config.mk: blocks/platform/assemble.tcl $(wildcard blocks/platform/*
 
 # The readport block, placed and routed from its cell netlist. The flow's own
 # make lvs is not run; signoff's routed check takes DRC and LVS of the GDS.
+# The flow's Makefile is not safe under -j, so its steps run one at a time,
+# each on NUM_CORES threads.
 block: $(ROUTED)
 
 $(ROUTED) &: $(PLATFORM)/config.mk $(wildcard blocks/readport/*)
-	rm -rf $(FLOW_RUN)
+	rm -rf $(FLOW_RUN) $(ROUTED)
 	@mkdir -p $(FLOW_RUN)
-	$(MAKE) -C $(FLOW_RUN) -f $(FLOW_HOME)/Makefile \
+	$(MAKE) -j1 -C $(FLOW_RUN) -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/blocks/readport/config.mk \
 	    PLATFORM_DIR=$(CURDIR)/$(PLATFORM) CAMUX_ROOT=$(CURDIR) \
 	    WORK_HOME=$(CURDIR)/$(FLOW_RUN) NUM_CORES=$$(nproc) \

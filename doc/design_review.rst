@@ -283,6 +283,81 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - low
      - ``gen-route-twelve`` routes it and is listed in ``tests/misses.txt``.
      - ``gen-route-twelve``.
+   * - B1
+     - At 13 uA/um of row, a row of inverters each driving four others every
+       nanosecond, every level of the tap-column power stack is past the
+       technology LEF's current limits. One Via1 cut carries 0.9 mA against
+       0.4 mA.
+     - medium
+     - The grid is sized for a stated budget, ``CAMUX_ROW_CURRENT`` (4 uA/um),
+       and the tap columns come closer where the budget asks for it. The
+       Metal5 mesh is at four rows' pitch, so the stack stays the tightest
+       limit.
+     - ``platform-taps-current-*`` and ``platform-reach-*``; the readport's
+       own bound, 1.1 uA/um, in the readport document.
+   * - B2
+     - With both enables high the bit lines float and ``q`` is unknown. No
+       cell of the library can keep them.
+     - medium
+     - None yet. The port table asks for a short break-before-make gap, and
+       ``q`` is not valid during it.
+     - Not covered. The bench does not check ``q`` in the gap.
+   * - B3
+     - The contention monitor reads the enables at the drivers' inputs, which
+       are the ports, so an overlap that comes only from the drivers' delays
+       is out of its sight.
+     - low
+     - None. It checks the wiring of the enables. At tt the drivers turn off
+       in 30 to 55 ps and on in 95 to 114 ps, so they break before they make
+       even when the enables swap at once.
+     - ``block-planted-shared-enable``.
+   * - B4
+     - Without the ``dont_touch`` mark, ``eliminate_dead_logic`` removes one
+       bank, 16 instances, with only an INFO line. The mark was set by cell
+       name.
+     - medium
+     - The three-state cells are taken from Liberty, and the floorplan stops
+       if it loses any instance.
+     - ``platform-guard-kept`` and ``platform-guard-lost``.
+   * - B5
+     - In rows cut around a macro, taps are centred in each segment, and the
+       power grid stops because the rows' taps are not in common columns.
+     - low
+     - None yet. camux blocks have no macros. The grid stops with the row
+       that differs rather than going on.
+     - Not covered.
+   * - B6
+     - No cell LEF has antenna gate or diffusion areas, so the router's
+       antenna check passes with nothing to judge.
+     - low
+     - None yet. signoff notes that antennas are not checked.
+     - ``view:antenna`` in ``signoff/pending``.
+   * - B7
+     - The wire RC from the technology LEF has no coupling, so wire loads are
+       about half those of a correlated extraction.
+     - low
+     - None yet. The block's timing is not judged.
+     - ``block:readport:timing`` in ``signoff/pending``.
+   * - B8
+     - Nothing stops the flow on the block's timing or electrical limits. The
+       flow reads the tt Liberty only and skips every repair step.
+     - low
+     - None yet, until the library has a buffer.
+     - ``block:readport:timing`` in ``signoff/pending``.
+   * - B9
+     - Once a buffer exists, ``REMOVE_ABC_BUFFERS`` would strip buffers placed
+       by hand, such as the clock buffers of the planned block.
+     - low
+     - The setting goes back to the flow's default when ``camux_buf_2`` is
+       drawn.
+     - Not covered until then.
+   * - B10
+     - The results in the readport document came from a build older than the
+       committed platform files.
+     - low
+     - The figures are taken again from a build of the commit that the
+       document names.
+     - The CI runs named in ``doc/budget.md``.
 
 For R4, the rail reasoning in the Template section of the camuxgen
 architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader

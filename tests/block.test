@@ -29,7 +29,7 @@ proc summary {checks errors} {
 }
 
 # the built block and the netlist it came from
-test block-routed {the routed netlist reads every word and never enables two drivers together} -body {
+test block-routed {the routed netlist reads every word and never has both enables of a bit line low} -body {
     set result [gate::judge [gate::simulate [file join $root build block 6_final.v] $models $work]]
     dict with result {list $checks $errors $pass}
 } -result {1056 0 1}

@@ -17,6 +17,8 @@ proc ord::dbu_to_microns {value} { return [expr {$value / 1000.0}] }
 namespace eval camux {
     variable site_width 0.48
     variable tap_pitch 39.84
+    variable cut_current 0.4
+    variable rail_current 0.26
 }
 source [file join $root blocks platform tap_columns.tcl]
 
@@ -32,32 +34,106 @@ proc widest_reach {start end columns} {
 
 # tap columns
 test platform-taps-one {a row of 72 sites takes one column at its middle} -body {
-    camux::tap_columns 4800 39360
+    camux::tap_columns 4800 39360 4
 } -result 22080
 
 test platform-taps-at-reach {a row of 82 sites, the longest that one column covers, takes one} -body {
-    set columns [camux::tap_columns 0 39360]
+    set columns [camux::tap_columns 0 39360 4]
     list [llength $columns] [widest_reach 0 39360 $columns]
 } -result {1 19.68}
 
 test platform-taps-past-reach {a row of 83 sites, whose middle is no site edge, takes two columns} -body {
-    set columns [camux::tap_columns 0 39840]
+    set columns [camux::tap_columns 0 39840 4]
     list [llength $columns] [expr {[widest_reach 0 39840 $columns] <= 19.92}]
 } -result {2 1}
 
 test platform-taps-long {a row of 400 sites is covered within half the tap pitch} -body {
-    set columns [camux::tap_columns 0 192000]
+    set columns [camux::tap_columns 0 192000 4]
     list [llength $columns] [expr {[widest_reach 0 192000 $columns] <= 19.92}] \
         [expr {[lindex $columns 1] - [lindex $columns 0] == [lindex $columns end] - [lindex $columns end-1]}]
 } -result {5 1 1}
 
 test platform-taps-on-grid {every column is on a site edge} -body {
-    lsort -unique [lmap c [camux::tap_columns 960 97920] {expr {($c - 960) % 480}}]
+    lsort -unique [lmap c [camux::tap_columns 960 97920 4] {expr {($c - 960) % 480}}]
 } -result 0
 
 test platform-taps-part-site {a row that is not whole sites fails} -body {
-    camux::tap_columns 0 40000
+    camux::tap_columns 0 40000 4
 } -returnCodes error -match glob -result {tap_columns: a row of 40.0 um is not a whole number of sites}
+
+test platform-taps-current-fits {at 5.78 uA/um one column still serves a row of 72 sites} -body {
+    camux::tap_columns 0 34560 5.78
+} -result 17280
+
+test platform-taps-current-past {at 5.80 uA/um a row of 72 sites takes two columns} -body {
+    llength [camux::tap_columns 0 34560 5.80]
+} -result 2
+
+test platform-taps-current-high {at 13 uA/um a row of 72 sites takes three columns} -body {
+    camux::tap_columns 0 34560 13
+} -result {5760 17280 28800}
+
+test platform-reach-cut {with the via cut the lower limit, it sets the reach} -body {
+    set camux::cut_current 0.2
+    set camux::rail_current 0.26
+    camux::column_reach 4
+} -cleanup {
+    set camux::cut_current 0.4
+} -result 25.0
+
+test platform-reach-rail {with the rail the lower limit, it sets the reach} -body {
+    set camux::cut_current 0.4
+    set camux::rail_current 0.08
+    camux::column_reach 4
+} -cleanup {
+    set camux::rail_current 0.26
+} -result 20.0
+
+test platform-reach-garbled {a budget that is no positive number fails} -body {
+    list [catch {camux::column_reach abc}] [catch {camux::column_reach 0}] [catch {camux::column_reach -1}]
+} -result {1 1 1}
+
+test platform-currents {the kit's technology LEF gives one cut and the rail their limits} -body {
+    platform::column_limits [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+} -result {0.4 0.26}
+
+test platform-currents-missing {a LEF with no current limit on Via2 fails} -body {
+    platform::column_limits [file join $cases platform_no_via2.lef]
+} -returnCodes error -match glob -result {*gives no DCCURRENTDENSITY for Via2}
+
+test platform-currents-garbled {a current limit that is no number fails} -body {
+    platform::current_limits [file join $cases platform_garbled_current.lef]
+} -returnCodes error -match glob -result {*gives Via1 a current density of 0.4x}
+
+# the three-state drivers through eliminate_dead_logic, on the block's netlist
+proc floorplan_guard {keep} {
+    global root work
+    file mkdir $work
+    set script [file join $work guard.tcl]
+    set platform [file join $root build platform]
+    set text "set ::env(PLATFORM_DIR) $platform\n"
+    append text "read_liberty [file join $platform lib camux_tt_1p20V_25C.lib]\n"
+    append text "read_db [file join $root build block flow results camux readport base 1_synth.odb]\n"
+    if {$keep} {
+        append text "source [file join $platform keep_three_state.tcl]\n"
+    } else {
+        append text "set ::camux_instances_before \[llength \[\[ord::get_db_block\] getInsts\]\]\n"
+    }
+    append text "eliminate_dead_logic\n"
+    append text "if {\[catch {source [file join $platform release_three_state.tcl]} message\]} {\n"
+    append text "    puts \"guard: \$message\"\n} else {\n    puts {guard: passed}\n}\n"
+    common::write_file $script $text
+    set output [exec openroad -no_init -exit $script 2>@1]
+    return [regexp -inline -line {^guard: .*} $output]
+}
+
+test platform-guard-kept {with the drivers kept, no instance is lost} -body {
+    floorplan_guard 1
+} -result {{guard: passed}}
+
+test platform-guard-lost {without the keep step, the lost bank stops the floorplan} -body {
+    floorplan_guard 0
+} -result {{guard: release_three_state: the floorplan removed 16 of 41 instances}}
 
 # assembly
 test platform-lef-merged {the merged LEF holds the site before every macro, with one header} -body {

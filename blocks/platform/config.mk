@@ -11,6 +11,10 @@ export LIB_FILES ?= $(TYP_LIB_FILES)
 export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
 
 # rows, taps and fill
+# The power grid is sized for this current on each supply, in uA per um of
+# row. A row of camux_inv_1 each driving four others through a full cycle
+# every nanosecond draws about 13 uA/um; the readport block draws 0.13.
+export CAMUX_ROW_CURRENT ?= 4
 export PLACE_SITE = camux8t
 export TAP_CELL_NAME = camux_tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
@@ -32,7 +36,6 @@ export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_clock_tree.tcl
 # The floorplan's eliminate_dead_logic keeps only one driver of a net with
 # several, and with it would go every three-state driver of a shared bit line
 # but one, so those drivers are dont_touch until the floorplan is written.
-export CAMUX_THREE_STATE_CELLS ?= camux_ebufn_2
 export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/keep_three_state.tcl
 export POST_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/release_three_state.tcl
 

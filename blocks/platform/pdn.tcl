@@ -38,8 +38,11 @@ if {[llength $columns] > 1} {
 # The cells' rails are thin Metal1 (0.26 um, about 0.52 ohm/um). A pair of
 # Metal4 straps, VDD on the left and VSS on the right, comes down onto them
 # only over the tap columns, because the tap cell is the one cell with no
-# Metal2 for the via stacks to meet. A horizontal Metal5 mesh above carries the
-# supply pins. The Metal5 pitch is 42 sites.
+# Metal2 for the via stacks to meet. The tap columns are close enough for the
+# one-cut stacks at the row current budget (tap_columns.tcl). A horizontal
+# Metal5 mesh above carries the supply pins. At four rows' pitch, each Metal4
+# to Metal5 crossing and each strap carries at most twice a stack's current,
+# which its three Via4 cuts and 0.30 um of Metal4 take.
 set strap 0.30
 set gap 0.21
 set pair [expr {2 * $strap + $gap}]
@@ -47,7 +50,7 @@ define_pdn_grid -name core -voltage_domains CORE -pins Metal5
 add_pdn_stripe -grid core -layer Metal1 -width $camux::rail_width -followpins
 add_pdn_stripe -grid core -layer Metal4 -width $strap -spacing $gap -starts_with POWER \
     -pitch $pitch -offset [expr {$offset - $pair / 2}]
-add_pdn_stripe -grid core -layer Metal5 -width 1.2 -spacing 1.2 -pitch 20.16 -offset 5.04 \
-    -extend_to_boundary
+add_pdn_stripe -grid core -layer Metal5 -width 1.2 -spacing 1.2 \
+    -pitch [expr {4 * $camux::row_height}] -offset 3.36 -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 add_pdn_connect -grid core -layers {Metal4 Metal5}

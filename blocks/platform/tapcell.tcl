@@ -3,7 +3,8 @@
 # Every row gets its own taps, in columns that line up from row to row, so
 # that the power straps can land on them. Each point of a row lies within half
 # the template's tap pitch of a tap centre, which keeps every Activ within LU.a
-# and LU.b of a tie. OpenROAD's tapcell puts taps in every other row only.
+# and LU.b of a tie, and the columns are close enough for the row current
+# budget. OpenROAD's tapcell puts taps in every other row only.
 source $::env(PLATFORM_DIR)/template.tcl
 source $::env(PLATFORM_DIR)/tap_columns.tcl
 
@@ -20,7 +21,7 @@ set count 0
 foreach row [$block getRows] {
     set box [$row getBBox]
     set index 0
-    foreach centre [camux::tap_columns [$box xMin] [$box xMax]] {
+    foreach centre [camux::tap_columns [$box xMin] [$box xMax] $::env(CAMUX_ROW_CURRENT)] {
         set inst [odb::dbInst_create $block $master "TAP_[$row getName]_$index"]
         $inst setOrient [$row getOrient]
         $inst setLocation [expr {$centre - $half}] [$box yMin]

@@ -1,0 +1,206 @@
+The readport block
+==================
+
+``readport`` is a small read-port slice that puts every row cell of the
+library through placement, routing and the kit's DRC and LVS. It holds eight
+words of four bits in two banks. Each bank selects one of its four words with
+a two-level tree of ``camux_mux2_1``, and the two banks drive four shared bit
+lines through ``camux_ebufn_2``. Two ``camux_inv_1`` in series take each bit
+line to its output, and one more inverts ``addr[0]`` for the first level of the
+trees, whose data inputs are swapped to match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Use
+   * - ``d``
+     - 32
+     - word w on ``d[4w+3:4w]``
+   * - ``addr``
+     - 2
+     - word within the bank
+   * - ``oe_b``
+     - 2
+     - bank enables, active low and one-hot; both high leaves the bit lines
+       floating
+   * - ``q``
+     - 4
+     - the selected word
+
+The enables come from the register file's decoder, which lies outside the
+slice, and must change break before make: the enabled bank is turned off before
+the other is turned on. The bit lines have no keeper, so the gap with both
+enables high must stay short and ``q`` is not valid during it. The slice has no registers, so the SDC times its ports
+against a virtual clock of 2 ns.
+
+The netlist ``blocks/readport/readport.v`` instantiates the cells by name and
+goes to the flow through ``SYNTH_NETLIST_FILES``, which skips Yosys. Yosys's
+check would refuse the bit lines as nets with conflicting drivers. Each new
+row cell joins this netlist when it is drawn.
+
+Platform
+--------
+
+``make platform`` assembles ``build/platform`` with
+``blocks/platform/assemble.tcl``. It copies the kit's technology LEF and its
+KLayout technology, layer properties and map files, our GDS, Liberty at tt and
+ss, and one LEF that holds the ``camux8t`` site and every cell. The platform's
+own scripts come from ``blocks/platform``, and ``template.tcl`` is written
+from ``tech/template.tcl``, so the site, rail width, track pitches and tap
+pitch are never typed twice. Another design can use the folder by setting
+``PLATFORM = camux`` and ``PLATFORM_DIR`` to it.
+
+Tracks
+   The horizontal layers (Metal1, Metal3, Metal5) have a track every 0.42 um
+   from the core's lower edge, which are the cells' Metal1 pin tracks in both
+   row orientations. The vertical layers (Metal2, Metal4) have a track every
+   0.48 um, half a site in from each site edge, which are the cells' Metal2
+   pin tracks. The offsets are taken from the core area, so a die whose core
+   does not start at a whole site still gets aligned tracks.
+
+Taps
+   ``tapcell.tcl`` places ``camux_tap_1`` itself, because OpenROAD's
+   ``tapcell`` fills every other row only. Every row gets taps in columns that
+   line up from row to row, at most the tap pitch apart (39.84 um, from LU.a
+   and LU.b of 20 um), with each point of the row within half that pitch of a
+   tap centre. signoff's ``routed`` check runs the kit's full deck, LU.a and
+   LU.b included, on the final GDS.
+
+Power
+   The Metal1 rails of the cells (0.26 um) are the follow-pins. A pair of
+   0.30 um Metal4 straps, VDD on the left and VSS on the right, runs over each
+   tap column and drops a via stack onto every rail of its net. The straps
+   stand only over taps because the tap cell is the one cell without Metal2,
+   which a via stack would otherwise meet. A Metal5 mesh at a pitch of four
+   rows ties the straps together and carries the block's supply pins.
+
+RC
+   ``setRC.tcl`` takes each layer's resistance and capacitance per um of a
+   minimum-width wire from the kit's technology LEF. It has no coupling
+   capacitance, so wire loads come out about half of a correlated extraction.
+
+Current budget
+~~~~~~~~~~~~~~
+
+The platform's grid is sized for ``CAMUX_ROW_CURRENT``, the current that a row
+draws from each supply per um of its length, 4 uA/um unless a design sets
+another. As a scale, a row packed with ``camux_inv_1`` (1.44 um each) that each
+drive four others (about 15 fF with wire) through a full cycle every
+nanosecond draws 15 fF × 1.2 V × 1 GHz = 18 uA a cell, or about 13 uA/um. The
+readport block stays well under the budget: even if each of its 41 logic cells
+charged 15 fF once every 2 ns period, it would draw 41 × 15 fF × 1.2 V / 2 ns =
+0.37 mA over its 346 um of row, or 1.1 uA/um.
+
+Each via stack under a strap has one cut on each of Via1 to Via3 (a 0.30 um
+strap over a 0.26 um rail), and each rail serves the two rows that share it.
+A tap column that serves a stretch P of each row puts 2 J P through one cut,
+and J P through the rail on each side of the stack. The technology LEF allows
+0.4 mA a cut and 1 mA/um of Metal1 (0.26 mA on the rail), so at J = 4 uA/um a
+column may serve 50 um, and the latch-up pitch of 39.84 um is the closer limit.
+``tap_columns.tcl`` adds columns where the budget asks for more. At four rows'
+pitch, each Metal4 to Metal5 crossing and each strap carries at most twice a
+stack's current, within its three Via4 cuts and 0.30 um of Metal4.
+
+The IR drop at the budget is small beside these limits. A rail of
+0.135 ohm/square and 0.26 um has r = 0.52 ohm/um, and with the one column in
+the middle of this block's 34.56 um rows the far end of a rail drops
+J r L² / 2 = 4 uA/um × 0.52 ohm/um × (17.3 um)² / 2 = 0.3 mV, taking J per
+row and one row per rail, or twice that on a rail shared by two rows.
+
+Flow steps without a buffer
+---------------------------
+
+The library has no buffer, clock buffer, tie cell or antenna diode yet, and
+several flow steps stop on a library without them. The platform skips those
+steps, and each comes back when its cell is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Setting
+     - Comes back with
+   * - tie cell fan-out repair
+     - ``SKIP_REPAIR_TIE_FANOUT``
+     - ``camux_tie_1``
+   * - timing repair in the floorplan, port buffers, timing-driven placement,
+       placement repair, repair after CTS and global routing
+     - ``REMOVE_ABC_BUFFERS``, ``DONT_BUFFER_PORTS``, ``GPL_TIMING_DRIVEN``,
+       ``no_buffer.tcl``, ``SKIP_CTS_REPAIR_TIMING``,
+       ``SKIP_INCREMENTAL_REPAIR``
+     - ``camux_buf_2``
+   * - clock tree synthesis
+     - ``no_clock_tree.tcl``, which stops the flow if any clock is not virtual
+     - ``camux_buf_2``
+   * - antenna repair
+     - ``SKIP_ANTENNA_REPAIR``
+     - an antenna diode cell
+
+The floorplan's ``eliminate_dead_logic`` keeps only one driver of a net with
+several, so it removed one whole bank, its drivers and the trees behind them.
+``keep_three_state.tcl`` marks every instance of a cell with a three-state
+output in Liberty ``dont_touch`` before it, and ``release_three_state.tcl``
+clears the mark after the floorplan, because ``global_connect`` leaves the
+supply pins of a ``dont_touch`` instance unconnected. signoff's LVS found those
+floating supplies in a run that kept the mark. The release step also stops the
+flow if the floorplan lost any instance, since a cell netlist has no dead
+logic.
+
+The flow looks for the KLayout layer map among its own platforms only, so the
+platform's copy of the kit's technology file names its map by full path.
+
+Gate-level test
+---------------
+
+``blocks/readport/readport_tb.v`` simulates the routed netlist
+(``build/block/6_final.v``) with our Verilog models and their specify delays in
+Icarus Verilog, and ``blocks/readport/simulate.tcl`` runs and judges it. For
+four data patterns (all zeros, all ones and two fixed pseudo-random words), the
+bench reads every word, flips each bit of the selected word, which must reach
+``q``, and each bit of the other seven words, which must not. That makes 1,056
+checks. A monitor counts every moment at which both drivers of a bit line have
+their enables low. The run fails on any error, on a check count other than
+1,056, or on any line that it cannot read. The monitor sees the enables at the
+drivers' inputs, which here are the ports themselves, so it checks the netlist's
+wiring of the enables rather than the timing of the drivers. An overlap that
+comes only from the drivers' own delays is out of its sight. At tt a driver
+turns off in 30 to 55 ps and on in 95 to 114 ps, so the drivers themselves
+break before they make even when the enables swap at once.
+
+``tests/block.test`` runs the bench on the routed and the hand netlists, on
+three copies of the hand netlist with planted bugs (two data inputs swapped,
+two drivers of one bit line on one enable, one select taken from ``addr[0]``
+rather than its inverse), and on inputs that cannot run.
+
+Results
+-------
+
+From ``make block`` at commit ffa9565 on this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - die
+     - 44.16 um by 47.04 um
+   * - core
+     - 34.56 um by 33.60 um (72 sites, 10 rows), 1161.2 um²
+   * - logic cells
+     - 41: 24 ``camux_mux2_1``, 8 ``camux_ebufn_2``, 9 ``camux_inv_1``
+   * - taps and fill
+     - 10 ``camux_tap_1``, 21 ``camux_fill_1``, 178 ``camux_fill_2``
+   * - utilisation
+     - 47.6%: logic 520.9 um² and taps 32.3 um² in the core
+   * - detailed routing
+     - no violation after three rounds
+
+The utilisation is the sum of the cells' sizes over the core area, and it
+matches the 48% that the flow's report gives. The flow's time on two and eight
+cores is in ``doc/budget.md``.
+
+Not checked here: the block's timing and electrical limits (the cells kind of
+signoff judges the block only by DRC and LVS, and the SDC has only a virtual
+clock), antennas, and metal density.

@@ -1,0 +1,23 @@
+# Technology LEF with no current limit on Via2
+VERSION 5.8 ;
+
+LAYER Metal1
+  TYPE ROUTING ;
+  DCCURRENTDENSITY AVERAGE 1 ;
+END Metal1
+
+LAYER Via1
+  TYPE CUT ;
+  DCCURRENTDENSITY AVERAGE 0.4 ;
+END Via1
+
+LAYER Via2
+  TYPE CUT ;
+END Via2
+
+LAYER Via3
+  TYPE CUT ;
+  DCCURRENTDENSITY AVERAGE 0.4 ;
+END Via3
+
+END LIBRARY
