@@ -331,7 +331,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
        antenna check passes with nothing to judge.
      - low
      - None yet. signoff notes that antennas are not checked.
-     - ``view:antenna`` in ``signoff/pending``.
+     - ``block:readport:antenna`` in ``signoff/pending``.
    * - B7
      - The wire RC from the technology LEF has no coupling, so wire loads are
        about half those of a correlated extraction.

@@ -99,15 +99,17 @@ A tap column that serves a stretch P of each row puts 2 J P through one cut,
 and J P through the rail on each side of the stack. The technology LEF allows
 0.4 mA a cut and 1 mA/um of Metal1 (0.26 mA on the rail), so at J = 4 uA/um a
 column may serve 50 um, and the latch-up pitch of 39.84 um is the closer limit.
-``tap_columns.tcl`` adds columns where the budget asks for more. At four rows'
-pitch, each Metal4 to Metal5 crossing and each strap carries at most twice a
-stack's current, within its three Via4 cuts and 0.30 um of Metal4.
+``tap_columns.tcl`` adds columns where the budget asks for more. The Metal5
+mesh is at four rows' pitch, so two rails of each net lie between crossings.
+A crossing then carries at most two stacks' current, within its three Via4
+cuts (1.2 mA), and a strap between crossings about one stack's, within
+0.30 um of Metal4 (0.6 mA).
 
 The IR drop at the budget is small beside these limits. A rail of
-0.135 ohm/square and 0.26 um has r = 0.52 ohm/um, and with the one column in
-the middle of this block's 34.56 um rows the far end of a rail drops
-J r L² / 2 = 4 uA/um × 0.52 ohm/um × (17.3 um)² / 2 = 0.3 mV, taking J per
-row and one row per rail, or twice that on a rail shared by two rows.
+0.135 ohm/square and 0.26 um has r = 0.52 ohm/um, and a rail shared by two
+rows draws 2J per um of its length. With the one column in the middle of this
+block's 34.56 um rows, the far end of a rail drops
+2J r L² / 2 = 8 uA/um × 0.52 ohm/um × (17.3 um)² / 2 = 0.6 mV.
 
 Flow steps without a buffer
 ---------------------------
@@ -177,7 +179,8 @@ rather than its inverse), and on inputs that cannot run.
 Results
 -------
 
-From ``make block`` at commit ffa9565 on this machine:
+From ``make block`` in the CI runs of commit 7c63edd on two and six cores,
+which gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -195,11 +198,11 @@ From ``make block`` at commit ffa9565 on this machine:
    * - utilisation
      - 47.6%: logic 520.9 um² and taps 32.3 um² in the core
    * - detailed routing
-     - no violation after three rounds
+     - no violation after three or four rounds
 
 The utilisation is the sum of the cells' sizes over the core area, and it
-matches the 48% that the flow's report gives. The flow's time on two and eight
-cores is in ``doc/budget.md``.
+matches the 48% that the flow's report gives. The flow's time on two and six
+cores is in the CI time budget.
 
 Not checked here: the block's timing and electrical limits (the cells kind of
 signoff judges the block only by DRC and LVS, and the SDC has only a virtual

@@ -40,9 +40,9 @@ if {[llength $columns] > 1} {
 # only over the tap columns, because the tap cell is the one cell with no
 # Metal2 for the via stacks to meet. The tap columns are close enough for the
 # one-cut stacks at the row current budget (tap_columns.tcl). A horizontal
-# Metal5 mesh above carries the supply pins. At four rows' pitch, each Metal4
-# to Metal5 crossing and each strap carries at most twice a stack's current,
-# which its three Via4 cuts and 0.30 um of Metal4 take.
+# Metal5 mesh above carries the supply pins. At four rows' pitch, a Metal4 to
+# Metal5 crossing carries at most two stacks' current, within its three Via4
+# cuts, and a strap between crossings about one stack's.
 set strap 0.30
 set gap 0.21
 set pair [expr {2 * $strap + $gap}]

@@ -2,21 +2,23 @@
 
 CI must end within 60 minutes on a machine that may have only two cores. The hour is shared out between the steps as below, and a step that grows past its share is made faster before more cells are added.
 
-The library today holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2`. The times below come from `CI=true bash .ci/run` in two fresh clones of commit 01245c5, run at the same time on this eight-core machine, one held to two cores by `taskset -c 0,1` (so `nproc` gave 2) and the other to four by `taskset -c 2-5`. Each step is the time that `.ci/run` prints for it.
+The library today holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2`, and the readport block places and routes them. The times below come from `CI=true bash .ci/run` in two fresh clones of commit 7c63edd, run at the same time on this eight-core machine, one held to two cores by `taskset -c 0,1` (so `nproc` gave 2) and the other to six by `taskset -c 2-7`. Each step is the time that `.ci/run` prints for it. The build now runs before the unit tests, because one suite simulates the routed block.
 
-| step | share | 4 cores | 2 cores |
+| step | share | 6 cores | 2 cores |
 |---|---|---|---|
-| unit tests (`make test`) | 5 min | 265 s | 266 s |
-| build (`make all`: drawing, extraction, characterisation, Verilog) | 20 min | 271 s | 487 s |
-| block | 5 min | not built yet | not built yet |
-| signoff (`signoff run`, with the `mux2_swap` fault) | 25 min | 54 s | 90 s |
-| sum of the steps | 60 min | 9.8 min | 14.0 min |
+| build of the library (`make all` up to the Verilog models) | 20 min | 222 s | 553 s |
+| build of the block (platform and flow, inside `make all`) | 5 min | 70 s | 60 s |
+| unit tests (`make test`) | 5 min | 260 s | 261 s |
+| signoff (`signoff run`, with the `mux2_swap` fault and the routed block) | 25 min | 47 s | 97 s |
+| sum of the steps | 60 min | 10.0 min | 16.2 min |
+
+The block's time runs from the platform's `config.mk` to `6_final.gds` in `build/`. The flow's steps take 26 to 28 s of it, most of that in detailed routing (8 s), global routing (4 s) and the GDS merge (4 s). Detailed routing ends with no violation after three or four rounds. It is not faster on six cores, since every step is small. signoff's `routed` check, KLayout's DRC with the full deck and LVS of the block, took 15 s on six cores and 45 s on two, inside the signoff step.
 
 The unit tests run one suite at a time and are close to their share. Most of their time goes to the generator's three listed misses, and `gen-route-nand3-folded` alone takes about 150 s, since the generator tries three placements at three widths with twelve choices of pin crossings each before it gives up. The characteriser's own tests take about 36 s.
 
-Characterisation at tt and ss runs both corners at once, each with one worker per core, for 14 ngspice runs a corner. It took 449 s (tt) and 443 s (ss) on two cores and about 230 s on four. The simulator settings set its cost: at `reltol=1e-4`, `trtol=0.005` and steps of at most 10 ps, a corner took 186 s (tt) and 166 s (ss) on two workers of an otherwise quiet machine, against 89 s and 84 s at signoff's settings (`reltol=1e-3`, `trtol=0.15`, steps up to 20 ps), which were up to 5% off a converged run. The convergence check itself (`tclsh study/convergence.tcl run`, about 75 minutes on two workers) is not part of CI.
+Characterisation at tt and ss runs both corners at once, each with one worker per core, for 14 ngspice runs a corner. In the CI runs of commit 01245c5 it took 449 s (tt) and 443 s (ss) on two cores and about 230 s on four. The simulator settings set its cost: at `reltol=1e-4`, `trtol=0.005` and steps of at most 10 ps, a corner took 186 s (tt) and 166 s (ss) on two workers of an otherwise quiet machine, against 89 s and 84 s at signoff's settings (`reltol=1e-3`, `trtol=0.15`, steps up to 20 ps), which were up to 5% off a converged run. The convergence check itself (`tclsh study/convergence.tcl run`, about 75 minutes on two workers) is not part of CI.
 
-Magic runs on one core. The time that `generate.tcl` prints for each cell in the two-core run includes the placement and routing, the painting, Magic's full DRC and the writing of the views:
+Magic runs on one core. The time that `generate.tcl` printed for each cell in the two-core run of commit 01245c5 includes the placement and routing, the painting, Magic's full DRC and the writing of the views:
 
 | cell | width | time |
 |---|---|---|
@@ -27,4 +29,4 @@ Magic runs on one core. The time that `generate.tcl` prints for each cell in the
 
 `camux_ebufn_2` takes longest because its best placement does not route with any of its twelve choices of pin crossings, and the second placement routes at its seventh choice. Each failed choice costs up to 30 rounds of the router.
 
-The rest of each share is held for the clocked multiplexers' constraint searches, the Monte Carlo rows (50 samples at six corners) and the routed block.
+The rest of each share is held for the clocked multiplexers' constraint searches and the Monte Carlo rows (50 samples at six corners).
