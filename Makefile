@@ -74,7 +74,7 @@ $(VERILOG) &: $(BUILD)/lib/camux_tt_1p20V_25C.lib common/common.tcl char/verilog
 # our views, and the scripts in blocks/platform
 platform: $(PLATFORM)/config.mk
 
-$(PLATFORM)/config.mk: blocks/platform/assemble.tcl $(wildcard blocks/platform/*.mk blocks/platform/*.tcl) \
+$(PLATFORM)/config.mk: $(wildcard blocks/platform/*.mk blocks/platform/*.tcl) \
         $(GDS) $(LEF) $(LIBERTY) tech/template.tcl tech/rules.tcl common/common.tcl
 	tclsh blocks/platform/assemble.tcl -build $(BUILD) -out $(PLATFORM) -cells "$(CELLS)" -lib "$(LIBERTY)"
 	@touch $@

@@ -345,8 +345,8 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - None yet, until the library has a buffer.
      - ``block:readport:timing`` in ``signoff/pending``.
    * - B9
-     - Once a buffer exists, ``REMOVE_ABC_BUFFERS`` would strip buffers placed
-       by hand, such as the clock buffers of the planned block.
+     - Once a buffer exists, ``REMOVE_ABC_BUFFERS`` would strip the buffers that
+       a netlist instantiates, such as the clock buffers of the planned block.
      - low
      - The setting goes back to the flow's default when ``camux_buf_2`` is
        drawn.

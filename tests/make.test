@@ -40,6 +40,26 @@ test make-verilog {the Verilog models are rebuilt when their writer or its reade
     }
 } -result {1 1 1 1 1}
 
+test make-platform {the platform is assembled again when a view, the template or a platform file changes} -body {
+    set found [prerequisites build/platform/config.mk]
+    lmap file {build/lib/camux_ss_1p08V_125C.lib build/gds/camux_tap_1.gds build/lef/camux8t_site.lef
+            tech/template.tcl blocks/platform/assemble.tcl blocks/platform/pdn.tcl blocks/platform/config.mk} {
+        expr {$file in $found}
+    }
+} -result {1 1 1 1 1 1 1}
+
+test make-block {the block is routed again when the platform or its netlist changes} -body {
+    set found [prerequisites build/block/6_final.gds]
+    lmap file {build/platform/config.mk blocks/readport/readport.v blocks/readport/readport.sdc
+            blocks/readport/config.mk} {
+        expr {$file in $found}
+    }
+} -result {1 1 1 1}
+
+test make-test {the unit tests wait for the routed netlist} -body {
+    expr {"build/block/6_final.v" in [prerequisites test]}
+} -result 1
+
 test make-unknown {a target that make does not know fails} -body {
     prerequisites build/lib/no_such.lib
 } -returnCodes error -result {make's database has no rule for build/lib/no_such.lib}

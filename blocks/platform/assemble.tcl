@@ -3,7 +3,10 @@
 
 namespace eval platform {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable own {config.mk make_tracks.tcl pdn.tcl tapcell.tcl tap_columns.tcl setRC.tcl three_state.tcl keep_three_state.tcl release_three_state.tcl no_buffer.tcl no_clock_tree.tcl}
+    variable own {
+        config.mk make_tracks.tcl setRC.tcl pdn.tcl tapcell.tcl tap_columns.tcl
+        three_state.tcl keep_three_state.tcl release_three_state.tcl no_buffer.tcl no_clock_tree.tcl
+    }
     variable klayout {sg13g2.lyt sg13g2.lyp sg13g2.map}
 }
 
