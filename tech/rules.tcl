@@ -230,9 +230,23 @@ proc rules::ReadLef {path} {
                 DIRECTION { dict set entry direction [string toupper [lindex $values 0]] }
                 PITCH     { dict set entry pitch $values }
                 WIDTH     { if {[llength $values] == 1} { dict set entry width [lindex $values 0] } }
+                DCCURRENTDENSITY {
+                    if {[string toupper [lindex $values 0]] eq "AVERAGE" && [llength $values] == 2} {
+                        dict set entry current [lindex $values 1]
+                    }
+                }
             }
         }
-        if {[dict exists $entry type] && [dict get $entry type] eq "ROUTING"} {
+        if {[dict exists $entry current]} {
+            set number [dict get $entry current]
+            if {![string is double -strict $number] || $number <= 0} {
+                error "rules: technology LEF $path gives $layer the DCCURRENTDENSITY \"$number\""
+            }
+            dict set entry current [expr {double($number)}]
+        }
+        if {[dict exists $entry type] && [dict get $entry type] eq "CUT"} {
+            dict set found $layer [dict filter $entry key type current]
+        } elseif {[dict exists $entry type] && [dict get $entry type] eq "ROUTING"} {
             # A two-value PITCH is x then y, and a horizontal layer's tracks step in y.
             if {[dict exists $entry pitch]} {
                 set pitch [dict get $entry pitch]
@@ -359,6 +373,15 @@ proc rules::Layer {layer field} {
 proc rules::pitch {layer} { Layer $layer pitch }
 proc rules::width {layer} { Layer $layer width }
 proc rules::direction {layer} { Layer $layer direction }
+
+# average current limit: mA per um of width on a routing layer, mA per cut on a cut layer
+proc rules::current {layer} {
+    variable layers
+    if {![dict exists $layers $layer current]} {
+        error "rules: the technology LEF gives no DCCURRENTDENSITY for layer $layer"
+    }
+    dict get $layers $layer current
+}
 
 proc rules::report {path} {
     variable magic

@@ -94,16 +94,16 @@ test platform-reach-garbled {a budget that is no positive number fails} -body {
 } -result {1 1 1}
 
 test platform-currents {the kit's technology LEF gives one cut and the rail their limits} -body {
-    platform::column_limits [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    rules::load
+    platform::column_limits
 } -result {0.4 0.26}
 
 test platform-currents-missing {a LEF with no current limit on Via2 fails} -body {
-    platform::column_limits [file join $cases platform_no_via2.lef]
-} -returnCodes error -match glob -result {*gives no DCCURRENTDENSITY for Via2}
-
-test platform-currents-garbled {a current limit that is no number fails} -body {
-    platform::current_limits [file join $cases platform_garbled_current.lef]
-} -returnCodes error -match glob -result {*gives Via1 a current density of 0.4x}
+    rules::load -lef [file join $cases platform_no_via2.lef]
+    platform::column_limits
+} -cleanup {
+    rules::load
+} -returnCodes error -result {rules: the technology LEF gives no DCCURRENTDENSITY for layer Via2}
 
 # the three-state drivers through eliminate_dead_logic, on the block's netlist
 proc floorplan_guard {keep} {

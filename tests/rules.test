@@ -73,6 +73,15 @@ test rules-garbled-3.2 {a LEF routing layer whose WIDTH is not a number fails} -
     rules::load -lef [file join $cases rules_badwidth.lef]
 } -returnCodes error -match glob -result {*rules_badwidth.lef gives Metal2 the WIDTH "O.21"}
 
+test rules-lef-current {the kit's LEF gives the current limits of a routing and a cut layer} -body {
+    rules::load
+    list [rules::current Metal1] [rules::current Via1]
+} -result {1.0 0.4}
+
+test rules-garbled-3.3 {a LEF current limit that is not a number fails} -body {
+    rules::load -lef [file join $cases rules_badcurrent.lef]
+} -returnCodes error -match glob -result {*rules_badcurrent.lef gives Via1 the DCCURRENTDENSITY "0.4x"}
+
 test rules-file-1.0 {a missing file fails} -body {
     rules::load -json [file join $scratch none.json]
 } -returnCodes error -match glob -result {no rule table: */none.json cannot be read}

@@ -58,42 +58,16 @@ proc platform::set_map_file {lyt map} {
     common::write_file $lyt $text
 }
 
-# Average current limits of the technology LEF, by layer: mA per um of width
-# on a routing layer, mA per cut on a cut layer.
-proc platform::current_limits {path} {
-    set limits {}
-    set layer ""
-    foreach line [split [common::read_file $path "technology LEF"] \n] {
-        if {[regexp {^\s*LAYER\s+(\S+)\s*$} $line -> name]} {
-            set layer $name
-        } elseif {[regexp {^\s*END\s+(\S+)\s*$} $line -> name] && $name eq $layer} {
-            set layer ""
-        } elseif {$layer ne "" && [regexp {^\s*DCCURRENTDENSITY\s+AVERAGE\s+(\S+)\s*;} $line -> value]} {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "$path gives $layer a current density of $value"
-            }
-            dict set limits $layer $value
-        }
-    }
-    return $limits
-}
-
 # The rail and the via stack under a strap limit the current of a tap column.
 # A stack has one cut on each of Via1 to Via3, and each rail serves two rows.
-proc platform::column_limits {lef} {
-    set limits [current_limits $lef]
-    foreach layer {Metal1 Via1 Via2 Via3} {
-        if {![dict exists $limits $layer]} {
-            error "$lef gives no DCCURRENTDENSITY for $layer"
-        }
-    }
-    set cut [expr {min([dict get $limits Via1], [dict get $limits Via2], [dict get $limits Via3])}]
-    set rail [expr {[dict get $limits Metal1] * [template::get rail_width]}]
+proc platform::column_limits {} {
+    set cut [expr {min([rules::current Via1], [rules::current Via2], [rules::current Via3])}]
+    set rail [expr {[rules::current Metal1] * [template::get rail_width]}]
     return [list $cut $rail]
 }
 
 # Values that the platform's scripts take from the template
-proc platform::template_values {lef} {
+proc platform::template_values {} {
     set text "# Made by: tclsh blocks/platform/assemble.tcl, from tech/template.tcl, the kit's LU.a and LU.b\n"
     append text "# and the current limits of its technology LEF (mA per cut and mA)\n"
     append text "namespace eval camux {\n"
@@ -108,7 +82,7 @@ proc platform::template_values {lef} {
         tap_pitch [template::tap_pitch]] {
         append text "    variable $name $value\n"
     }
-    lassign [column_limits $lef] cut rail
+    lassign [column_limits] cut rail
     append text "    variable cut_current $cut\n"
     append text "    variable rail_current [format %.4g $rail]\n"
     append text "}\n"
@@ -144,7 +118,7 @@ proc platform::assemble {arguments} {
     file mkdir [file join $out lef] [file join $out lib] [file join $out gds]
 
     # kit files, copied at build time
-    copy [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef] [file join $out lef] "technology LEF"
+    copy [rules::KitFile $kit lef] [file join $out lef] "technology LEF"
     foreach name $klayout {
         copy [file join $kit libs.tech klayout tech $name] $out "KLayout technology file"
     }
@@ -170,7 +144,7 @@ proc platform::assemble {arguments} {
     foreach name $own {
         copy [file join $root blocks platform $name] $out "platform file"
     }
-    common::write_file [file join $out template.tcl] [template_values [file join $out lef sg13g2_tech.lef]]
+    common::write_file [file join $out template.tcl] [template_values]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -8,19 +8,16 @@ source $::env(PLATFORM_DIR)/template.tcl
 set block [ord::get_db_block]
 set die [$block getDieArea]
 set core [$block getCoreArea]
-set core_x [expr {[ord::dbu_to_microns [$core xMin]] - [ord::dbu_to_microns [$die xMin]]}]
-set core_y [expr {[ord::dbu_to_microns [$core yMin]] - [ord::dbu_to_microns [$die yMin]]}]
 
+# offset of the first track from the die edge, in um, worked in database units
 proc camux_offset {origin pitch} {
-    set offset [expr {fmod($origin, $pitch)}]
-    if {$offset < 0} {
-        set offset [expr {$offset + $pitch}]
-    }
-    return [expr {round($offset * 1000) / 1000.0}]
+    set pitch [ord::microns_to_dbu $pitch]
+    return [ord::dbu_to_microns [expr {$origin % $pitch}]]
 }
 
-set horizontal [camux_offset $core_y $camux::m1_track_pitch]
-set vertical [camux_offset [expr {$core_x + $camux::m2_track_offset}] $camux::m2_track_pitch]
+set horizontal [camux_offset [expr {[$core yMin] - [$die yMin]}] $camux::m1_track_pitch]
+set vertical [camux_offset [expr {[$core xMin] - [$die xMin] + [ord::microns_to_dbu $camux::m2_track_offset]}] \
+    $camux::m2_track_pitch]
 
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset $vertical -x_pitch $camux::m2_track_pitch \

@@ -28,7 +28,7 @@ dict for {y centres} $rows {
     }
 }
 set core [$block getCoreArea]
-set offset [expr {[ord::dbu_to_microns [expr {[lindex $columns 0] - [$core xMin]}]]}]
+set offset [ord::dbu_to_microns [expr {[lindex $columns 0] - [$core xMin]}]]
 if {[llength $columns] > 1} {
     set pitch [ord::dbu_to_microns [expr {[lindex $columns 1] - [lindex $columns 0]}]]
 } else {

@@ -3,6 +3,9 @@ VERSION 5.8 ;
 
 LAYER Metal1
   TYPE ROUTING ;
+  DIRECTION HORIZONTAL ;
+  PITCH 0.42 ;
+  WIDTH 0.16 ;
   DCCURRENTDENSITY AVERAGE 1 ;
 END Metal1
 

@@ -1,8 +1,11 @@
-# Technology LEF with a current limit that is no number
+# Technology LEF whose Via1 current limit is not a number
 VERSION 5.8 ;
 
 LAYER Metal1
   TYPE ROUTING ;
+  DIRECTION HORIZONTAL ;
+  PITCH 0.42 ;
+  WIDTH 0.16 ;
   DCCURRENTDENSITY AVERAGE 1 ;
 END Metal1
 
