@@ -358,6 +358,42 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The figures are taken again from a build of the commit that the
        document names.
      - The CI runs named in ``doc/budget.md``.
+   * - P1
+     - signoff ``abutment`` passed on the library only because the fill cells
+       changed its sample. With ``camux_inv_1``, ``camux_mux2_1``,
+       ``camux_ebufn_2`` and ``camux_tap_1`` alone it failed pSD.b at
+       ``camux_ebufn_2`` (0.132, 3.455): two logic cells that met diagonally
+       across the VDD rail, with taps in the other two quadrants, touched at
+       one corner point, because the tap's band stopped at 2.64 um. Every
+       logic cell also had pSD.i's pSD 0.03 um past its top edge.
+     - high
+     - At both side edges of every cell pSD covers exactly ``psd_y`` to the
+       top edge. ``diff_top`` is 3.06 um, so pSD.i stays inside the cell, and
+       the tap's n tie sits in a closed hole (W1).
+     - ``tests/psd.test`` on every built cell's GDS, which failed on the
+       cells of 0281dd8; signoff ``abutment`` on the library and, in a
+       scratch configuration, on the four cells without fill and on each
+       logic cell beside the tap alone.
+   * - W1
+     - A two-site tap has no room for a hole open at the top edge. The 0.30 um
+       arms left beside a tie stand alone under pSD.a at the end of a row, and
+       a logic cell across the rail closes the hole into one under pSD.l.
+     - high
+     - The n tie (0.30 by 0.64 um) sits in a closed 0.36 by 0.70 um hole with
+       pSD.a of band above it, and the arms reach 0.01 um past both side
+       edges. The review's tie of 0.30 by 0.66 um, 0.34 um under the top edge,
+       was not copied; ours is derived from pSD.a, pSD.d1, pSD.l and two cuts.
+     - signoff ``drc`` on ``camux_tap_1`` and ``abutment`` as for P1;
+       ``psd-hole`` and ``psd-built``.
+   * - P2
+     - Magic 8.3.629 wrote only the first rectangle of the tap's
+       ``MASKHINTS_PSD`` into its GDS once an earlier cell of the same run had
+       been through DRC and GDS output. Drawn alone the tap was right, so the
+       fault showed only in a full build.
+     - high
+     - The hints are set again just before each GDS is written.
+     - ``psd-built`` after ``make``, which read a band ending at 2.35 um on
+       both sides of the tap before the fix.
 
 For R4, the rail reasoning in the Template section of the camuxgen
 architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader

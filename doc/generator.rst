@@ -24,8 +24,8 @@ equal as the grid allows (1.60 um in three gives 0.535, 0.535 and 0.53 um).
 The limits are derived from the rules, not typed: an n finger must end
 Cnt.e below a gate contact on track 3 (y = 1.26 um) and a p finger Cnt.e
 above one on track 4 (y = 1.68 um). With the kit's values that gives 0.77 um
-for n and 1.19 um for p, measured from the band edges of the template
-(0.27 um and 3.09 um). Every cell is folded to these limits, so both
+for n and 1.16 um for p, measured from the band edges of the template
+(0.27 um and 3.06 um). Every cell is folded to these limits, so both
 channel tracks are always free for gate contacts and wires.
 
 Placement

@@ -44,13 +44,13 @@ time, and those quoted here are the kit's.
      - 0.27 um
      - Gat.b between gate ends across the VSS rail
    * - Highest diffusion edge (``diff_top``)
-     - 3.09 um
-     - Gat.b between gate ends across the VDD rail
+     - 3.06 um
+     - pSD.i around a p gate stays inside the cell
    * - n device band
      - 0.27 to 1.09 um
      - ``diff_bottom`` to ``nwell_y`` less NW.d (0.31 um)
    * - p device band
-     - 1.71 to 3.09 um
+     - 1.71 to 3.06 um
      - ``nwell_y`` plus NW.c (0.31 um) to ``diff_top``
    * - Tap cell
      - ``camux_tap_1``, two sites
@@ -82,21 +82,43 @@ Wells and implants
 The NWell of a cell reaches past both sides by NW.c less half of Act.b
 (0.205 um), because diffusion may sit half of Act.b from the cell edge and
 still needs NW.c of well around it. At the top it reaches ``diff_top`` plus
-NW.c (3.40 um), just past the cell. The wells of neighbours therefore overlap,
+NW.c (3.37 um), just past the cell. The wells of neighbours therefore overlap,
 and so do those of a row and the flipped row above it.
 
-The pSD band is a full-width rectangle from ``psd_y`` to the top of the cell.
-It is not painted as a Magic type but kept in the cell's ``MASKHINTS_PSD``
-property, which Magic writes to the pSD layer of the GDS. The bands of abutted
-cells meet at the cell edges and merge into one implant along the row.
+Every cell, tap and fill included, carries pSD from ``psd_y`` to the top edge
+along the whole of both side edges. Abutted cells then meet along a full edge
+and never at a single corner point, whatever their order, flip or the taps
+around them. No pSD reaches past the top or bottom edge, and past a side edge
+only between ``psd_y`` and the top. The band is not painted as a Magic type
+but kept in the cell's ``MASKHINTS_PSD`` property, which Magic writes to the
+pSD layer of the GDS.
 
-The tap cell ``camux_tap_1`` carries the n tie under the VDD rail and the p
-tie above the VSS rail. The n tie sits NW.e (0.24 um) inside the NWell on the
-cell's sides and top, which places it from 2.82 to 3.12 um. The pSD band of
-the tap cell stops pSD.d short of it, at 2.64 um, and the band that is left
-must still be pSD.a (0.31 um) wide. The p tie starts at ``diff_bottom``, stays
-NW.f clear of the NWell, and is tall enough that its pSD meets the pSD.k
-area.
+The rule came from a fault in the first tap, whose band stopped pSD.d short
+of its n tie at 2.64 um. Two logic cells that met diagonally across the VDD
+rail, with taps in the other two quadrants, touched at one corner point and
+failed pSD.a and pSD.b. The readport block passed only because its taps stand
+in one column.
+
+Magic also grows pSD by pSD.i (0.30 um) around every p gate. With the p
+diffusion up to 3.09 um, that pSD stood 0.03 um past the top edge of every
+logic cell. ``diff_top`` is therefore 3.06 um, and the template check holds
+``diff_top`` plus pSD.i to the cell height. The gate ends across the VDD rail
+are then 0.24 um apart, against Gat.b of 0.18 um.
+
+The tap cell ``camux_tap_1`` carries the n tie in a closed hole of the pSD
+band and the p tie above the VSS rail. The n tie is one contact wide (Cnt.a
+plus twice Cnt.c, 0.30 um) and centred in the cell, and the hole clears it by
+pSD.d1 (0.03 um) on every side. The band keeps pSD.a (0.31 um) above the hole,
+so the tie runs from 2.38 to 3.02 um and the hole from 2.35 to 3.05 um. A hole
+open at the top edge fails: a logic cell across the rail closes it into a hole
+under pSD.l, and its arms stand alone under pSD.a at the end of a row. The hole
+must also be larger than pSD.l (0.25 um²), because Magic fills a smaller hole
+in the GDS and covers the tie. At 0.36 by 0.70 um it is 0.252 um², and the tie
+is tall enough for two cuts. The arms beside the hole are 0.30 um wide inside
+the cell, so they are drawn 0.01 um past both side edges to meet pSD.a at the
+end of a row. The tap stays two sites wide. The p tie starts at
+``diff_bottom``, stays NW.f clear of the NWell, and is tall enough that its
+pSD meets the pSD.k area.
 
 Logic cells carry no ties. With a tap at every 39.84 um in every row, no
 diffusion lies further than LU.a or LU.b from a tie. The latch-up rules depend
@@ -119,6 +141,7 @@ cell if it returns a problem. The checks are:
 * the diffusion of mirrored rows against Act.b across each rail
 * the width of both device bands against Act.a, and the NWell and pSD above
   their edges against NW.a and pSD.a
+* ``diff_top`` plus pSD.i against the cell height
 
 The gate-end check has no slack. Diffusion ends 0.27 um from the rail centre
 in both mirrored rows and the gates reach 0.18 um further, which leaves
@@ -126,3 +149,7 @@ exactly Gat.b (0.18 um) between the gate ends, so ``diff_bottom`` cannot move
 closer to VSS. The cases in ``tests/template.test`` try the check with rails
 of 0.26, 0.28 and 0.31 um, with diffusion moved towards each rail, and with
 each device band exactly Act.a (0.15 um) wide and 5 nm narrower.
+
+``tests/psd.test`` reads the pSD layer of every built cell's GDS with
+KLayout and checks the edge rule of the section above. Its cases include a tab
+one grid step past the top edge and a band one grid step late at one side.

@@ -11,7 +11,7 @@ namespace eval draw {
     variable names {
         Act.a Act.b Act.c Gat.a Gat.b Gat.c Gat.d Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f
         M1.a M1.b M1.c1 V1.a V1.b V1.c V1.c1 Vn.c Vn.c1 M2.a M2.b NW.c NW.d NW.e NW.f
-        pSD.a pSD.b pSD.c pSD.c1 pSD.d
+        pSD.a pSD.b pSD.c pSD.c1 pSD.d pSD.d1
     }
     variable rule
     # sites a cell may grow by when it will not route at its least width,
@@ -66,8 +66,11 @@ proc draw::round_up {value step} {
     return [expr {(($value + $step - 1) / $step) * $step}]
 }
 
-# Frame shared by every cell: NWell, pSD band and rails
-proc draw::frame {width {psd_notch {}}} {
+# Frame shared by every cell: NWell, pSD band and rails. The pSD band covers
+# psd_y to the top edge along both side edges of every cell, so that abutted
+# cells meet along a whole edge and never at a corner point. A hole in the
+# band, for a tie, must be closed on every side.
+proc draw::frame {width {hole {}}} {
     set height [T height]
     set half [expr {[T rail_width] / 2}]
     # NWell reaches past the cell by what NW.c asks of diffusion at the
@@ -75,10 +78,18 @@ proc draw::frame {width {psd_notch {}}} {
     set side [expr {max(0, [R NW.c] - [R Act.b] / 2)}]
     set top [expr {max($height, [T diff_top] + [R NW.c])}]
     shape nwell [expr {-$side}] [T nwell_y] [expr {$width + $side}] $top
-    if {$psd_notch eq ""} {
+    if {$hole eq ""} {
         shape psd_hint 0 [T psd_y] $width $height
     } else {
-        shape psd_hint 0 [T psd_y] $width $psd_notch
+        # The arms beside the hole stand alone at the ends of a row, so they
+        # reach past the side edges where the cell leaves them under pSD.a.
+        lassign $hole x0 y0 x1 y1
+        set left [expr {min(0, $x0 - [R pSD.a])}]
+        set right [expr {max($width, $x1 + [R pSD.a])}]
+        shape psd_hint $left [T psd_y] $right $y0
+        shape psd_hint $left $y0 $x0 $y1
+        shape psd_hint $x1 $y0 $right $y1
+        shape psd_hint $left $y1 $right $height
     }
     shape m1 0 [expr {-$half}] $width $half VSS
     shape m1 0 [expr {$height - $half}] $width [expr {$height + $half}] VDD
@@ -95,47 +106,58 @@ proc draw::filler {sites} {
     return $width
 }
 
-# Well and substrate ties under the rails
+# Well and substrate ties
 proc draw::tap {sites} {
     variable shapes {}
     variable labels {}
     load_rules
     set width [expr {$sites * [T site_width]}]
     set height [T height]
-    set half [expr {[T rail_width] / 2}]
     set cut [R Cnt.a]
     set enclosure [R Cnt.c]
+    set tie [expr {$cut + 2 * $enclosure}]
+    set tie_x0 [round_up [expr {($width - $tie) / 2}] 5]
+    set tie_x1 [expr {$tie_x0 + $tie}]
 
-    # n tie: inside the NWell by NW.e on the cell's own sides and top
-    set tie_x0 [R NW.e]
-    set tie_x1 [expr {$width - [R NW.e]}]
-    set n_y1 [expr {$height - [R NW.e]}]
-    set n_y0 [expr {$n_y1 - $cut - 2 * $enclosure}]
+    # n tie: in a hole of the pSD band, pSD.d1 clear of it, with pSD.a of
+    # band left above. The hole must be larger than pSD.l, or Magic fills it
+    # in the GDS and pSD covers the tie. The tie is tall enough for two cuts.
+    set hole_x0 [expr {$tie_x0 - [R pSD.d1]}]
+    set hole_x1 [expr {$tie_x1 + [R pSD.d1]}]
+    set hole_y1 [expr {$height - [R pSD.a]}]
+    set n_y1 [expr {$hole_y1 - [R pSD.d1]}]
+    set hole_width [expr {$hole_x1 - $hole_x0}]
+    set least [expr {int(ceil([rules::get pSD.l] * 1e6 / $hole_width)) - 2 * [R pSD.d1]}]
+    set n_y0 [expr {$n_y1 - max(2 * $cut + [R Cnt.b] + 2 * $enclosure, [round_up $least 5])}]
+    set hole_y0 [expr {$n_y0 - [R pSD.d1]}]
+    if {$hole_y0 - [T psd_y] < [R pSD.a]} {
+        error "pSD band under the n tie is narrower than pSD.a"
+    }
+    if {$hole_width * ($hole_y1 - $hole_y0) <= [rules::get pSD.l] * 1e6} {
+        error "the pSD hole around the n tie is not larger than pSD.l"
+    }
+
     # p tie: clear of the NWell by NW.f, and tall enough that its pSD
     # (the tie grown by pSD.c1) meets the pSD.k area
+    set p_x0 [R NW.e]
+    set p_x1 [expr {$width - [R NW.e]}]
     set p_y0 [T diff_bottom]
-    set grown [expr {$tie_x1 - $tie_x0 + 2 * [R pSD.c1]}]
+    set grown [expr {$p_x1 - $p_x0 + 2 * [R pSD.c1]}]
     set tall [expr {int(ceil([rules::get pSD.k] * 1e6 / $grown)) - 2 * [R pSD.c1]}]
     set p_y1 [expr {$p_y0 + max($cut + 2 * $enclosure, [round_up $tall 5])}]
     if {$p_y1 + [R NW.f] > [T nwell_y]} {
         error "p tie does not fit under the NWell edge"
     }
 
-    # pSD stops short of the n tie by pSD.d, and that band is pSD.a wide
-    set notch [expr {$n_y0 - [R pSD.d]}]
-    if {$notch - [T psd_y] < [R pSD.a]} {
-        error "pSD band under the n tie is narrower than pSD.a"
-    }
-    frame $width $notch
-
+    frame $width [list $hole_x0 $hole_y0 $hole_x1 $hole_y1]
     shape m1 $tie_x0 [expr {$n_y0 + $enclosure - [R M1.c1]}] $tie_x1 $height VDD
-    shape m1 $tie_x0 0 $tie_x1 [expr {$p_y1 - $enclosure + [R M1.c1]}] VSS
+    shape m1 $p_x0 0 $p_x1 [expr {$p_y1 - $enclosure + [R M1.c1]}] VSS
     shape nsd $tie_x0 $n_y0 $tie_x1 $n_y1 VDD
-    shape psd $tie_x0 $p_y0 $tie_x1 $p_y1 VSS
+    shape psd $p_x0 $p_y0 $p_x1 $p_y1 VSS
     shape nsc [expr {$tie_x0 + $enclosure}] [expr {$n_y0 + $enclosure}] \
         [expr {$tie_x1 - $enclosure}] [expr {$n_y1 - $enclosure}] VDD
-    shape psc [expr {$tie_x0 + $enclosure}] [expr {$p_y0 + $enclosure}] \
-        [expr {$tie_x1 - $enclosure}] [expr {$p_y1 - $enclosure}] VSS
+    shape psc [expr {$p_x0 + $enclosure}] [expr {$p_y0 + $enclosure}] \
+        [expr {$p_x1 - $enclosure}] [expr {$p_y1 - $enclosure}] VSS
     return $width
 }
 

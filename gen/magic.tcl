@@ -3,6 +3,8 @@
 namespace eval magic_out {
     # paint order: wells, diffusion, poly, metal, then contacts on top
     variable order {nwell ndiff pdiff nsd psd poly m1 ndc pdc nsc psc pc v1 m2}
+    # pSD band of the cell being drawn, as MASKHINTS_PSD rectangles
+    variable hint {}
 }
 
 proc magic_out::Rect {x0 y0 x1 y1} {
@@ -38,7 +40,7 @@ proc magic_out::paint_cell {cell width shapes labels ports entry} {
             paint $layer
         }
     }
-    set hint {}
+    variable hint {}
     foreach item [lsearch -all -inline -index 0 -exact $shapes psd_hint] {
         lassign $item layer x0 y0 x1 y1
         lappend hint [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]
@@ -89,11 +91,20 @@ proc magic_out::drc_errors {cell} {
 }
 
 proc magic_out::save_cell {cell build} {
+    variable hint
     # a path given to save would become the cell's name
     set here [pwd]
     cd [file join $build mag]
     save $cell
     cd $here
+
+    # Once an earlier cell has been through DRC and GDS output, Magic 8.3.629
+    # writes only the first rectangle of a cell's MASKHINTS_PSD unless the
+    # hints are set again just before the GDS is written.
+    if {[llength $hint]} {
+        select top cell
+        property MASKHINTS_PSD $hint
+    }
     gds write [file join $build gds $cell.gds]
 }
 

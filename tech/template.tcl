@@ -13,7 +13,7 @@ namespace eval template {
         nwell_y         1.40
         psd_y           1.40
         diff_bottom     0.27
-        diff_top        3.09
+        diff_top        3.06
     }
 }
 
@@ -163,6 +163,12 @@ proc template::Check {} {
     }
     if {2 * ($height - [get diff_top]) < [rules::get Act.b] - $eps} {
         lappend problems "diffusion in mirrored rows closer than Act.b across the VDD rail"
+    }
+
+    # Magic grows pSD pSD.i around every p gate, and none of it may pass the
+    # top edge, where a neighbour's pSD may have a hole for a tie
+    if {[get diff_top] + [rules::get pSD.i] > $height + $eps} {
+        lappend problems "pSD.i around a p gate at [get diff_top] reaches past the top edge"
     }
     return $problems
 }

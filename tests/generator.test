@@ -82,7 +82,7 @@ proc cell {name} {
 
 test gen-fold-limits {the fold limits leave both channel tracks free for gate contacts} -body {
     place::fold_limits
-} -result {0.77 1.19}
+} -result {0.77 1.16}
 
 test gen-fold-n-at {an n device at its limit stays one finger} -body {
     fingers [device XN0 n 0.77]
@@ -93,12 +93,12 @@ test gen-fold-n-over {an n device just over its limit folds in two} -body {
 } -result {0.39 0.39}
 
 test gen-fold-p-at {a p device at its limit stays one finger} -body {
-    fingers [device XP0 p 1.19]
-} -result {1.19}
+    fingers [device XP0 p 1.16]
+} -result {1.16}
 
 test gen-fold-p-over {a p device just over its limit folds in two} -body {
-    fingers [device XP0 p 1.20]
-} -result {0.6 0.6}
+    fingers [device XP0 p 1.17]
+} -result {0.585 0.585}
 
 test gen-fold-uneven {a width that does not split evenly on the grid folds into near-equal fingers} -body {
     fingers [device XN0 n 1.60]
@@ -294,7 +294,7 @@ test gen-cut-short {a finger too short for a contact clear of the channel fails}
 
 test gen-cut-supply {a supply contact gives up every band track but the one by its rail} -body {
     list [draw::CutRange n VSS 740] [draw::CutRange p VDD 1120]
-} -result {{340 555} {2805 3020}}
+} -result {{340 555} {2805 2990}}
 
 # checks on the shape list
 proc routed_nand2 {} {

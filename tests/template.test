@@ -68,13 +68,22 @@ test template-gate-ends-top {the same at the VDD rail} -body {
     problems diff_top 3.10
 } -match glob -result {*across the VDD rail*}
 
+# pSD.i (0.30 um) around a p gate at the top of the p band
+test template-psd-i-at {p diffusion pSD.i below the top edge passes} -body {
+    list [rules::get pSD.i] [template::check diff_top 3.06]
+} -result {0.3 {}}
+
+test template-psd-i-past {p diffusion one grid step higher puts pSD past the top edge} -body {
+    problems diff_top 3.065
+} -result {pSD.i around a p gate at 3.065 reaches past the top edge}
+
 test template-unknown {an unknown template value fails} -body {
     template::get no_such_value
 } -returnCodes error -result {template has no value named no_such_value}
 
 test template-bands {bands follow the NWell edge and the NW rules} -body {
     list [template::n_band] [template::p_band]
-} -result {{0.27 1.09} {1.71 3.09}}
+} -result {{0.27 1.09} {1.71 3.06}}
 
 # pSD.d and pSD.c (0.18 um) against NW.d and NW.c (0.31 um)
 test template-bands-psd {a pSD edge further from the NWell edge than the NW rules sets the band} -setup {
@@ -88,7 +97,7 @@ test template-bands-psd {a pSD edge further from the NWell edge than the NW rule
     set bands
 } -cleanup {
     set template::value $saved
-} -result {{0.27 1.02} {1.71 3.09} {0.27 1.09} {1.78 3.09}}
+} -result {{0.27 1.02} {1.71 3.06} {0.27 1.09} {1.78 3.06}}
 
 test template-tap-pitch {tap pitch is the whole sites within twice LU} -body {
     template::tap_pitch
