@@ -4,9 +4,8 @@
 namespace eval kit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cells {camux_inv_1 camux_mux2_1 camux_ebufn_2}
-    # Slew (ns) and load (pF) pairs, fast into light, middle and slow into heavy. The slow slew and
-    # heavy load are the last entries of our drive-1 tables, and the light load lies just inside
-    # the kit's ebufn tables, whose load index starts at 1 fF plus the output pin's own capacitance.
+    # Slew (ns) and external load (pF) pairs, fast into light, middle and slow into heavy. The slow
+    # slew and heavy load are the last entries of our drive-1 tables.
     variable points {0.0186 0.01 0.16 0.04 1.28 0.16}
     # height of the kit's CoreSite in sg13g2_stdcell.lef, in um
     variable kit_height 3.78
@@ -17,6 +16,7 @@ namespace eval kit {
 
 source [file join $kit::root common common.tcl]
 source [file join $kit::root char liberty.tcl]
+source [file join $kit::root char logic.tcl]
 source [file join $kit::root tech template.tcl]
 
 proc kit::usage {} {
@@ -109,18 +109,21 @@ proc kit::cell {library path name} {
     error "$path has no cell $name"
 }
 
-# Area, inputs and outputs of one cell. Each output holds its arcs as {label type group} and its
-# internal_power groups as {label pin group}.
+# Area, inputs and outputs of one cell. Inputs hold their capacitance and input_powers their own
+# internal_power groups. Each output holds its arcs as {label type group}, its internal_power groups
+# as {label pin group}, its function and three_state, and a three-state output its own capacitance
+# by edge.
 proc kit::facts {library path name} {
     set group [cell $library $path $name]
     set where "$path: $name"
-    set facts [dict create area [Number $group area $where] inputs {} outputs {}]
+    set facts [dict create area [Number $group area $where] inputs {} input_powers {} outputs {}]
     foreach pin [char::liberty::children $group pin] {
         set pin_name [lindex $pin 1]
         set pin_where "$where pin $pin_name"
         switch -- [Value $pin direction $pin_where] {
             input {
                 dict set facts inputs $pin_name [Number $pin capacitance $pin_where]
+                dict set facts input_powers $pin_name [char::liberty::children $pin internal_power]
             }
             output {
                 dict set facts outputs $pin_name [Output $pin $pin_where]
@@ -146,7 +149,23 @@ proc kit::Output {pin where} {
     foreach power [char::liberty::children $pin internal_power] {
         lappend powers [list [Label $power $where] [Value $power related_pin $where] $power]
     }
-    return [dict create arcs $arcs powers $powers]
+    set output [dict create arcs $arcs powers $powers \
+        function [lindex [char::liberty::attribute $pin function] 0] \
+        three_state [lindex [char::liberty::attribute $pin three_state] 0]]
+    if {[dict get $output three_state] ne ""} {
+        foreach edge {rise fall} {
+            set key ${edge}_capacitance
+            if {![llength [char::liberty::attribute $pin $key]]} {
+                set key capacitance
+            }
+            if {![llength [char::liberty::attribute $pin $key]]} {
+                error "$where is a three-state output with no capacitance, and its tables are read at\
+                    the external load plus that capacitance"
+            }
+            dict set output own $edge [Number $pin $key $where]
+        }
+    }
+    return $output
 }
 
 # related pin and when
@@ -209,27 +228,37 @@ proc kit::bracket {index x what} {
     return [list $at [expr {($x - $low) / double($high - $low)}]]
 }
 
-# table value at a slew and load, interpolated bilinearly
-proc kit::at {library table slew load where} {
-    variable slew_variables
-    set template [Template $library [lindex $table 1] $where]
-    set first [Value $template variable_1 "template [lindex $table 1]" -]
-    set second [Value $template variable_2 "template [lindex $table 1]" -]
-    if {$first ni $slew_variables || $second ne "total_output_net_capacitance"} {
-        error "$where is indexed by $first and $second, not by input slew and load"
-    }
-    set slews [Index $table index_1 $where]
-    set loads [Index $table index_2 $where]
+# values of a table, as many as count, whose shape the error names
+proc kit::Values {table count shape where} {
     set values [char::liberty::numbers $table values]
-    if {[llength $values] != [llength $slews] * [llength $loads]} {
-        error "garbled Liberty: $where has [llength $values] values for\
-            [llength $slews] slews by [llength $loads] loads"
+    if {[llength $values] != $count} {
+        error "garbled Liberty: $where has [llength $values] values for $shape"
     }
     foreach value $values {
         if {![string is double -strict $value]} {
             error "garbled Liberty: the values of $where hold \"$value\""
         }
     }
+    return $values
+}
+
+# {variable_1 variable_2} of a table's template, "-" where it has none
+proc kit::Variables {library table where} {
+    set template [Template $library [lindex $table 1] $where]
+    return [lmap key {variable_1 variable_2} {Value $template $key "template [lindex $table 1]" -}]
+}
+
+# table value at a slew and load, interpolated bilinearly
+proc kit::at {library table slew load where} {
+    variable slew_variables
+    lassign [Variables $library $table $where] first second
+    if {$first ni $slew_variables || $second ne "total_output_net_capacitance"} {
+        error "$where is indexed by $first and $second, not by input slew and load"
+    }
+    set slews [Index $table index_1 $where]
+    set loads [Index $table index_2 $where]
+    set values [Values $table [expr {[llength $slews] * [llength $loads]}] \
+        "[llength $slews] slews by [llength $loads] loads" $where]
     lassign [bracket $slews $slew "$where: the slew"] row t
     lassign [bracket $loads $load "$where: the load"] column u
     set next_row [expr {min($row + 1, [llength $slews] - 1)}]
@@ -240,6 +269,36 @@ proc kit::at {library table slew load where} {
     set high [expr {(1 - $u) * [lindex $values [expr {$next_row * $width + $column}]]
         + $u * [lindex $values [expr {$next_row * $width + $next_column}]]}]
     return [expr {(1 - $t) * $low + $t * $high}]
+}
+
+# value of an input pin's table at a slew, interpolated linearly
+proc kit::along {library table slew where} {
+    variable slew_variables
+    lassign [Variables $library $table $where] first second
+    if {$first ni $slew_variables || $second ne "-"} {
+        error "$where is indexed by $first and $second, not by input slew alone"
+    }
+    set slews [Index $table index_1 $where]
+    set values [Values $table [llength $slews] "[llength $slews] slews" $where]
+    lassign [bracket $slews $slew "$where: the slew"] row t
+    set next_row [expr {min($row + 1, [llength $slews] - 1)}]
+    return [expr {(1 - $t) * [lindex $values $row] + $t * [lindex $values $next_row]}]
+}
+
+# Loads
+
+proc kit::edge {kind} {
+    expr {[string match *rise* $kind] ? "rise" : "fall"}
+}
+
+# The load at which a table of an output is read. A three-state output's tables are indexed by
+# the external load plus the pin's own capacitance for the table's edge, the net load OpenSTA
+# computes, so they are read there.
+proc kit::net_load {output kind load} {
+    if {![dict exists $output own]} {
+        return $load
+    }
+    return [expr {$load + [dict get $output own [edge $kind]]}]
 }
 
 # largest of {label value} pairs, the first on a tie
@@ -270,6 +329,130 @@ proc kit::worst {library groups kind slew load where} {
     return [largest $pairs]
 }
 
+# Energies
+
+# Pairs {label value} of an output edge's energy, one for each state of the other inputs in which
+# a related input moves the output, labelled by the output's group. The input pin's own group is
+# added for the input edge that causes the output's, which the function gives.
+proc kit::energies {side output kind slew load} {
+    lassign $side library facts where
+    set pin [dict get $facts outputs $output]
+    set pin_where "$where pin $output"
+    set inputs [dict keys [dict get $facts inputs]]
+    set function [Logic [dict get $pin function] $inputs "$pin_where, the function"]
+    set three_state [dict get $pin three_state]
+    if {$three_state ne ""} {
+        set three_state [Logic $three_state $inputs "$pin_where, the three_state"]
+    }
+    set output_edge [edge $kind]
+    set other_edge [expr {$output_edge eq "rise" ? "fall" : "rise"}]
+    set output_load [net_load $pin $kind $load]
+
+    set pairs {}
+    foreach input [related $pin $inputs $pin_where] {
+        set output_groups [lmap power [dict get $pin powers] {
+            if {[lindex $power 1] ne $input} continue
+            lindex $power 2
+        }]
+        set input_groups [dict get $facts input_powers $input]
+        foreach state [char::logic::states [lsearch -all -inline -not -exact $inputs $input]] {
+            set low [dict replace $state $input 0]
+            set high [dict replace $state $input 1]
+            if {$three_state ne "" && ([char::logic::value $three_state $low]
+                    || [char::logic::value $three_state $high])} {
+                continue
+            }
+            set sense [expr {[char::logic::value $function $high] - [char::logic::value $function $low]}]
+            if {!$sense} {
+                continue
+            }
+            set group [Pick $output_groups $state "$pin_where, the internal_power of $input"]
+            if {$group eq ""} {
+                continue
+            }
+            set label [Label $group $pin_where]
+            set value [at $library [Table $group $kind "$pin_where, $label"] $slew $output_load \
+                "$pin_where, $kind of $label"]
+            set own [Pick $input_groups $state "$where pin $input, its internal_power"]
+            if {$own ne ""} {
+                set input_kind [expr {$sense > 0 ? $output_edge : $other_edge}]_power
+                set value [expr {$value + [along $library [Table $own $input_kind "$where pin $input"] $slew \
+                    "$where pin $input, $input_kind"]}]
+            }
+            lappend pairs $label $value
+        }
+    }
+    return $pairs
+}
+
+# inputs with combinational arcs into an output, in the order of the arcs
+proc kit::related {pin inputs where} {
+    set found {}
+    foreach arc [Select [dict get $pin arcs] combinational] {
+        set input [lindex [char::liberty::attribute [lindex $arc 2] related_pin] 0]
+        if {$input ni $inputs} {
+            error "$where has an arc from $input, which is no input of the cell"
+        }
+        if {$input ni $found} {
+            lappend found $input
+        }
+    }
+    return $found
+}
+
+proc kit::energy {side output kind slew load} {
+    set pairs [energies $side $output $kind $slew $load]
+    if {![llength $pairs]} {
+        error "[lindex $side 2] pin $output has no internal_power group to read $kind from"
+    }
+    return [largest $pairs]
+}
+
+proc kit::Table {group kind where} {
+    set table [lindex [char::liberty::children $group $kind] 0]
+    if {$table eq ""} {
+        error "$where has no $kind"
+    }
+    return $table
+}
+
+# a function, three_state or when condition as a tree, which may read only the given pins
+proc kit::Logic {text pins where} {
+    if {$text eq ""} {
+        error "$where is missing"
+    }
+    if {[catch {char::logic::parse $text} tree]} {
+        error "garbled Liberty: $where \"$text\" cannot be read: $tree"
+    }
+    foreach name [char::logic::names $tree] {
+        if {$name ni $pins} {
+            error "$where \"$text\" reads $name, which is not among [join $pins {, }]"
+        }
+    }
+    return $tree
+}
+
+# the group of a list whose when holds in a state, or else the one without when, or else none
+proc kit::Pick {groups state where} {
+    set held {}
+    set plain {}
+    foreach group $groups {
+        set when [lindex [char::liberty::attribute $group when] 0]
+        if {$when eq ""} {
+            lappend plain $group
+        } elseif {[char::logic::value [Logic $when [dict keys $state] "$where, a when"] $state]} {
+            lappend held $group
+        }
+    }
+    if {[llength $held] > 1} {
+        error "$where has [llength $held] groups whose when holds at [char::logic::when $state]"
+    }
+    if {![llength $held] && [llength $plain] > 1} {
+        error "$where has [llength $plain] groups without when"
+    }
+    return [lindex [concat $held $plain] 0]
+}
+
 # Report
 
 proc kit::fF {pf} { format %.2f [expr {$pf * 1000}] }
@@ -292,16 +475,15 @@ proc kit::counterpart {cell} {
     return [regsub {^camux_} $cell sg13g2_]
 }
 
-# Rows of one output at every point, each the largest over a list of groups {label type group}
-proc kit::rows {ours theirs output our_groups kit_groups kinds points {prefix ""}} {
-    lassign $ours our_library - our_where
-    lassign $theirs kit_library - kit_where
+# Rows of one output at every point. The figure command, called with a side {library facts where},
+# the output, a table kind, a slew and a load, gives {label value}.
+proc kit::rows {ours theirs output kinds points figure {prefix ""}} {
     set lines {}
     foreach kind $kinds {
         lassign [expr {[string match *_power $kind] ? {fJ %.2f} : {ps %.1f}}] unit form
         foreach {slew load} $points {
-            lassign [worst $our_library $our_groups $kind $slew $load "$our_where pin $output"] our_label our_value
-            lassign [worst $kit_library $kit_groups $kind $slew $load "$kit_where pin $output"] kit_label kit_value
+            lassign [{*}$figure $ours $output $kind $slew $load] our_label our_value
+            lassign [{*}$figure $theirs $output $kind $slew $load] kit_label kit_value
             lappend lines "| $prefix$kind ($unit) | [point $slew $load]\
                 | [format $form [expr {$our_value * 1000}]] | [code $our_label]\
                 | [format $form [expr {$kit_value * 1000}]] | [code $kit_label] | [ratio $our_value $kit_value] |"
@@ -314,12 +496,12 @@ proc kit::Select {arcs types} {
     return [lmap arc $arcs {if {[lindex $arc 1] ni $types} continue; set arc}]
 }
 
-# internal_power groups of the pins that have combinational arcs into the output
-proc kit::powers {output} {
-    set related [lmap arc [Select [dict get $output arcs] combinational] {
-        lindex [char::liberty::attribute [lindex $arc 2] related_pin] 0
-    }]
-    return [lmap power [dict get $output powers] {if {[lindex $power 1] ni $related} continue; set power}]
+# {label value} of the slowest arc of some types into an output
+proc kit::delay {types side output kind slew load} {
+    lassign $side library facts where
+    set pin [dict get $facts outputs $output]
+    worst $library [Select [dict get $pin arcs] $types] $kind $slew [net_load $pin $kind $load] \
+        "$where pin $output"
 }
 
 # Lines of one cell at one corner
@@ -350,16 +532,55 @@ proc kit::compare {ours theirs cell points} {
     }
 
     foreach output [lsort [dict keys [dict get $our_facts outputs]]] {
-        set our_output [dict get $our_facts outputs $output]
-        set kit_output [dict get $kit_facts outputs $output]
+        lappend lines {*}[notes $output [list $cell $our_facts $kit_cell $kit_facts]]
         lappend lines "" "| output $output | point | $cell | arc | $kit_cell | arc | ratio |" \
             "|---|---|---|---|---|---|---|"
-        lappend lines {*}[rows $ours $theirs $output [Select [dict get $our_output arcs] combinational] \
-            [Select [dict get $kit_output arcs] combinational] $delays $points]
-        lappend lines {*}[rows $ours $theirs $output [powers $our_output] [powers $kit_output] $energies $points]
+        lappend lines {*}[rows $ours $theirs $output $delays $points {kit::delay combinational}]
+        lappend lines {*}[rows $ours $theirs $output $energies $points kit::energy]
         lappend lines {*}[three_state $ours $theirs $cell $output $points]
     }
     return $lines
+}
+
+# Lines on an output's own capacitance and on inputs with energy of their own, from pairs of a
+# cell and its facts
+proc kit::notes {output cells} {
+    set loads {}
+    set owners {}
+    set count 0
+    foreach {cell facts} $cells {
+        set pin [dict get $facts outputs $output]
+        if {[dict exists $pin own]} {
+            lappend loads "[fF [dict get $pin own rise]] fF rising and [fF [dict get $pin own fall]] fF\
+                falling in $cell"
+        }
+        set pins [lmap input [related $pin [dict keys [dict get $facts inputs]] "$cell pin $output"] {
+            if {![llength [dict get $facts input_powers $input]]} continue
+            set input
+        }]
+        if {[llength $pins]} {
+            lappend owners "[Words $pins] in $cell"
+            incr count [llength $pins]
+        }
+    }
+    set lines {}
+    if {[llength $loads]} {
+        lappend lines "" "$output is a three-state output, so its tables are read at the external load plus\
+            its own capacitance, which is [Words $loads]."
+    }
+    if {[llength $owners]} {
+        lassign [expr {$count == 1 ? {has its} : {have their}}] verb own
+        lappend lines "" "Of the inputs with arcs into $output, only [Words $owners] $verb $own own\
+            internal_power, which the energies below include."
+    }
+    return $lines
+}
+
+proc kit::Words {list} {
+    if {[llength $list] < 2} {
+        return [join $list]
+    }
+    return "[join [lrange $list 0 end-1] {, }] and [lindex $list end]"
 }
 
 # Enable and disable delays, where both libraries have the arc
@@ -375,7 +596,7 @@ proc kit::three_state {ours theirs cell output points} {
         set our_has [llength $our_groups]
         set kit_has [llength $kit_groups]
         if {$our_has && $kit_has} {
-            lappend rows {*}[rows $ours $theirs $output $our_groups $kit_groups {cell_rise cell_fall} $points "$type "]
+            lappend rows {*}[rows $ours $theirs $output {cell_rise cell_fall} $points [list kit::delay $type] "$type "]
         } elseif {$our_has || $kit_has} {
             set has [expr {$our_has ? $cell : $kit_cell}]
             set lacks [expr {$our_has ? $kit_cell : $cell}]
@@ -463,21 +684,47 @@ proc kit::main {arguments} {
 
     lappend lines "" "## How figures are read" ""
     lappend lines "Delays (cell_rise, cell_fall), output slews (rise_transition, fall_transition) and\
-        switching energies (the internal_power tables rise_power and fall_power) are read at the points\
-        below. The kit's index grids differ from ours, and in the kit's ebufn even the rise and fall\
-        tables of one arc differ, so each value is interpolated bilinearly between the four entries\
-        around the point on its own table's index_1 (input slew) and index_2 (load). A point outside a\
-        table's index range stops the script rather than being extrapolated." ""
-    lappend lines "| input slew (ps) | load (fF) |" "|---|---|"
+        switching energies (rise_power, fall_power) are read at the points below, each an input slew and\
+        an external load on the output. The index grids differ between the two libraries and even between\
+        the rise and fall tables of one kit arc, so each value is interpolated bilinearly between the four\
+        entries around its point on its own table's index_1 (input slew) and index_2 (load). A point outside\
+        a table's index range stops the script rather than being extrapolated." ""
+    lappend lines "| input slew (ps) | external load (fF) |" "|---|---|"
     foreach {slew load} $points {
         lappend lines "| [format %g [expr {$slew * 1000}]] | [format %g [expr {$load * 1000}]] |"
     }
     lappend lines "" "Where several arcs lead into an output (one per related pin, or one per when condition),\
         each figure is taken from the slowest arc, the one with the largest value, and that arc is named\
-        beside it. Energies come from the output's internal_power groups of the same related pins, again\
-        the largest, in fJ per output transition. The enable pin's internal_power groups and the input\
-        pins' passive power are left out. Input capacitance is the pin's capacitance attribute, and ratios\
-        are ours over the kit's."
+        beside it. Input capacitance is the pin's capacitance attribute, and ratios are ours over the kit's."
+
+    lappend lines "" "### Load on a three-state output" ""
+    lappend lines "A plain output's tables are read at the external load. A three-state output's tables are\
+        indexed by the whole net load, the external load plus the output pin's own capacitance, which is\
+        also the load OpenSTA computes because it counts the driving pin. In the kit's sg13g2_ebufn_2,\
+        index_2 starts at 1 fF plus Z's rise_capacitance in the rise tables and at 1 fF plus its\
+        fall_capacitance in the fall tables. So every table of a three-state output, energies included,\
+        is read at the external load plus that library's own capacitance of the pin for the table's edge.\
+        That is rise_capacitance for cell_rise, rise_transition and rise_power, fall_capacitance for the\
+        fall tables, and capacitance where a library gives no value by edge. A three-state output without\
+        a capacitance stops the script. Our Liberty must index its three-state tables the same way, or our\
+        figures are read one pin capacitance too heavy."
+
+    lappend lines "" "### Energy of an edge" ""
+    lappend lines "Energies are in fJ per output transition. The energy of an output edge caused by an edge\
+        of the input P is the output's internal_power table related to P for the output's edge plus P's\
+        own internal_power table (an input pin's group, read at the input slew alone) for P's edge. Which\
+        edge of P goes with which output edge follows from the output's function in each state of the\
+        other inputs. Where the output follows P, an output rise comes from a rise of P, and where it\
+        follows !P, from a fall of P. In each state the group whose when holds is taken, on the output and\
+        on P alike, or the group without when where none holds. An input with no internal_power of its own\
+        adds nothing, and a state with no group on the output is left out. States in which P does not move\
+        the output, or in which a three-state output is disabled, are not compared, and neither are the\
+        enable pin's groups. Each figure is the largest over the related pins and states, named by its\
+        output group." ""
+    lappend lines "In the kit's sg13g2_mux2_1, for example, X rises on a fall of S when A0 is high and A1 is\
+        low. That energy is the rise_power of X's group `S when (A0 * !A1)` plus the fall_power of the group\
+        of S without when, since neither of the conditions of S's other groups, (A0 * A1) and\
+        (!A0 * !A1), holds."
 
     lappend lines "" "## Area" "" \
         "| cell | area (um2) | width (um) | kit cell | area (um2) | width (um) | ratio |" \

@@ -10,6 +10,7 @@ set cases [file join $here cases]
 set script [file join $root study kit_comparison.tcl]
 set ours [file join $cases kit_camux_tt.lib]
 set excerpt [file join $here fixtures kit_sg13g2_typ_excerpt.lib]
+set split [file join $cases kit_sg13g2_split.lib]
 set scratch [file join $root build tests kit_comparison]
 file delete -force $scratch
 file mkdir $scratch
@@ -47,17 +48,20 @@ proc failure {args} {
     return [lindex $lines 0]
 }
 
-# the case library with some text replaced
-proc variant {name replacements} {
+# the case library, or another, with some text replaced
+proc variant {name replacements {path ""}} {
     global ours scratch
-    set text [common::read_file $ours Liberty]
+    if {$path eq ""} {
+        set path $ours
+    }
+    set text [common::read_file $path Liberty]
     set changed [string map $replacements $text]
     if {$changed eq $text} {
         error "the variant $name changes nothing"
     }
-    set path [file join $scratch $name.lib]
-    common::write_file $path $changed
-    return $path
+    set out [file join $scratch $name.lib]
+    common::write_file $out $changed
+    return $out
 }
 
 # {ours arc kit arc} of a report row
@@ -260,6 +264,148 @@ test kit-delay-1.0 {a cell_fall in the report matches a reading of both Liberty 
         [expr {abs([dict get $found sg13g2_inv_1 rise] - [dict get $found sg13g2_inv_1 fall]) > 1}]
 } -result {1 1 1 1}
 
+# energy of an edge, from the made-up library whose S holds part of X's energy
+
+# X rises on S falling at A0&!A1 (5 + 3 fJ) and on S rising at !A0&A1 (4 + 2 fJ), and it falls on
+# S rising at A0&!A1 (7 + 2 fJ) and on S falling at !A0&A1 (4 + 3 fJ). X's groups alone give 5 and
+# 7 fJ, and the input edge taken the same as the output's gives 7 and 10 fJ.
+test kit-energy-1.0 {an energy holds the input pin's own internal_power for the edge that moves the output} -body {
+    set report [compare split_mux2 -cells camux_mux2_1 -kit $split]
+    lmap kind {{rise_power (fJ)} {fall_power (fJ)}} {
+        lrange [row $report camux_mux2_1 $kind "100 ps, 30 fF"] 2 3
+    }
+} -result {{8.00 {S when (A0 * !A1)}} {9.00 {S when (A0 * !A1)}}}
+
+# S's groups with a when hold only where X stays still, and A0's only where S is high.
+test kit-energy-1.1 {each state in which an input moves the output gives one energy, with no input group where none applies} -setup {
+    set library [char::liberty::library $split]
+    set side [list $library [kit::facts $library $split sg13g2_mux2_1] split]
+} -body {
+    lmap {label value} [kit::energies $side X rise_power 0.1 0.03] {list $label [format %.4f $value]}
+} -result {{A0 0.0010} {A0 0.0010} {A1 0.0010} {A1 0.0010} {{S when (!A0 * A1)} 0.0060} {{S when (A0 * !A1)} 0.0080}}
+
+test kit-energy-1.2 {an input group whose when holds where the input moves the output is taken} -setup {
+    set path [variant split_a0 {{when : "S";} {when : "!S";}} $split]
+    set library [char::liberty::library $path]
+    set side [list $library [kit::facts $library $path sg13g2_mux2_1] split]
+} -body {
+    lmap {label value} [lrange [kit::energies $side X fall_power 0.1 0.03] 0 7] {list $label [format %.4f $value]}
+} -result {{A0 0.0100} {A0 0.0100} {A1 0.0010} {A1 0.0010}}
+
+test kit-energy-1.3 {a plain output is read at the external load} -body {
+    set report [compare split_plain -cells camux_mux2_1 -kit $split]
+    lmap kind {{cell_rise (ps)} {fall_transition (ps)}} {
+        lindex [row $report camux_mux2_1 $kind "100 ps, 30 fF"] 2
+    }
+} -result {30.0 30.0}
+
+# load on a three-state output, from the made-up library whose Z tables give back their load
+
+# Ours is read on its first column at 10 fF, so a load without Z's own capacitance, or with the
+# other edge's, would fall outside its fall tables.
+test kit-load-1.0 {a three-state output is read at the external load plus its own capacitance by edge, rise above fall} -body {
+    set report [compare split_ebufn -cells camux_ebufn_2 -kit $split]
+    list [lmap kind {{cell_rise (ps)} {rise_transition (ps)} {cell_fall (ps)} {fall_transition (ps)}
+            {three_state_enable cell_rise (ps)} {three_state_enable cell_fall (ps)} {rise_power (fJ)}
+            {fall_power (fJ)}} {
+        lindex [row $report camux_ebufn_2 $kind "100 ps, 30 fF"] 2
+    }] [lmap kind {{cell_rise (ps)} {cell_fall (ps)}} {
+        lindex [row $report camux_ebufn_2 $kind "18.6 ps, 10 fF"] 0
+    }]
+} -result {{37.0 37.0 33.0 33.0 37.0 33.0 4.20 3.50} {111.0 211.0}}
+
+test kit-load-1.1 {a three-state output is read at the external load plus its own capacitance by edge, fall above rise} -body {
+    set kit [variant split_swapped {{rise_capacitance : 0.007;} {rise_capacitance : 0.003;}
+        {fall_capacitance : 0.003;} {fall_capacitance : 0.007;}} $split]
+    set report [compare split_swapped -cells camux_ebufn_2 -kit $kit]
+    lmap kind {{cell_rise (ps)} {rise_transition (ps)} {cell_fall (ps)} {fall_transition (ps)}
+            {three_state_enable cell_rise (ps)} {three_state_enable cell_fall (ps)} {rise_power (fJ)}
+            {fall_power (fJ)}} {
+        lindex [row $report camux_ebufn_2 $kind "100 ps, 30 fF"] 2
+    }
+} -result {33.0 33.0 37.0 37.0 33.0 37.0 3.80 3.90}
+
+test kit-load-1.2 {a three-state output with only a capacitance is read at that on both edges} -body {
+    set kit [variant split_one_capacitance [list "      rise_capacitance : 0.007;\n" "" \
+        "      fall_capacitance : 0.003;\n" ""] $split]
+    set report [compare split_one_capacitance -cells camux_ebufn_2 -kit $kit]
+    lmap kind {{cell_rise (ps)} {cell_fall (ps)} {rise_power (fJ)} {fall_power (fJ)}} {
+        lindex [row $report camux_ebufn_2 $kind "100 ps, 30 fF"] 2
+    }
+} -result {35.0 35.0 4.00 3.70}
+
+test kit-fail-6.0 {a three-state output with no capacitance fails} -body {
+    failure -cells camux_ebufn_2 -ours [variant no_capacitance [list \
+        "      capacitance : 0.005;\n      rise_capacitance : 0.004;\n      fall_capacitance : 0.006;\n" ""]]
+} -match glob -result {kit_comparison: *no_capacitance.lib: camux_ebufn_2 pin Z is a three-state output with no capacitance, and its tables are read at the external load plus that capacitance}
+
+test kit-fail-6.1 {a capacitance that is no number fails} -body {
+    failure -cells camux_ebufn_2 -ours [variant garbled_capacitance {{rise_capacitance : 0.004;} {rise_capacitance : 0.00x4;}}]
+} -match glob -result {kit_comparison: garbled Liberty: rise_capacitance of *garbled_capacitance.lib: camux_ebufn_2 pin Z is "0.00x4"}
+
+test kit-fail-6.2 {an input pin's table with an entry missing fails} -body {
+    failure -cells camux_mux2_1 -kit [variant short_input {{values ("0.003, 0.003, 0.003");} {values ("0.003, 0.003");}} $split]
+} -match glob -result {kit_comparison: garbled Liberty: *short_input.lib: sg13g2_mux2_1 pin S, fall_power has 2 values for 3 slews}
+
+test kit-fail-6.3 {a when that cannot be read fails} -body {
+    failure -cells camux_mux2_1 -kit [variant open_when {{when : "(A0 * A1)";} {when : "(A0 * A1";}} $split]
+} -match glob -result {kit_comparison: garbled Liberty: *open_when.lib: sg13g2_mux2_1 pin S, its internal_power, a when "(A0 * A1" cannot be read: unbalanced parentheses in a function}
+
+test kit-fail-6.4 {a when that reads a pin other than the other inputs fails} -body {
+    failure -cells camux_mux2_1 -kit [variant stray_when {{when : "S";} {when : "B";}} $split]
+} -match glob -result {kit_comparison: *stray_when.lib: sg13g2_mux2_1 pin A0, its internal_power, a when "B" reads B, which is not among A1, S}
+
+test kit-fail-6.5 {two input groups whose when holds in one state fail} -body {
+    failure -cells camux_mux2_1 -kit [variant overlapping_when {{when : "(A0 * A1)";} {when : "A0";}
+        {when : "(!A0 * !A1)";} {when : "!A1";}} $split]
+} -match glob -result {kit_comparison: *overlapping_when.lib: sg13g2_mux2_1 pin S, its internal_power has 2 groups whose when holds at A0&!A1}
+
+test kit-fail-6.6 {a missing library of ours fails} -body {
+    failure -ours [file join $scratch no_such_ours.lib]
+} -match glob -result {kit_comparison: *no_such_ours.lib cannot be read}
+
+# hand checks of the kit's figures, read from the excerpt's text in the test
+
+# S's group without when is the third internal_power group of the pin, and the first one that
+# opens on a table.
+test kit-hand-1.0 {the kit's energy of X rising is X's table for S when (A0 * !A1) plus the fall of S's group without when} -body {
+    set report [compare hand_mux2 -cells camux_mux2_1]
+    set text [common::read_file $excerpt Liberty]
+    set start [string first "cell (sg13g2_mux2_1)" $text]
+    regexp -indices -start $start {related_pin : "S";\s*when : "\(A0 \* !A1\)";\s*rise_power} $text group
+    set output [hand_interpolate [hand_table $text [lindex $group 0] rise_power] 0.0186 0.01]
+    regexp -indices -start [string first "pin (S)" $text $start] {internal_power \(\) \{\s*rise_power} $text group
+    set own {}
+    foreach kind {fall_power rise_power} {
+        set pattern [string map [list KIND $kind] {KIND \([^)]*\) \{\s*index_1 \("([^"]*)"\);\s*values \([\s\\]*"([^"]*)"}]
+        regexp -start [lindex $group 0] $pattern $text -> slews values
+        dict set own $kind [lindex [split $values ,] [lsearch -exact [split [string map {" " ""} $slews] ,] 0.0186]]
+    }
+    set hand [expr {1000 * ($output + [dict get $own fall_power])}]
+    set swapped [expr {1000 * ($output + [dict get $own rise_power])}]
+    lassign [row $report camux_mux2_1 "rise_power (fJ)" "18.6 ps, 10 fF"] - - stated label
+    list $label [format %.2f $hand] [expr {abs($stated - $hand) <= 0.0051}] [expr {abs($stated - $swapped) > 0.05}] \
+        [expr {abs($stated - 1000 * $output) > 4}]
+} -result {{S when (A0 * !A1)} 13.49 1 1 1}
+
+test kit-hand-1.1 {the kit's three-state delays at 18.6 ps and 10 fF are read at 10 fF plus Z's own capacitance for the edge} -body {
+    set report [compare hand_ebufn -cells camux_ebufn_2]
+    set text [common::read_file $excerpt Liberty]
+    set start [string first "cell (sg13g2_ebufn_2)" $text]
+    regexp -start $start {rise_capacitance : ([0-9.]+);} $text -> rise
+    regexp -start $start {fall_capacitance : ([0-9.]+);} $text -> fall
+    set found {}
+    foreach {type kind own other} [list combinational cell_rise $rise $fall three_state_enable cell_fall $fall $rise] {
+        set table [hand_table $text [string first "timing_type : $type;" $text $start] $kind]
+        set hand [expr {1000 * [hand_interpolate $table 0.0186 [expr {0.01 + $own}]]}]
+        set swapped [expr {1000 * [hand_interpolate $table 0.0186 [expr {0.01 + $other}]]}]
+        set label [expr {$type eq "combinational" ? "$kind (ps)" : "$type $kind (ps)"}]
+        set stated [lindex [row $report camux_ebufn_2 $label "18.6 ps, 10 fF"] 2]
+        lappend found [format %.1f $hand] [expr {abs($stated - $hand) <= 0.051}] [expr {abs($stated - $swapped) > 1}]
+    }
+    set found
+} -result {90.2 1 1 96.3 1 1}
+
 # the rest of the report
 test kit-report-1.0 {the first line says the report is generated, with its command and commit} -body {
     set line [lindex [split [compare first_line] \n] 0]
@@ -273,18 +419,20 @@ test kit-report-1.1 {a filler cell has an area row and no section} -body {
     list [lindex [regexp -inline {\| camux_fill_1 \|[^\n]*} $report] 0] [string first "### camux_fill_1" $report]
 } -result {{| camux_fill_1 | 1.61 | 0.48 | sg13g2_fill_1 | 1.81 | 0.48 | 0.89 |} -1}
 
+# Both sides are read at 10 fF plus Z's own fall_capacitance, ours on its first column.
 test kit-report-1.2 {enable delays are compared and an arc kind only the kit has is named} -body {
     set report [compare ebufn -cells camux_ebufn_2]
     list [row $report camux_ebufn_2 "three_state_enable cell_fall (ps)" "18.6 ps, 10 fF"] \
         [regexp -inline {[^\n]*three_state_disable[^\n]*} $report]
-} -result {{611.0 TE_B 69.7 TE_B} {{sg13g2_ebufn_2 has three_state_disable arcs into Z and camux_ebufn_2 has none, so they are not compared.}}}
+} -result {{611.0 TE_B 96.3 TE_B} {{sg13g2_ebufn_2 has three_state_disable arcs into Z and camux_ebufn_2 has none, so they are not compared.}}}
 
-# The case's TE_B energy tables are far above its A tables, so taking them would show here.
+# The TE_B energy tables of both sides are far above their A tables, so taking them would show
+# here. The kit's figures hold the own group of A.
 test kit-report-1.3 {energies leave out the enable pin's internal_power} -body {
     set report [compare ebufn_energy -cells camux_ebufn_2]
     list [row $report camux_ebufn_2 "rise_power (fJ)" "18.6 ps, 10 fF"] \
         [row $report camux_ebufn_2 "fall_power (fJ)" "1280 ps, 160 fF"]
-} -result {{1.11 A 9.38 A} {2.33 A 8.59 A}}
+} -result {{1.11 A 13.09 A} {2.33 A 14.92 A}}
 
 test kit-report-1.4 {the committed libraries and the kit's give a report for camux_inv_1} -body {
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]

@@ -1,4 +1,4 @@
-/* Test library for tests/kit_comparison.test. The header and camux_inv_1 are those of lib/camux_tt_1p20V_25C.lib at commit 2b0b94a, less the netlist comment. In the hand-made cells, entry (row r, column c) of a table with digit d is 0.drc ns (energies 0.0drc pJ). */
+/* Test library for tests/kit_comparison.test. The header and camux_inv_1 are those of lib/camux_tt_1p20V_25C.lib at commit 2b0b94a, less the netlist comment. In the hand-made cells, entry (row r, column c) of a table with digit d is 0.drc ns (energies 0.0drc pJ). The three-state Z of camux_ebufn_2 counts its own capacitance in index_2, as the kit does, so its rise tables start at 10 fF plus its 4 fF rise_capacitance and its fall tables at 10 fF plus its 6 fF fall_capacitance. */
 library (camux_tt_1p20V_25C) {
   comment : "camux, characterised with ngspice at process tt, 1.2 V, 25 C";
   delay_model : table_lookup;
@@ -399,12 +399,15 @@ library (camux_tt_1p20V_25C) {
       direction : output;
       function : "A";
       three_state : "TE_B";
+      capacitance : 0.005;
+      rise_capacitance : 0.004;
+      fall_capacitance : 0.006;
       timing () {
         related_pin : "A";
         timing_type : combinational;
         cell_rise (delay_template_3x3) {
           index_1 ("0.0186, 0.16, 1.28");
-          index_2 ("0.01, 0.04, 0.16");
+          index_2 ("0.014, 0.044, 0.164");
           values ( \
             "0.111, 0.112, 0.113", \
             "0.121, 0.122, 0.123", \
@@ -413,7 +416,7 @@ library (camux_tt_1p20V_25C) {
         }
         cell_fall (delay_template_3x3) {
           index_1 ("0.0186, 0.16, 1.28");
-          index_2 ("0.01, 0.04, 0.16");
+          index_2 ("0.016, 0.046, 0.166");
           values ( \
             "0.211, 0.212, 0.213", \
             "0.221, 0.222, 0.223", \
@@ -422,7 +425,7 @@ library (camux_tt_1p20V_25C) {
         }
         rise_transition (delay_template_3x3) {
           index_1 ("0.0186, 0.16, 1.28");
-          index_2 ("0.01, 0.04, 0.16");
+          index_2 ("0.014, 0.044, 0.164");
           values ( \
             "0.311, 0.312, 0.313", \
             "0.321, 0.322, 0.323", \
@@ -431,7 +434,7 @@ library (camux_tt_1p20V_25C) {
         }
         fall_transition (delay_template_3x3) {
           index_1 ("0.0186, 0.16, 1.28");
-          index_2 ("0.01, 0.04, 0.16");
+          index_2 ("0.016, 0.046, 0.166");
           values ( \
             "0.411, 0.412, 0.413", \
             "0.421, 0.422, 0.423", \
@@ -444,7 +447,7 @@ library (camux_tt_1p20V_25C) {
         timing_type : three_state_enable;
         cell_rise (delay_template_3x3) {
           index_1 ("0.0186, 0.16, 1.28");
-          index_2 ("0.01, 0.04, 0.16");
+          index_2 ("0.014, 0.044, 0.164");
           values ( \
             "0.511, 0.512, 0.513", \
             "0.521, 0.522, 0.523", \
@@ -453,7 +456,7 @@ library (camux_tt_1p20V_25C) {
         }
         cell_fall (delay_template_3x3) {
           index_1 ("0.0186, 0.16, 1.28");
-          index_2 ("0.01, 0.04, 0.16");
+          index_2 ("0.016, 0.046, 0.166");
           values ( \
             "0.611, 0.612, 0.613", \
             "0.621, 0.622, 0.623", \
@@ -465,7 +468,7 @@ library (camux_tt_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_template_3x3) {
           index_1 ("0.0186, 0.16, 1.28");
-          index_2 ("0.01, 0.04, 0.16");
+          index_2 ("0.014, 0.044, 0.164");
           values ( \
             "0.00111, 0.00112, 0.00113", \
             "0.00121, 0.00122, 0.00123", \
@@ -474,7 +477,7 @@ library (camux_tt_1p20V_25C) {
         }
         fall_power (energy_template_3x3) {
           index_1 ("0.0186, 0.16, 1.28");
-          index_2 ("0.01, 0.04, 0.16");
+          index_2 ("0.016, 0.046, 0.166");
           values ( \
             "0.00211, 0.00212, 0.00213", \
             "0.00221, 0.00222, 0.00223", \
@@ -486,7 +489,7 @@ library (camux_tt_1p20V_25C) {
         related_pin : "TE_B";
         rise_power (energy_template_3x3) {
           index_1 ("0.0186, 0.16, 1.28");
-          index_2 ("0.01, 0.04, 0.16");
+          index_2 ("0.014, 0.044, 0.164");
           values ( \
             "0.00911, 0.00912, 0.00913", \
             "0.00921, 0.00922, 0.00923", \
@@ -495,7 +498,7 @@ library (camux_tt_1p20V_25C) {
         }
         fall_power (energy_template_3x3) {
           index_1 ("0.0186, 0.16, 1.28");
-          index_2 ("0.01, 0.04, 0.16");
+          index_2 ("0.016, 0.046, 0.166");
           values ( \
             "0.00911, 0.00912, 0.00913", \
             "0.00921, 0.00922, 0.00923", \
