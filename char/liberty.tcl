@@ -37,7 +37,10 @@ proc char::liberty::write {path library} {
         to the energy that a cycle draws, less the load's C*V^2 and leakage. From the VDD current alone, the\
         whole C*V^2 would lie in the rise and some falls would come out slightly negative. A\
         three_state_disable delay runs from the enable pin's 50% until the current that the output drives\
-        into a hold at VDD/2 has fallen to [number [expr {100 * $released}]]% of its enabled value.\";"
+        into a hold at VDD/2 has fallen to [number [expr {100 * $released}]]% of its enabled value. The load\
+        index of a three-state output's rise tables is the load plus its rise_capacitance, and that of its\
+        fall tables the load plus its fall_capacitance, because OpenSTA adds that capacitance to the net\
+        and the simulated cell already holds it.\";"
     lappend lines "  delay_model : table_lookup;"
     lappend lines "  time_unit : \"1ns\";"
     lappend lines "  voltage_unit : \"1V\";"
@@ -102,22 +105,39 @@ proc char::liberty::Cell {cell data slews} {
     dict for {pin output} [dict get $data outputs] {
         lappend lines "    pin ($pin) \{" "      direction : output;" {*}[Related $data "      "]
         lappend lines "      function : \"[dict get $output function]\";"
+        set loads [dict get $output loads]
+        set edge_loads [dict create rise $loads fall $loads]
+        set largest [lindex $loads end]
         if {[dict exists $output three_state]} {
-            lassign [dict get $output capacitance] rise fall
+            set capacitance [expr {[dict exists $output capacitance] ? [dict get $output capacitance] : ""}]
+            if {[llength $capacitance] != 2 || ![string is double -strict [lindex $capacitance 0]]
+                    || ![string is double -strict [lindex $capacitance 1]]} {
+                error "$cell: the three-state output $pin has no rise and fall capacitance to add to its loads"
+            }
+            lassign $capacitance rise fall
             lappend lines "      three_state : \"[dict get $output three_state]\";"
             lappend lines "      capacitance : [number [expr {($rise + $fall) / 2.0}]];"
             lappend lines "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];"
+
+            # OpenSTA adds the output's own capacitance to the net it drives, and the simulated cell
+            # already holds it, so these tables are indexed by the load plus that capacitance.
+            dict set edge_loads rise [lmap load $loads {expr {$load + $rise}}]
+            dict set edge_loads fall [lmap load $loads {expr {$load + $fall}}]
+
+            # OpenSTA checks max_capacitance against the same sum, so the limit ends where the
+            # shorter of the rise and fall indices ends.
+            set largest [expr {$largest + min($rise, $fall)}]
         }
-        set loads [dict get $output loads]
         if {[dict get $output arcs] ne {}} {
-            lappend lines "      max_capacitance : [number [lindex $loads end]];"
+            lappend lines "      max_capacitance : [number $largest];"
         }
         foreach arc [dict get $output arcs] {
             lappend lines "      timing () \{" {*}[Condition $arc "        "]
             lappend lines "        timing_sense : [dict get $arc sense];" "        timing_type : [dict get $arc type];"
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
                 if {[dict exists $arc tables $kind]} {
-                    lappend lines {*}[table "        " $kind delay_template_7x7 $slews $loads [dict get $arc tables $kind]]
+                    lappend lines {*}[table "        " $kind delay_template_7x7 $slews \
+                        [dict get $edge_loads [Edge $kind]] [dict get $arc tables $kind]]
                 }
             }
             lappend lines "      \}"
@@ -126,7 +146,8 @@ proc char::liberty::Cell {cell data slews} {
             lappend lines "      internal_power () \{" {*}[Condition $power "        "]
             foreach kind {rise_power fall_power} {
                 if {[dict exists $power tables $kind]} {
-                    lappend lines {*}[table "        " $kind energy_template_7x7 $slews $loads [dict get $power tables $kind]]
+                    lappend lines {*}[table "        " $kind energy_template_7x7 $slews \
+                        [dict get $edge_loads [Edge $kind]] [dict get $power tables $kind]]
                 }
             }
             lappend lines "      \}"
@@ -135,6 +156,11 @@ proc char::liberty::Cell {cell data slews} {
     }
     lappend lines "  \}"
     return $lines
+}
+
+# edge of the output that a table describes
+proc char::liberty::Edge {kind} {
+    return [expr {[string match *rise* $kind] ? "rise" : "fall"}]
 }
 
 # related_pin, when and sdf_cond

@@ -63,6 +63,8 @@ proc char::verilog::module {cell library command} {
     }
     set paths {}
     set combinational 0
+    set point {}
+    set own_lines {}
     foreach pin $outputs {
         set output [lindex $pin 1]
         set function [char::logic::verilog [char::logic::parse [lindex [char::liberty::attribute $pin function] 0]]]
@@ -72,6 +74,24 @@ proc char::verilog::module {cell library command} {
         } else {
             set tree [char::logic::parse $enable]
             lappend lines "    assign $output = [char::logic::Operand $tree] ? 1'bz : $function;"
+        }
+
+        # A three-state output's index_2 holds its own capacitance, rise or fall by the table, which
+        # is taken off to give the load of the point.
+        set own {cell_rise 0 cell_fall 0}
+        if {$enable ne ""} {
+            foreach kind {cell_rise cell_fall} key {rise_capacitance fall_capacitance} {
+                set value [lindex [char::liberty::attribute $pin $key] 0]
+                if {$value eq ""} {
+                    set value [lindex [char::liberty::attribute $pin capacitance] 0]
+                }
+                if {![string is double -strict $value]} {
+                    error "$name: the three-state output $output has no $key"
+                }
+                dict set own $kind $value
+            }
+            lappend own_lines "    // $output's index_2 adds its own capacitance,\
+                [dict get $own cell_rise] pF in rise and [dict get $own cell_fall] pF in fall"
         }
 
         # slowest arc of each kind from each pin
@@ -93,11 +113,18 @@ proc char::verilog::module {cell library command} {
                 set table [lindex [char::liberty::children $timing $kind] 0]
                 if {$table eq ""} continue
                 lassign [entry $table] delay slew load
+                set load [expr {$load - [dict get $own $kind]}]
                 set key [list $from $type $kind]
                 if {![dict exists $worst $key] || $delay > [dict get $worst $key]} {
                     dict set worst $key $delay
                 }
-                set point "input slew $slew ns (index_1 entry [expr {$row + 1}]), load $load pF (index_2 entry [expr {$column + 1}])"
+                if {![llength $point]} {
+                    set point [list $slew $load]
+                } elseif {$slew != [lindex $point 0] || abs($load - [lindex $point 1]) > 1e-5 * [lindex $point 1]} {
+                    error "$name: the $kind table from $from to $output is at input slew $slew ns and load\
+                        [char::liberty::number $load] pF, where other tables are at [lindex $point 0] ns and\
+                        [char::liberty::number [lindex $point 1]] pF"
+                }
             }
         }
         foreach from $related {
@@ -136,7 +163,10 @@ proc char::verilog::module {cell library command} {
         }
     }
     if {[llength $paths]} {
-        lappend lines "" "    // the slowest cell_rise and cell_fall of each pin's arcs in $library at $point"
+        lassign $point slew load
+        lappend lines "" "    // the slowest cell_rise and cell_fall of each pin's arcs in $library at input slew $slew ns\
+            (index_1 entry [expr {$row + 1}]), load [char::liberty::number $load] pF (index_2 entry [expr {$column + 1}])"
+        lappend lines {*}$own_lines
         if {[llength $paths] > $combinational} {
             lappend lines "    // three-state paths list 01, 10, 0z, z1, 1z and z0"
         }

@@ -79,13 +79,13 @@ on energy.
 
 The converged run uses ``reltol=1e-5`` and a step of a five-hundredth of
 the ramp. ``tclsh study/convergence.tcl run`` characterises both corners at
-both settings and fails if any table value, capacitance or leakage moves by
-more than 0.2%, taken against the larger value and never against less than
-0.001 in the library's units. On the code of commit a9d9e3b it passed, with
-the largest moves in the switching energy of ``camux_inv_1`` at heavy loads
-(0.17% at tt and 0.13% at ss). Delays and transitions moved by less than
-0.03%. The run takes about 75 minutes on two workers, so CI does not run
-it.
+both settings and fails if any table value or index, capacitance or leakage
+moves by more than 0.2%, taken against the larger value and never against
+less than 0.001 in the library's units. On the code of commit a9d9e3b it
+passed, with the largest moves in the switching energy of ``camux_inv_1``
+at heavy loads (0.17% at tt and 0.13% at ss). Delays and transitions moved
+by less than 0.03%. The run takes about 75 minutes on two workers, so CI
+does not run it.
 
 Delay and transition
 --------------------
@@ -186,6 +186,32 @@ evenly), a source drives it from 0 to VDD and back with 50 ps edges (20% to
 80%). The charge of each edge, less the standing current, is divided by
 VDD and averaged over the states to give the rise and fall capacitance,
 and Liberty's ``capacitance`` is the mean of the two.
+
+Load of a three-state output
+----------------------------
+
+OpenSTA adds the capacitance of every pin on a net to its load, the
+driver's own included. A three-state output has its off capacitance in
+Liberty, since the other drivers of its net see it, yet the extracted cell
+that we simulate already holds it. The tables of a three-state output are
+therefore indexed by the run's load plus the output's own capacitance, as
+the kit does for its three-state cells. Rise tables (``cell_rise``,
+``rise_transition`` and ``rise_power``, of every arc) add the rise
+capacitance, and fall tables the fall capacitance. The runs themselves are
+the same as for any other output.
+
+For example, ``camux_ebufn_2`` driving 10 fF is looked up at 15.0 fF in
+rise and 14.7 fF in fall, which is where its run at 10 fF lies. Indexed by
+the run's load alone, its tables gave OpenSTA rise and fall delays about
+16% and 11% above ngspice at a 40 ps input transition. ``tests/sta.test``
+checks that OpenSTA and a plain ngspice run of the extracted cell now agree
+within 2% at that point.
+
+``max_capacitance`` of a three-state output is its last load plus the
+smaller of its rise and fall capacitance. OpenSTA checks it against the
+same sum, so a net within the limit never lies past the end of either
+index. Outputs that are not three-state carry no capacitance in Liberty,
+and their tables keep the grid.
 
 Leakage
 -------

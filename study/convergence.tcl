@@ -102,7 +102,9 @@ proc conv::Add {found_name path key kind text {place ""}} {
     dict set found $key [list $kind [Number $text "$where in $path"] $place]
 }
 
-# The entries of one table, each placed by its index_1 and index_2 values
+# The entries of one table, each keyed by its row and column and placed by its index values. The
+# index values are compared too, because the load index of a three-state output holds the output's
+# own capacitance, which moves a little with the settings like any other value.
 proc conv::Table {found_name path key table} {
     upvar 1 $found_name found
     set kind [lindex $table 0]
@@ -115,11 +117,17 @@ proc conv::Table {found_name path key table} {
             [llength $first] by [llength $second] index"
     }
     set at 0
-    foreach row $first {
-        foreach column $second {
+    for {set row 0} {$row < [llength $first]} {incr row} {
+        for {set column 0} {$column < [llength $second]} {incr column} {
             Add found $path [concat $key $kind [list $row $column]] $kind [lindex $entries $at] \
-                "at [char::liberty::number $row], [char::liberty::number $column]"
+                "at [char::liberty::number [lindex $first $row]], [char::liberty::number [lindex $second $column]]"
             incr at
+        }
+    }
+    foreach index {index_1 index_2} values [list $first $second] {
+        for {set at 0} {$at < [llength $values]} {incr at} {
+            Add found $path [concat $key $kind [list $index $at]] $index [lindex $values $at] \
+                "$index entry [expr {$at + 1}]"
         }
     }
 }

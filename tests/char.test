@@ -451,6 +451,59 @@ test char-fail-7.4 {an output that drives no more than 1 uA into its hold while 
     characterise weak char_weak_1 -slews 0.05 -loads 0.001
 } -returnCodes error -match glob -result {*char_weak_1*ngspice.log: Error: z drives 9.7* A into its hold at 0.6 V while enabled, no more than the 1e-6 A of a floating output (slew 5E-11 s, load 1E-15 F)*}
 
+# load index of three-state outputs, on a cell with a plain output Y and a three-state output Z
+proc written {name capacitance} {
+    global scratch
+    set tables {cell_rise {{0.1 0.2}} rise_transition {{0.1 0.2}} cell_fall {{0.3 0.4}} fall_transition {{0.3 0.4}}}
+    set arc [dict create related A type combinational sense positive_unate tables $tables]
+    set power [dict create related A tables {rise_power {{1.0 2.0}} fall_power {{3.0 4.0}}}]
+    set plain [dict create function A loads {0.001 0.01} arcs [list $arc] powers [list $power]]
+    set three_state [dict merge $plain [dict create three_state EN]]
+    if {$capacitance ne ""} {
+        dict set three_state capacitance $capacitance
+    }
+    set cell [dict create kind logic area 1 leakage {} leakage_mean 0 supplies {VDD power VSS ground} \
+        inputs {A {0.001 0.001} EN {0.001 0.001}} outputs [dict create Y $plain Z $three_state]]
+    set path [file join $scratch written $name.lib]
+    char::liberty::write $path [dict create name $name command test corner {process tt vdd 1.2 temp 25} \
+        slews {0.04 0.08} loads {0.001 0.01} released 0.1 cells [dict create char_written_1 $cell]]
+    return $path
+}
+
+# index_2 of each table of a pin by kind, and its max_capacitance
+proc written_loads {path pin} {
+    set library [char::liberty::read $path]
+    set group [char::liberty::child [char::liberty::child $library cell char_written_1] pin $pin]
+    set found {}
+    foreach child [concat [char::liberty::children $group timing] [char::liberty::children $group internal_power]] {
+        foreach table [lindex $child 3] {
+            dict set found [lindex $table 0] [char::liberty::numbers $table index_2]
+        }
+    }
+    dict set found max_capacitance [lindex [char::liberty::attribute $group max_capacitance] 0]
+    return $found
+}
+
+test char-index-1.0 {a three-state output's rise tables add its rise capacitance and its fall tables its fall capacitance} -body {
+    written_loads [written rise_larger {0.005 0.003}] Z
+} -result {cell_rise {0.006 0.015} rise_transition {0.006 0.015} cell_fall {0.004 0.013} fall_transition {0.004 0.013} rise_power {0.006 0.015} fall_power {0.004 0.013} max_capacitance 0.013}
+
+test char-index-1.1 {the same with the fall capacitance the larger} -body {
+    written_loads [written fall_larger {0.003 0.005}] Z
+} -result {cell_rise {0.004 0.013} rise_transition {0.004 0.013} cell_fall {0.006 0.015} fall_transition {0.006 0.015} rise_power {0.004 0.013} fall_power {0.006 0.015} max_capacitance 0.013}
+
+test char-index-1.2 {an output that is not three-state keeps the grid} -body {
+    list [written_loads [written rise_larger {0.005 0.003}] Y] [written_loads [written fall_larger {0.003 0.005}] Y]
+} -result {{cell_rise {0.001 0.01} rise_transition {0.001 0.01} cell_fall {0.001 0.01} fall_transition {0.001 0.01} rise_power {0.001 0.01} fall_power {0.001 0.01} max_capacitance 0.01} {cell_rise {0.001 0.01} rise_transition {0.001 0.01} cell_fall {0.001 0.01} fall_transition {0.001 0.01} rise_power {0.001 0.01} fall_power {0.001 0.01} max_capacitance 0.01}}
+
+test char-index-1.3 {a three-state output without its capacitance fails} -body {
+    written missing {}
+} -returnCodes error -result {char_written_1: the three-state output Z has no rise and fall capacitance to add to its loads}
+
+test char-index-1.4 {a three-state output with one capacitance fails} -body {
+    written single 0.004
+} -returnCodes error -result {char_written_1: the three-state output Z has no rise and fall capacitance to add to its loads}
+
 # Verilog of three-state and conditional arcs
 set tristate_lib [file join $cases char_tristate.lib]
 set tristate_folder [file join $scratch verilog_tristate]
@@ -501,6 +554,20 @@ test char-verilog-2.4 {three-state arcs with no disable arc fail} -body {
     exec [info nameofexecutable] [file join $root char verilog.tcl] -lib $tristate_lib \
         -out [file join $scratch verilog_half] -cells char_half_1 2>@1
 } -returnCodes error -match glob -result {*char_half_1: the three-state arcs from EN to Z give no 0z delay*}
+
+test char-verilog-2.5 {the point of a three-state model is its load without the output's own capacitance} -body {
+    set text [common::read_file [file join $tristate_folder char_tbuf_1.v] "Verilog model"]
+    regexp -all -inline -line {^\s*// .*pF.*$} $text
+} -match glob -result {{*char_tristate at input slew 0.05 ns (index_1 entry 2), load 0.008 pF (index_2 entry 3)} {    // Z's index_2 adds its own capacitance, 0.003 pF in rise and 0.002 pF in fall}}
+
+test char-verilog-2.6 {tables that leave different loads once the own capacitance is taken off fail} -setup {
+    set text [common::read_file $tristate_lib Liberty]
+    set shifted [file join $scratch char_tristate_shifted.lib]
+    common::write_file $shifted [string map {"fall_capacitance : 0.002;" "fall_capacitance : 0.001;"} $text]
+} -body {
+    exec [info nameofexecutable] [file join $root char verilog.tcl] -lib $shifted \
+        -out [file join $scratch verilog_shifted] -cells char_tbuf_1 2>@1
+} -returnCodes error -match glob -result {*char_tbuf_1: the cell_fall table from A to Z is at input slew 0.05 ns and load 0.009 pF, where other tables are at 0.05 ns and 0.008 pF*}
 
 # the entry of one timing group's table, chosen by related pin, timing_type and when
 proc arc_entry {lib cell related type kind row column {when ""}} {
@@ -597,7 +664,11 @@ test char-disable-1.2 {an output that drives just over 1 uA into its hold while 
 
 test char-disable-1.3 {the library comment states how a disable delay is measured} -body {
     lindex [char::liberty::attribute [char::liberty::read $einv_lib] comment] 0
-} -match glob -result {*A three_state_disable delay runs from the enable pin's 50% until the current that the output drives into a hold at VDD/2 has fallen to 10% of its enabled value.}
+} -match glob -result {*A three_state_disable delay runs from the enable pin's 50% until the current that the output drives into a hold at VDD/2 has fallen to 10% of its enabled value.*}
+
+test char-disable-1.4 {the library comment states that a three-state output's loads hold its own capacitance} -body {
+    lindex [char::liberty::attribute [char::liberty::read $einv_lib] comment] 0
+} -match glob -result {*The load index of a three-state output's rise tables is the load plus its rise_capacitance, and that of its fall tables the load plus its fall_capacitance, because OpenSTA adds that capacitance to the net and the simulated cell already holds it.}
 
 # With the driver off, the small-signal capacitance of Z at 1 GHz, averaged over 0 to 1.2 V, is its
 # charge over the swing. The same deck holds Z at each rail with A and EN low.

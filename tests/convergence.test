@@ -104,6 +104,24 @@ test conv-fail-3.0 {a limit that is no number fails} -body {
     compare conv_base.lib conv_base.lib -limit 0.2%
 } -result {1 {convergence: -limit takes a number of at least zero, not "0.2%"}}
 
+# The load index of a three-state output holds its own capacitance, which moves with the settings.
+proc shifted {name from to} {
+    global cases scratch
+    set path [file join $scratch $name.lib]
+    common::write_file $path [string map [list $from $to] [common::read_file [file join $cases conv_base.lib] Liberty]]
+    return $path
+}
+
+test conv-index-1.0 {a load index moved by a hair is compared entry by entry} -body {
+    lassign [compare conv_base.lib [shifted hair {"0.001, 0.16"} {"0.0010001, 0.16001"}]] status output
+    list $status [line $output index_2] [line $output cell_rise]
+} -result {0 {index_2                0.0100%  conv_inv_1 Y from A combinational cell_rise index_2 entry 1} {cell_rise              0.0000%  conv_inv_1 Y from A combinational cell_rise at 0.02, 0.001}}
+
+test conv-index-1.1 {a load index moved past the limit fails} -body {
+    lassign [compare conv_base.lib [shifted far {"0.001, 0.16"} {"0.001, 0.2"}]] status output
+    list $status [line $output index_2] [lindex [split $output \n] end]
+} -result {1 {index_2               20.0000%  conv_inv_1 Y from A combinational cell_rise index_2 entry 2} {convergence: 6 values moved by more than 0.2%}}
+
 # settings
 test conv-settings-1.0 {the reference settings reach the table, three-state, leakage and capacitance decks} -body {
     set work [characterise reference char_einv_1 -reltol 1e-5 -trtol 0.15 -ramp_steps 500 -longest_step 20e-12]

@@ -1,4 +1,5 @@
-/* Three-state and conditional arcs for tests/char.test. Entry (row r, column c) of table t is 0.trc ns. */
+/* Three-state and conditional arcs for tests/char.test. Entry (row r, column c) of table t is 0.trc ns.
+   The tables of char_tbuf_1 are indexed by the load plus the capacitance of Z, as in our Liberty. */
 library (char_tristate) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -23,14 +24,16 @@ library (char_tristate) {
       direction : output;
       function : "!A";
       three_state : "!EN";
-      capacitance : 0.003;
+      capacitance : 0.0025;
+      rise_capacitance : 0.003;
+      fall_capacitance : 0.002;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_3x4) {
           index_1 ("0.02, 0.05, 0.2");
-          index_2 ("0.001, 0.003, 0.008, 0.02");
+          index_2 ("0.004, 0.006, 0.011, 0.023");
           values ( \
             "0.100, 0.101, 0.102, 0.103", \
             "0.110, 0.111, 0.112, 0.113", \
@@ -39,7 +42,7 @@ library (char_tristate) {
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.05, 0.2");
-          index_2 ("0.001, 0.003, 0.008, 0.02");
+          index_2 ("0.003, 0.005, 0.01, 0.022");
           values ( \
             "0.200, 0.201, 0.202, 0.203", \
             "0.210, 0.211, 0.212, 0.213", \
@@ -53,7 +56,7 @@ library (char_tristate) {
         timing_type : three_state_enable;
         cell_rise (delay_3x4) {
           index_1 ("0.02, 0.05, 0.2");
-          index_2 ("0.001, 0.003, 0.008, 0.02");
+          index_2 ("0.004, 0.006, 0.011, 0.023");
           values ( \
             "0.300, 0.301, 0.302, 0.303", \
             "0.310, 0.311, 0.312, 0.313", \
@@ -62,7 +65,7 @@ library (char_tristate) {
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.05, 0.2");
-          index_2 ("0.001, 0.003, 0.008, 0.02");
+          index_2 ("0.003, 0.005, 0.01, 0.022");
           values ( \
             "0.400, 0.401, 0.402, 0.403", \
             "0.410, 0.411, 0.412, 0.413", \
@@ -76,7 +79,7 @@ library (char_tristate) {
         timing_type : three_state_disable;
         cell_rise (delay_3x4) {
           index_1 ("0.02, 0.05, 0.2");
-          index_2 ("0.001, 0.003, 0.008, 0.02");
+          index_2 ("0.004, 0.006, 0.011, 0.023");
           values ( \
             "0.500, 0.501, 0.502, 0.503", \
             "0.510, 0.511, 0.512, 0.513", \
@@ -85,7 +88,7 @@ library (char_tristate) {
         }
         cell_fall (delay_3x4) {
           index_1 ("0.02, 0.05, 0.2");
-          index_2 ("0.001, 0.003, 0.008, 0.02");
+          index_2 ("0.003, 0.005, 0.01, 0.022");
           values ( \
             "0.600, 0.601, 0.602, 0.603", \
             "0.610, 0.611, 0.612, 0.613", \
