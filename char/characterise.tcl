@@ -394,9 +394,10 @@ proc char::check_floating {cell state output volts amperes folder} {
 # Liberty data of one cell from its runs
 proc char::collect {cell entry plan corner area} {
     set vdd [dict get $corner vdd]
-    lassign [table_results $cell $plan $vdd] charges states
+    set own [off_capacitances $plan $vdd]
+    lassign [table_results $cell $plan $vdd $own] charges states
     set outputs [output_arcs $entry $plan $states]
-    dict for {output capacitance} [off_capacitances $plan $vdd] {
+    dict for {output capacitance} $own {
         dict set outputs $output three_state [dict get $entry three_state $output]
         dict set outputs $output capacitance $capacitance
     }
@@ -407,8 +408,9 @@ proc char::collect {cell entry plan corner area} {
         leakage $listed leakage_mean $mean]
 }
 
-# input capacitances and output states of every table run
-proc char::table_results {cell plan vdd} {
+# Input capacitances and output states of every table run. own holds the off capacitance
+# {rise fall} of each three-state output.
+proc char::table_results {cell plan vdd own} {
     set slews [dict get $plan slews]
     set loads [dict get $plan loads]
     set charges {}
@@ -419,7 +421,9 @@ proc char::table_results {cell plan vdd} {
         set points [table_points $cell $job $slews $loads]
         dict lappend charges $pin [input_capacitance $table $points $slews $vdd]
         dict for {output levels} [dict get $table outputs] {
-            dict lappend states "$output $pin" [output_state $table $output $levels $points $slews $loads $vdd]
+            set capacitance [expr {[dict exists $own $output] ? [dict get $own $output] : {0 0}}]
+            dict lappend states "$output $pin" \
+                [output_state $table $output $levels $points $slews $loads $vdd $capacitance]
         }
     }
     return [list $charges $states]
@@ -460,11 +464,17 @@ proc char::input_capacitance {table points slews vdd} {
     return [lmap edge $edges {expr {[dict get $values $edge] / $vdd * 1e12}}]
 }
 
-# tables of one output in one table run
-proc char::output_state {table output levels points slews loads vdd} {
+# Tables of one output in one table run. OpenSTA's switching power counts a three-state output's
+# own capacitance {rise fall} (pF) as part of the net, so its energy is taken out of the internal
+# energy along with the load's.
+proc char::output_state {table output levels points slews loads vdd {own {0 0}}} {
     set rows [llength $slews]
     set columns [llength $loads]
     set count [dict size [dict get $table outputs]]
+    set net {}
+    foreach edge {rise fall} capacitance $own {
+        dict set net $edge [lmap load $loads {expr {$load + $capacitance}}]
+    }
     if {[dict get $table kind] eq "logic"} {
         lassign $levels after_rise after_fall
         set state [dict create kind logic sense [expr {$after_rise ? "positive" : "negative"}]]
@@ -472,12 +482,13 @@ proc char::output_state {table output levels points slews loads vdd} {
             set from [expr {($after_rise == ($edge eq "rise")) ? "rise_in" : "fall_in"}]
             dict set state cell_$edge [Grid $points $rows $columns delay_${from}($output)]
             dict set state ${edge}_transition [Grid $points $rows $columns slew_${from}($output)]
-            dict set state ${edge}_power [Energy $points $rows $columns $loads $vdd $from $count 1]
+            dict set state ${edge}_power [Energy $points $rows $columns [dict get $net $edge] $vdd $from $count 1]
         }
         return $state
     }
     set enable [dict get $table enable]
-    set energy [lmap on [Energy $points $rows $columns $loads $vdd enable $count 1] \
+    set driven [dict get $net [expr {$levels ? "rise" : "fall"}]]
+    set energy [lmap on [Energy $points $rows $columns $driven $vdd enable $count 1] \
         off [Energy $points $rows $columns $loads $vdd disable $count 0] {
         lmap first $on second $off {expr {$first + $second}}
     }]

@@ -40,7 +40,7 @@ proc char::liberty::write {path library} {
         into a hold at VDD/2 has fallen to [number [expr {100 * $released}]]% of its enabled value. The load\
         index of a three-state output's rise tables is the load plus its rise_capacitance, and that of its\
         fall tables the load plus its fall_capacitance, because OpenSTA adds that capacitance to the net\
-        and the simulated cell already holds it.\";"
+        and the simulated cell already holds it. The C*V^2 taken out of its energy is that of the index.\";"
     lappend lines "  delay_model : table_lookup;"
     lappend lines "  time_unit : \"1ns\";"
     lappend lines "  voltage_unit : \"1V\";"

@@ -207,6 +207,11 @@ the run's load alone, its tables gave OpenSTA rise and fall delays about
 checks that OpenSTA and a plain ngspice run of the extracted cell now agree
 within 2% at that point.
 
+OpenSTA's switching power counts the same sum, so the internal energy of a
+three-state output is taken less half the C*V² of the index, not of the
+run's load. Left in, the output's own capacitance would be charged twice,
+about 3.6 fJ a rise and 3.4 fJ a fall for ``camux_ebufn_2`` at tt.
+
 ``max_capacitance`` of a three-state output is its last load plus the
 smaller of its rise and fall capacitance. OpenSTA checks it against the
 same sum, so a net within the limit never lies past the end of either

@@ -394,6 +394,45 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The hints are set again just before each GDS is written.
      - ``psd-built`` after ``make``, which read a band ending at 2.35 um on
        both sides of the tap before the fix.
+   * - W7
+     - OpenSTA adds Z's own capacitance (5.0 fF rise, 4.7 fF fall) to the net
+       load, so ``camux_ebufn_2`` driving a 10 fF port was looked up at 15.0
+       and 14.7 fF in tables simulated with 15 fF outside Z. At a 40 ps input
+       edge it gave 111.7 and 104.9 ps, where ngspice on the extracted cell at
+       10 fF gives 96.5 and 94.4 ps.
+     - medium
+     - The tables of a three-state output are indexed by the run's load plus
+       Z's rise or fall capacitance, as the kit's are, and the runs are
+       unchanged. OpenSTA now gives 96.4 and 94.2 ps. signoff ``arcs``
+       simulates the index as an external load and disagrees by about Z's
+       capacitance; its items stay open under 'tool:' rows.
+     - ``sta-ebufn-1.0``, OpenSTA against ngspice within 2%, which fails on
+       the Liberty of 0281dd8.
+   * - P3
+     - OpenSTA's switching power also counts Z's own capacitance, which the
+       internal energy of a three-state output already held. One cycle of
+       ``camux_ebufn_2`` into 10 fF added up to 39.4 fJ from Liberty and
+       OpenSTA against 32.4 fJ drawn in ngspice.
+     - medium
+     - The internal energy of a three-state output is taken less half the
+       C*V² of the index, not of the run's load.
+     - ``sta-ebufn-2.0`` within 5% (32.3 fJ against 32.4 fJ), and
+       ``char-energy-2.0`` to ``2.2``.
+   * - W8
+     - The kit comparison left out input pins' own internal power (the kit
+       books about 4.1 fJ of every S edge of its mux2_1 on pin S) and read the
+       kit's three-state tables at the external load, though their index
+       holds Z's capacitance. It showed mux2_1 at 1.34 to 1.43 times the kit's
+       energy and ebufn_2 14% to 22% slower.
+     - low
+     - Each edge's energy adds the related input's own group for the input
+       edge that causes it, three-state tables are read at the external load
+       plus each library's own capacitance of the pin by edge, and the report
+       states both conventions. The kit's three-state energy is taken as its
+       Liberty gives it, so our ebufn_2 energy, which leaves out Z's own
+       capacitance (P3), is not compared like for like.
+     - ``kit-energy-1.0`` to ``1.3``, ``kit-load-1.0`` to ``1.2``, and the
+       hand checks ``kit-hand-1.0`` and ``1.1`` against the kit's Liberty.
 
 For R4, the rail reasoning in the Template section of the camuxgen
 architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader

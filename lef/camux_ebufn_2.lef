@@ -69,10 +69,10 @@ MACRO camux_ebufn_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.755 2.805 1.015 3.020 ;
-        RECT 3.275 2.805 3.535 3.020 ;
-        RECT 0.805 3.020 0.965 3.230 ;
-        RECT 3.325 3.020 3.485 3.230 ;
+        RECT 0.755 2.805 1.015 2.990 ;
+        RECT 3.275 2.805 3.535 2.990 ;
+        RECT 0.805 2.990 0.965 3.230 ;
+        RECT 3.325 2.990 3.485 3.230 ;
         RECT 0.000 3.230 4.800 3.490 ;
     END
   END VDD
@@ -102,9 +102,9 @@ MACRO camux_ebufn_2
       RECT 0.160 1.600 2.260 1.760 ;
       RECT 0.160 1.760 0.320 2.385 ;
       RECT 4.345 2.020 4.640 2.180 ;
-      RECT 4.345 2.180 4.505 2.460 ;
+      RECT 4.345 2.180 4.505 2.430 ;
       RECT 0.160 2.385 0.505 2.600 ;
-      RECT 4.295 2.460 4.555 2.655 ;
+      RECT 4.295 2.430 4.555 2.655 ;
       RECT 0.245 2.600 0.505 2.655 ;
     LAYER Via1 ;
       RECT 0.620 0.740 0.820 0.940 ;

@@ -41,8 +41,8 @@ MACRO camux_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 2.805 0.595 3.020 ;
-        RECT 0.385 3.020 0.545 3.230 ;
+        RECT 0.335 2.805 0.595 2.990 ;
+        RECT 0.385 2.990 0.545 3.230 ;
         RECT 0.000 3.230 1.440 3.490 ;
     END
   END VDD

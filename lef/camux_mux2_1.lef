@@ -64,10 +64,10 @@ MACRO camux_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.770 2.805 1.030 3.020 ;
-        RECT 3.290 2.805 3.550 3.020 ;
-        RECT 0.820 3.020 0.980 3.230 ;
-        RECT 3.340 3.020 3.500 3.230 ;
+        RECT 0.770 2.805 1.030 2.990 ;
+        RECT 3.290 2.805 3.550 2.990 ;
+        RECT 0.820 2.990 0.980 3.230 ;
+        RECT 3.340 2.990 3.500 3.230 ;
         RECT 0.000 3.230 4.320 3.490 ;
     END
   END VDD
@@ -99,11 +99,11 @@ MACRO camux_mux2_1
       RECT 2.495 1.575 2.785 1.600 ;
       RECT 0.310 1.600 1.825 1.760 ;
       RECT 2.495 1.600 3.295 1.760 ;
-      RECT 0.310 1.760 0.470 2.400 ;
+      RECT 0.310 1.760 0.470 2.385 ;
       RECT 1.535 1.760 1.825 1.785 ;
       RECT 2.495 1.760 2.785 1.785 ;
+      RECT 0.260 2.385 0.520 2.655 ;
       RECT 1.790 2.385 2.050 2.415 ;
-      RECT 0.260 2.400 0.520 2.655 ;
       RECT 1.790 2.415 2.305 2.625 ;
       RECT 1.790 2.625 2.050 2.655 ;
       RECT 1.535 2.835 1.825 2.860 ;

@@ -16,7 +16,7 @@ MACRO camux_tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.240 2.840 0.720 3.230 ;
+        RECT 0.330 2.400 0.630 3.230 ;
         RECT 0.000 3.230 0.960 3.490 ;
     END
   END VDD

@@ -707,7 +707,10 @@ proc kit::main {arguments} {
         That is rise_capacitance for cell_rise, rise_transition and rise_power, fall_capacitance for the\
         fall tables, and capacitance where a library gives no value by edge. A three-state output without\
         a capacitance stops the script. Our Liberty must index its three-state tables the same way, or our\
-        figures are read one pin capacitance too heavy."
+        figures are read one pin capacitance too heavy. Our internal energy of a three-state output leaves\
+        out half the C*V^2 of the pin's own capacitance, because OpenSTA's switching power counts it with\
+        the net. The kit's Liberty does not say whether its energy holds it, so the energies of three-state\
+        cells below are not compared like for like."
 
     lappend lines "" "### Energy of an edge" ""
     lappend lines "Energies are in fJ per output transition. The energy of an output edge caused by an edge\

@@ -504,6 +504,46 @@ test char-index-1.4 {a three-state output with one capacitance fails} -body {
     written single 0.004
 } -returnCodes error -result {char_written_1: the three-state output Z has no rise and fall capacitance to add to its loads}
 
+# Energies of one table run at two loads, 20 fJ from each supply on both edges at 1.2 V
+proc run_energies {kind own} {
+    set values {}
+    foreach name {energy_rise_in ground_rise_in energy_fall_in ground_fall_in energy_enable ground_enable
+            energy_disable ground_disable} {
+        dict set values $name 20e-15
+    }
+    foreach name {delay_rise_in(Z) slew_rise_in(Z) delay_fall_in(Z) slew_fall_in(Z) enable_delay(Z)
+            enable_slew(Z) disable_delay(Z)} {
+        dict set values $name 1e-10
+    }
+    set points [dict create "0 0" $values "0 1" $values]
+    if {$kind eq "logic"} {
+        set table [dict create kind logic outputs {Z {1 0}}]
+        set levels {1 0}
+    } else {
+        set table [dict create kind three_state enable 0 outputs {Z 1}]
+        set levels 1
+    }
+    set state [char::output_state $table Z $levels $points {0.04} {0.001 0.01} 1.2 $own]
+    return [lmap key {rise_power fall_power energy} {
+        if {![dict exists $state $key]} continue
+        lmap value [lindex [dict get $state $key] 0] {format %.5f $value}
+    }]
+}
+
+# A three-state output's own capacitance is part of the net in OpenSTA's switching power, so
+# half its C*V^2 leaves the internal energy: 20 fJ less 0.72 times (load plus own) in fF.
+test char-energy-2.0 {a three-state output's energy leaves out its own capacitance by edge, in both orders} -body {
+    list [run_energies logic {0.005 0.004}] [run_energies logic {0.004 0.005}]
+} -result {{{0.01568 0.00920} {0.01640 0.00992}} {{0.01640 0.00992} {0.01568 0.00920}}}
+
+test char-energy-2.1 {an output with no own capacitance leaves out the load alone} -body {
+    run_energies logic {0 0}
+} -result {{0.01928 0.01280} {0.01928 0.01280}}
+
+test char-energy-2.2 {an enabled output leaves out its own capacitance on the edge it is driven to} -body {
+    list [run_energies three_state {0.005 0.004}] [run_energies three_state {0.004 0.005}]
+} -result {{{0.03568 0.02920}} {{0.03640 0.02992}}}
+
 # Verilog of three-state and conditional arcs
 set tristate_lib [file join $cases char_tristate.lib]
 set tristate_folder [file join $scratch verilog_tristate]
@@ -666,9 +706,9 @@ test char-disable-1.3 {the library comment states how a disable delay is measure
     lindex [char::liberty::attribute [char::liberty::read $einv_lib] comment] 0
 } -match glob -result {*A three_state_disable delay runs from the enable pin's 50% until the current that the output drives into a hold at VDD/2 has fallen to 10% of its enabled value.*}
 
-test char-disable-1.4 {the library comment states that a three-state output's loads hold its own capacitance} -body {
+test char-disable-1.4 {the library comment states that a three-state output's loads and energy hold its own capacitance} -body {
     lindex [char::liberty::attribute [char::liberty::read $einv_lib] comment] 0
-} -match glob -result {*The load index of a three-state output's rise tables is the load plus its rise_capacitance, and that of its fall tables the load plus its fall_capacitance, because OpenSTA adds that capacitance to the net and the simulated cell already holds it.}
+} -match glob -result {*The load index of a three-state output's rise tables is the load plus its rise_capacitance, and that of its fall tables the load plus its fall_capacitance, because OpenSTA adds that capacitance to the net and the simulated cell already holds it. The C*V^2 taken out of its energy is that of the index.}
 
 # With the driver off, the small-signal capacitance of Z at 1 GHz, averaged over 0 to 1.2 V, is its
 # charge over the swing. The same deck holds Z at each rail with A and EN low.

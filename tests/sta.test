@@ -10,6 +10,7 @@ set scratch [file join $root build tests sta]
 file delete -force $scratch
 file mkdir $scratch
 source [file join $root common common.tcl]
+source [file join $root char liberty.tcl]
 
 # The input edge is a table slew, so OpenSTA interpolates in load alone.
 set slew 0.04
@@ -97,6 +98,7 @@ cz z 0 ${femtofarads}f
 .tran 0.1p 2.2n 0 1p
 .meas tran rise trig v(a) val=0.6 rise=1 targ v(z) val=0.6 rise=1
 .meas tran fall trig v(a) val=0.6 fall=1 targ v(z) val=0.6 fall=1
+.meas tran charge integ i(vdd) from=50p to=2.15n
 .end
 "
     set ::env(PDK) ihp-sg13g2
@@ -123,6 +125,77 @@ proc spice_delays {log} {
         dict set found $edge [expr {$value * 1e12}]
     }
     return $found
+}
+
+# energy (fJ) that VDD gives over the cycle of a log
+proc spice_energy {log} {
+    if {![regexp -line {^charge\s*=\s*(\S+)} $log -> value]} {
+        error "ngspice gave no supply charge"
+    }
+    if {![string is double -strict $value]} {
+        error "ngspice gave a garbled supply charge: \"$value\""
+    }
+    return [expr {-$value * 1.2 * 1e15}]
+}
+
+# Energy (fJ) of one cycle of A into the port as OpenSTA adds it up: Z's rise_power and fall_power
+# from A at the input slew, each at the port's load plus Z's own capacitance for that edge, and half
+# the C*V^2 of each of those net loads.
+proc liberty_energy {lib} {
+    global slew load
+    set library [char::liberty::library $lib]
+    set pin [char::liberty::child [char::liberty::child $library cell camux_ebufn_2] pin Z]
+    set total 0.0
+    foreach edge {rise fall} {
+        set own [lindex [char::liberty::attribute $pin ${edge}_capacitance] 0]
+        if {![string is double -strict $own]} {
+            error "Z has no ${edge}_capacitance"
+        }
+        set net [expr {$load + $own}]
+        set found {}
+        foreach power [char::liberty::children $pin internal_power] {
+            if {[lindex [char::liberty::attribute $power related_pin] 0] eq "A"} {
+                lappend found {*}[char::liberty::children $power ${edge}_power]
+            }
+        }
+        if {[llength $found] != 1} {
+            error "Z has [llength $found] ${edge}_power tables from A"
+        }
+        set energy [along_load [lindex $found 0] $slew $net]
+        set total [expr {$total + $energy * 1e3 + $net * 1e3 * 1.2 * 1.2 / 2}]
+    }
+    return $total
+}
+
+# a table's value at one of its slews, interpolated linearly in load
+proc along_load {table slew net} {
+    set slews [char::liberty::numbers $table index_1]
+    set loads [char::liberty::numbers $table index_2]
+    set values [char::liberty::numbers $table values]
+    set row [lsearch -real $slews $slew]
+    if {$row < 0 || [llength $values] != [llength $slews] * [llength $loads]} {
+        error "the table has no row at slew $slew, or its values do not fill its index"
+    }
+    for {set column 0} {$column < [llength $loads] - 1} {incr column} {
+        set low [lindex $loads $column]
+        set high [lindex $loads $column+1]
+        if {$net >= $low && $net <= $high} {
+            set at [expr {$row * [llength $loads] + $column}]
+            set share [expr {($net - $low) / ($high - $low)}]
+            return [expr {(1 - $share) * [lindex $values $at] + $share * [lindex $values $at+1]}]
+        }
+    }
+    error "the load $net pF lies outside the table's index"
+}
+
+# The energy of the Liberty must lie within the share of the supply's. Returns the figures.
+proc energy_agree {table reference share} {
+    set percent [expr {100.0 * ($table - $reference) / $reference}]
+    set text [format "%.2f fJ from Liberty against %.2f fJ in ngspice (%+.2f%%)" $table $reference $percent]
+    if {abs($table - $reference) > $share * $reference} {
+        error "energy off by more than [expr {100 * $share}]%: $text"
+    }
+    return $text
 }
 
 # Each edge of found must lie within the share of the reference. Returns the figures.
@@ -210,5 +283,47 @@ test sta-ebufn-1.0 {OpenSTA's A to Z delays of camux_ebufn_2 into 10 fF are with
     set reference [spice_delays [spice_log [file join $root build extracted camux_ebufn_2.spice]]]
     puts "camux_ebufn_2, OpenSTA against ngspice: [agree $found $reference $within]"
 } -result {}
+
+# energies
+proc table_of {slews loads values} {
+    list rise_power x [list index_1 [list $slews] index_2 [list $loads] values [list $values]] {}
+}
+
+test sta-energy-1.0 {a table is read at its slew row and interpolated in load} -body {
+    along_load [table_of "0.02, 0.04" "0.005, 0.015" "1, 2, 3, 5"] 0.04 0.0125
+} -result 4.5
+
+test sta-energy-1.1 {a load past the index fails} -body {
+    along_load [table_of 0.04 "0.005, 0.015" "1, 2"] 0.04 0.016
+} -returnCodes error -result {the load 0.016 pF lies outside the table's index}
+
+test sta-energy-1.2 {a slew with no row fails} -body {
+    along_load [table_of 0.04 "0.005, 0.015" "1, 2"] 0.05 0.01
+} -returnCodes error -result {the table has no row at slew 0.05, or its values do not fill its index}
+
+test sta-energy-1.3 {an ngspice log without the supply charge fails} -body {
+    spice_energy "rise = 1e-10"
+} -returnCodes error -result {ngspice gave no supply charge}
+
+test sta-energy-1.4 {a garbled supply charge fails} -body {
+    spice_energy "charge              =  failed"
+} -returnCodes error -result {ngspice gave a garbled supply charge: "failed"}
+
+# OpenSTA adds half the C*V^2 of each edge's net load, Z's own capacitance included, to the
+# internal energy, so the sum must be what VDD gives over one cycle of A in ngspice. Counted twice,
+# Z's capacitance would add about 7 fJ to some 25 fJ.
+test sta-ebufn-2.0 {a cycle of camux_ebufn_2 into 10 fF draws the energy that its Liberty and OpenSTA add up, within 5%} -body {
+    set table [liberty_energy [file join $root build lib camux_tt_1p20V_25C.lib]]
+    set reference [spice_energy [spice_log [file join $root build extracted camux_ebufn_2.spice]]]
+    puts "camux_ebufn_2, one cycle into 10 fF: [energy_agree $table $reference 0.05]"
+} -result {}
+
+test sta-energy-1.5 {an energy 4.9% off either way passes} -body {
+    list [energy_agree 104.9 100 0.05] [energy_agree 95.1 100 0.05]
+} -result {{104.90 fJ from Liberty against 100.00 fJ in ngspice (+4.90%)} {95.10 fJ from Liberty against 100.00 fJ in ngspice (-4.90%)}}
+
+test sta-energy-1.6 {an energy 5.1% off fails} -body {
+    energy_agree 105.1 100 0.05
+} -returnCodes error -result {energy off by more than 5.0%: 105.10 fJ from Liberty against 100.00 fJ in ngspice (+5.10%)}
 
 cleanupTests

@@ -9,6 +9,6 @@ module camux_inv_1 (A, Y);
 
     // the slowest cell_rise and cell_fall of each pin's arcs in camux_tt_1p20V_25C at input slew 0.04 ns (index_1 entry 2), load 0.01 pF (index_2 entry 3)
     specify
-        (A => Y) = (0.0535374, 0.0475099);
+        (A => Y) = (0.0535362, 0.0475096);
     endspecify
 endmodule
