@@ -21,7 +21,7 @@ make cell-camux_mux2_1   # draw and extract one cell alone
 
 ## Set-up
 
-The machine comes with every tool the build uses, and the kit lies under `PDK_ROOT`. `.ci/run` installs only the Debian packages `tcl`, `tcllib`, `make` and `patch` where they are missing, and stops with the tool's name if any other tool is not on `PATH`. On a fresh machine of another kind, these must be installed first:
+The machine comes with every tool the build uses, and the kit lies under `PDK_ROOT`. `.ci/run` installs only the Debian packages `tcl`, `tcllib`, `make` and `patch` where they are missing, and stops with the tool's name if any other tool is not on `PATH` or the Python that `PYTHON_EXE` names (`python3` where it is unset) has no `klayout` module. On a fresh machine of another kind, these must be installed first:
 
 | tool | used for |
 |---|---|
@@ -29,6 +29,7 @@ The machine comes with every tool the build uses, and the kit lies under `PDK_RO
 | Netgen | LVS, through signoff |
 | ngspice 45 with the kit's PSP models | characterisation and benches |
 | KLayout with the kit's DRC deck | DRC, through signoff |
+| a Python with KLayout's `klayout` module, named by `PYTHON_EXE` | the test that reads each cell's pSD from its GDS |
 | OpenROAD and its flow scripts (`FLOW_HOME`), OpenSTA | the read-port block and Liberty reading |
 | Yosys, Icarus Verilog | Liberty reading, gate-level tests and the Verilog model tests |
 | tclsh 8.6 with tcllib | the generator's rule reader, the characteriser and the tests |
@@ -51,5 +52,5 @@ The machine comes with every tool the build uses, and the kit lies under `PDK_RO
 | `blocks/readport/` | the readport block: cell netlist, SDC, flow configuration, gate-level testbench and its runner |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with freshly built ones by signoff |
 | `signoff/` | `camux.toml`, the locked `camux.limits.toml`, and `pending` |
-| `tests/` | tcltest suites, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches), and `misses.txt`, the failing cases that stay in |
+| `tests/` | tcltest suites, `psd_edges.py` (the pSD edge check that `psd.test` runs on each GDS), `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches), and `misses.txt`, the failing cases that stay in |
 | `doc/` | template, generator, characterisation, the readport block, design review, budget and the kit comparison |

@@ -4,13 +4,15 @@ CI must end within 60 minutes on a machine that may have only two cores. The hou
 
 The library today holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2`, and the readport block places and routes them. The times below come from `CI=true bash .ci/run` in two fresh clones of commit 7c63edd, run at the same time on this eight-core machine, one held to two cores by `taskset -c 0,1` (so `nproc` gave 2) and the other to six by `taskset -c 2-7`. Each step is the time that `.ci/run` prints for it. The build now runs before the unit tests, because one suite simulates the routed block.
 
-| step | share | 6 cores | 2 cores |
-|---|---|---|---|
-| build of the library (`make all` up to the Verilog models) | 20 min | 222 s | 553 s |
-| build of the block (platform and flow, inside `make all`) | 5 min | 70 s | 60 s |
-| unit tests (`make test`) | 5 min | 260 s | 261 s |
-| signoff (`signoff run`, with the `mux2_swap` fault and the routed block) | 25 min | 47 s | 97 s |
-| sum of the steps | 60 min | 10.0 min | 16.2 min |
+| step | share | 6 cores | 2 cores | 2 cores, 03246fe |
+|---|---|---|---|---|
+| build of the library (`make all` up to the Verilog models) | 20 min | 222 s | 553 s | 346 s |
+| build of the block (platform and flow, inside `make all`) | 5 min | 70 s | 60 s | 59 s |
+| unit tests (`make test`) | 5 min | 260 s | 261 s | 164 s |
+| signoff (`signoff run`, with the `mux2_swap` fault and the routed block) | 25 min | 47 s | 97 s | 71 s |
+| sum of the steps | 60 min | 10.0 min | 16.2 min | 10.7 min |
+
+The last column is one run of `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit 03246fe, which adds the pSD test of every cell's GDS (14 cases) and the OpenSTA and energy checks of `camux_ebufn_2` against ngspice (20 cases). Other work ran on the remaining six cores at the same time. The block's share is taken from the file times of the platform's `config.mk` and `6_final.gds`, and the library's is the rest of the build step. The unit tests were 100 s faster than at 7c63edd, but the suites were not timed one by one, so we do not know which of them gained.
 
 The block's time runs from the platform's `config.mk` to `6_final.gds` in `build/`. The flow's steps take 26 to 28 s of it, most of that in detailed routing (8 s), global routing (4 s) and the GDS merge (4 s). Detailed routing ends with no violation after three or four rounds. It is not faster on six cores, since every step is small. signoff's `routed` check, KLayout's DRC with the full deck and LVS of the block, took 15 s on six cores and 45 s on two, inside the signoff step.
 
