@@ -205,7 +205,11 @@ rise and 14.7 fF in fall, which is where its run at 10 fF lies. Indexed by
 the run's load alone, its tables gave OpenSTA rise and fall delays about
 16% and 11% above ngspice at a 40 ps input transition. ``tests/sta.test``
 checks that OpenSTA and a plain ngspice run of the extracted cell now agree
-within 2% at that point.
+within 2% at that point. Its sweep compares A to Z and TE_B enabling Z, at tt
+and ss and at the first, a middle and the last slew and load of the tables,
+within 5% or 2 ps. signoff's ``arcs`` loads Z with the index on top of Z's own
+capacitance, so its items on these tables stay open in ``signoff/pending``
+and the sweep stands in for them.
 
 OpenSTA's switching power counts the same sum, so the internal energy of a
 three-state output is taken less half the C*V² of the index, not of the

@@ -386,14 +386,15 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - signoff ``drc`` on ``camux_tap_1`` and ``abutment`` as for P1;
        ``psd-hole`` and ``psd-built``.
    * - P2
-     - Magic 8.3.629 wrote only the first rectangle of the tap's
-       ``MASKHINTS_PSD`` into its GDS once an earlier cell of the same run had
-       been through DRC and GDS output. Drawn alone the tap was right, so the
-       fault showed only in a full build.
+     - The tap's ``MASKHINTS_PSD`` of four rectangles was given to Magic
+       8.3.629 as one word. In some sessions only its first rectangle reached
+       the GDS, and the saved ``.mag`` held none of it, so a GDS written from
+       the ``.mag`` had no band at all. Drawn alone the tap was right, and
+       the fault showed only in a full build.
      - high
-     - The hints are set again just before each GDS is written.
+     - Each number of the hints goes to ``property`` as a word of its own.
      - ``psd-built`` after ``make``, which read a band ending at 2.35 um on
-       both sides of the tap before the fix.
+       both sides of the tap before the fix, and ``psd-mag`` (F2).
    * - W7
      - OpenSTA adds Z's own capacitance (5.0 fF rise, 4.7 fF fall) to the net
        load, so ``camux_ebufn_2`` driving a 10 fF port was looked up at 15.0
@@ -433,6 +434,60 @@ severity, the fix or the reason for none, and the test or run that covers it.
        capacitance (P3), is not compared like for like.
      - ``kit-energy-1.0`` to ``1.3``, ``kit-load-1.0`` to ``1.2``, and the
        hand checks ``kit-hand-1.0`` and ``1.1`` against the kit's Liberty.
+   * - F1
+     - The 'tool:' rows first written for ``camux_ebufn_2`` covered every
+       delay, slew and energy item of the cell, so a copy of the tt Liberty
+       with the enable arc's ``cell_rise`` 30% slow still gave SIGNOFF OPEN,
+       and the stand-in compared one point of A to Z alone.
+     - high
+     - The rows name the ten items that fail. The stand-in compares OpenSTA
+       with ngspice for A to Z and for TE_B enabling Z, at tt and ss, at the
+       first, a middle and the last slew and load of the tables, within 5% or
+       2 ps.
+     - ``sta-sweep-2.0`` and ``2.1``; ``sta-sweep-2.2`` runs the slowed copy,
+       which must fail.
+   * - F2
+     - The saved ``.mag`` views held no pSD band (P2). A GDS written from them
+       gave ``camux_fill_1`` no pSD, and 64 diagonal arrangements across the
+       VDD rail failed pSD.b, the fault of P1 again.
+     - medium
+     - As for P2.
+     - ``psd-mag`` loads every saved ``.mag`` in a fresh Magic, writes its
+       GDS and checks the edge rule.
+   * - F3
+     - No input pin has internal power of its own, so an input edge that moves
+       no output is booked nowhere. In ngspice at tt a cycle of TE_B with A
+       held draws 6.2 to 6.3 fJ in ``camux_ebufn_2``, and a cycle of S with
+       A0 equal to A1 draws 7.9 to 8.1 fJ in ``camux_mux2_1``, where OpenSTA
+       reports no internal power. The kit books both on the input pins.
+     - low
+     - None yet. Input pins need ``internal_power`` for the side states in
+       which they move no output or disable it.
+     - Not covered. The locked list of open items has no row for it, so it
+       is kept here.
+   * - F4
+     - The tap's hole was said to need more than pSD.l because Magic's
+       ``close`` would fill it, but the kit's cifoutput adds the hints after
+       ``close``. A tap drawn with a 0.36 by 0.50 um hole kept it open and
+       failed pSD.l in the kit's maximal deck.
+     - low
+     - The comment and the template document name pSD.l itself as the
+       reason. The geometry is unchanged.
+     - signoff ``drc`` on ``camux_tap_1``.
+   * - F5
+     - The enable tables start from the operating point of a driver that has
+       been disabled long enough for its inner nodes to settle. Enabled again
+       shortly after A changed while disabled, ``camux_ebufn_2`` at tt into
+       1 fF with a 1.28 ns edge on TE_B reached 50% 13.7 ps earlier (-6.1 ps
+       against the table's 7.6 ps) with a 20% to 80% time 12.8 ps longer
+       (161.1 ps against 148.3 ps). Into 40 fF and more the two agree within
+       the sweep's bar.
+     - low
+     - None. Liberty holds one table for each enable arc. It takes the
+       settled state, as signoff's re-simulation does.
+     - Not covered by a test. The figures come from a first version of the
+       sweep in ``tests/sta.test`` that enabled Z a few nanoseconds after
+       disabling it.
 
 For R4, the rail reasoning in the Template section of the camuxgen
 architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader

@@ -90,8 +90,11 @@ along the whole of both side edges. Abutted cells then meet along a full edge
 and never at a single corner point, whatever their order, flip or the taps
 around them. No pSD reaches past the top or bottom edge, and past a side edge
 only between ``psd_y`` and the top. The band is not painted as a Magic type
-but kept in the cell's ``MASKHINTS_PSD`` property, which Magic writes to the
-pSD layer of the GDS.
+but kept in the cell's ``MASKHINTS_PSD`` property, which Magic saves in the
+``.mag`` and writes to the pSD layer of the GDS. The property must be given
+each number as a word of its own. Given as one word, Magic 8.3.629 wrote only
+the first rectangle of the tap's band in some sessions and saved none of it
+to the ``.mag``.
 
 The rule came from a fault in the first tap, whose band stopped pSD.d short
 of its n tie at 2.64 um. Two logic cells that met diagonally across the VDD
@@ -112,9 +115,10 @@ pSD.d1 (0.03 um) on every side. The band keeps pSD.a (0.31 um) above the hole,
 so the tie runs from 2.38 to 3.02 um and the hole from 2.35 to 3.05 um. A hole
 open at the top edge fails: a logic cell across the rail closes it into a hole
 under pSD.l, and its arms stand alone under pSD.a at the end of a row. The hole
-must also be larger than pSD.l (0.25 um²), because Magic fills a smaller hole
-in the GDS and covers the tie. At 0.36 by 0.70 um it is 0.252 um², and the tie
-is tall enough for two cuts. The arms beside the hole are 0.30 um wide inside
+must also be larger than pSD.l (0.25 um²), the least area that pSD may
+enclose. At 0.36 by 0.70 um it is 0.252 um², and the tie is tall enough for
+two cuts. The band comes from the hints, which Magic adds after its own
+``close`` of small holes, so that step cannot fill the hole. The arms beside the hole are 0.30 um wide inside
 the cell, so they are drawn 0.01 um past both side edges to meet pSD.a at the
 end of a row. The tap stays two sites wide. The p tie starts at
 ``diff_bottom``, stays NW.f clear of the NWell, and is tall enough that its
@@ -151,5 +155,7 @@ of 0.26, 0.28 and 0.31 um, with diffusion moved towards each rail, and with
 each device band exactly Act.a (0.15 um) wide and 5 nm narrower.
 
 ``tests/psd.test`` reads the pSD layer of every built cell's GDS with
-KLayout and checks the edge rule of the section above. Its cases include a tab
-one grid step past the top edge and a band one grid step late at one side.
+KLayout and checks the edge rule of the section above, both as the generator
+wrote it and as Magic writes it again from the saved ``.mag``. Its cases
+include a tab one grid step past the top edge and a band one grid step late at
+one side.

@@ -120,8 +120,8 @@ proc draw::tap {sites} {
     set tie_x1 [expr {$tie_x0 + $tie}]
 
     # n tie: in a hole of the pSD band, pSD.d1 clear of it, with pSD.a of
-    # band left above. The hole must be larger than pSD.l, or Magic fills it
-    # in the GDS and pSD covers the tie. The tie is tall enough for two cuts.
+    # band left above. The hole must be larger than pSD.l, the least area
+    # that pSD may enclose. The tie is tall enough for two cuts.
     set hole_x0 [expr {$tie_x0 - [R pSD.d1]}]
     set hole_x1 [expr {$tie_x1 + [R pSD.d1]}]
     set hole_y1 [expr {$height - [R pSD.a]}]

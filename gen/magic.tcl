@@ -3,8 +3,6 @@
 namespace eval magic_out {
     # paint order: wells, diffusion, poly, metal, then contacts on top
     variable order {nwell ndiff pdiff nsd psd poly m1 ndc pdc nsc psc pc v1 m2}
-    # pSD band of the cell being drawn, as MASKHINTS_PSD rectangles
-    variable hint {}
 }
 
 proc magic_out::Rect {x0 y0 x1 y1} {
@@ -40,13 +38,15 @@ proc magic_out::paint_cell {cell width shapes labels ports entry} {
             paint $layer
         }
     }
-    variable hint {}
+    set hint {}
     foreach item [lsearch -all -inline -index 0 -exact $shapes psd_hint] {
         lassign $item layer x0 y0 x1 y1
         lappend hint [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]
     }
+    # Each number goes as a word of its own. Given as one word, Magic 8.3.629
+    # kept only the first rectangle in some sessions and saved none to the .mag.
     if {[llength $hint]} {
-        property MASKHINTS_PSD $hint
+        property MASKHINTS_PSD {*}$hint
     }
     property FIXED_BBOX "0 0 [expr {$width / 5}] [expr {[draw::T height] / 5}]"
 
@@ -91,20 +91,11 @@ proc magic_out::drc_errors {cell} {
 }
 
 proc magic_out::save_cell {cell build} {
-    variable hint
     # a path given to save would become the cell's name
     set here [pwd]
     cd [file join $build mag]
     save $cell
     cd $here
-
-    # Once an earlier cell has been through DRC and GDS output, Magic 8.3.629
-    # writes only the first rectangle of a cell's MASKHINTS_PSD unless the
-    # hints are set again just before the GDS is written.
-    if {[llength $hint]} {
-        select top cell
-        property MASKHINTS_PSD $hint
-    }
     gds write [file join $build gds $cell.gds]
 }
 

@@ -60,6 +60,30 @@ test psd-built {every built cell meets the pSD edge rule} -body {
     list 0 "psd: $cell: clean"
 }]
 
+# The .mag must keep the band too: each saved view, loaded in a fresh Magic and written out
+test psd-mag {every saved .mag writes a GDS that meets the pSD edge rule} -body {
+    set cells [dict keys [common::library [file join $root cells library.tcl]]]
+    set folder [file join $scratch mag]
+    file delete -force $folder
+    file mkdir $folder
+    set lines {}
+    foreach cell $cells {
+        lappend lines "load [file join $root build mag $cell] -silent" "gds write [file join $folder $cell.gds]"
+    }
+    lappend lines "quit -noprompt"
+    common::write_file [file join $folder write.tcl] [join $lines \n]\n
+    set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    exec magic -dnull -noconsole -rcfile $magicrc [file join $folder write.tcl] < /dev/null >& [file join $folder magic.log]
+    set found {}
+    foreach cell $cells {
+        lappend found [edges check [file join $folder $cell.gds] $cell [width $cell] \
+            [template::get height] [template::get psd_y]]
+    }
+    set found
+} -result [lmap cell {camux_inv_1 camux_mux2_1 camux_ebufn_2 camux_tap_1 camux_fill_1 camux_fill_2} {
+    list 0 "psd: $cell: clean"
+}]
+
 test psd-band {a full band passes} -body {
     case psd_band 1.44
 } -result {0 {psd: psd_band: clean}}
