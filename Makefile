@@ -102,6 +102,7 @@ test: $(ROUTED) $(VERILOG)
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/camux_nofill.toml --only abutment
 
 # committed views from a fresh build
 views: all

@@ -371,9 +371,10 @@ severity, the fix or the reason for none, and the test or run that covers it.
        top edge. ``diff_top`` is 3.06 um, so pSD.i stays inside the cell, and
        the tap's n tie sits in a closed hole (W1).
      - ``tests/psd.test`` on every built cell's GDS, which failed on the
-       cells of 0281dd8; signoff ``abutment`` on the library and, in a
-       scratch configuration, on the four cells without fill and on each
-       logic cell beside the tap alone.
+       cells of 0281dd8; signoff ``abutment`` on the library and on
+       ``signoff/camux_nofill.toml`` in CI, which failed on the cells of
+       0281dd8; each logic cell beside the tap alone, in a scratch
+       configuration, once.
    * - W1
      - A two-site tap has no room for a hole open at the top edge. The 0.30 um
        arms left beside a tie stand alone under pSD.a at the end of a row, and

@@ -11,7 +11,7 @@ make          # draw, extract and characterise every cell, then place and route 
 make test     # unit tests and the block's gate-level test; the last line reads "N passed, N failed"
 make platform # the flow platform folder build/platform alone
 make block    # the readport block in build/block (6_final.odb, 6_final.gds, 6_final.v)
-make signoff  # signoff run signoff/camux.toml on what make built
+make signoff  # signoff run signoff/camux.toml on what make built, and abutment without the fill cells
 make views    # copy the built LEF, Liberty and Verilog over lef/, lib/ and verilog/
 make compare  # doc/kit_comparison.md from the committed Liberty and the kit's
 make cell-camux_mux2_1   # draw and extract one cell alone
@@ -36,7 +36,7 @@ The machine comes with every tool the build uses, and the kit lies under `PDK_RO
 | IHP SG13G2 under `PDK_ROOT` (`ihp-sg13g2`) | rules, models and the kit's cells for comparison |
 | `signoff` | extraction and sign-off of the library |
 
-`make` already needs `signoff`, because each cell is extracted with `signoff extract`. `signoff` is the project's sign-off command (`signoff help`). CI runs `signoff run signoff/camux.toml` whole on what it has just built, and `make signoff` does the same after a build. Both exit 0 on SIGNOFF OPEN, which means only that everything that failed is listed in `signoff/pending`. Only a last line of SIGNOFF PASS means the library is signed off.
+`make` already needs `signoff`, because each cell is extracted with `signoff extract`. `signoff` is the project's sign-off command (`signoff help`). CI runs `signoff run signoff/camux.toml` whole on what it has just built, then signoff's `abutment` alone on `signoff/camux_nofill.toml`, and `make signoff` does the same after a build. `signoff run` exits 0 on SIGNOFF OPEN, which means only that everything that failed is listed in `signoff/pending`, and on SIGNOFF PARTIAL, with which the abutment run ends because it runs one check. Only a last line of SIGNOFF PASS means the library is signed off.
 
 ## Layout of the repository
 
@@ -51,6 +51,6 @@ The machine comes with every tool the build uses, and the kit lies under `PDK_RO
 | `blocks/platform/` | the flow platform's own files and `assemble.tcl`, which makes `build/platform` from them, the kit's technology LEF and KLayout files, and our views |
 | `blocks/readport/` | the readport block: cell netlist, SDC, flow configuration, gate-level testbench and its runner |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with freshly built ones by signoff |
-| `signoff/` | `camux.toml`, the locked `camux.limits.toml`, and `pending` |
+| `signoff/` | `camux.toml`, the locked `camux.limits.toml`, `pending`, and `camux_nofill.toml`, the library without its fill cells, whose abutment CI also runs |
 | `tests/` | tcltest suites, `psd_edges.py` (the pSD edge check that `psd.test` runs on each GDS), `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches), and `misses.txt`, the failing cases that stay in |
 | `doc/` | template, generator, characterisation, the readport block, design review, budget and the kit comparison |
