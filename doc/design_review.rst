@@ -414,7 +414,8 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - OpenSTA's switching power also counts Z's own capacitance, which the
        internal energy of a three-state output already held. One cycle of
        ``camux_ebufn_2`` into 10 fF added up to 39.4 fJ from Liberty and
-       OpenSTA against 32.4 fJ drawn in ngspice.
+       OpenSTA (the tt Liberty built at d1c2945) against 32.4 fJ drawn in
+       ngspice (the extracted cell of 6b3884a), by ``sta-ebufn-2.0``.
      - medium
      - The internal energy of a three-state output is taken less half the
        C*V² of the index, not of the run's load.
