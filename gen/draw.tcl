@@ -11,7 +11,7 @@ namespace eval draw {
     variable names {
         Act.a Act.b Act.c Gat.a Gat.b Gat.c Gat.d Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f
         M1.a M1.b M1.c1 V1.a V1.b V1.c V1.c1 Vn.c Vn.c1 M2.a M2.b NW.c NW.d NW.e NW.f
-        pSD.a pSD.b pSD.c pSD.c1 pSD.d pSD.d1
+        pSD.a pSD.c pSD.c1 pSD.d1
     }
     variable rule
     # sites a cell may grow by when it will not route at its least width,

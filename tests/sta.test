@@ -12,6 +12,7 @@ file mkdir $scratch
 source [file join $root common common.tcl]
 source [file join $root char liberty.tcl]
 source [file join $root char cells.tcl]
+source [file join $root study kit_comparison.tcl]
 set limits [file join $root signoff camux.limits.toml]
 
 # The input edge is a table slew, so OpenSTA interpolates in load alone.
@@ -19,13 +20,13 @@ set slew 0.04
 set load 0.01
 set within 0.02
 
-# OpenSTA's report_dcalc of A to Z of camux_ebufn_2 driving an output port
-proc sta_report {lib} {
-    global scratch slew load
+# Report of OpenSTA on one camux_ebufn_2 driving an output port, after the given commands
+proc sta_run {lib name commands} {
+    global scratch
     if {![file exists $lib]} {
         error "no Liberty file: $lib does not exist (make liberty writes it)"
     }
-    set folder [file join $scratch run]
+    set folder [file join $scratch $name]
     file mkdir $folder
     common::write_file [file join $folder bench.v] "module sta_bench (a, te_b, z);
     input a, te_b;
@@ -33,13 +34,8 @@ proc sta_report {lib} {
     camux_ebufn_2 driver (.A(a), .TE_B(te_b), .Z(z));
 endmodule
 "
-    common::write_file [file join $folder bench.tcl] "read_liberty {$lib}
-read_verilog {[file join $folder bench.v]}
-link_design sta_bench
-set_input_transition $slew \[get_ports a\]
-set_load $load \[get_ports z\]
-report_dcalc -from \[get_pins driver/A\] -to \[get_pins driver/Z\] -digits 6
-"
+    set lines [list "read_liberty {$lib}" "read_verilog {[file join $folder bench.v]}" "link_design sta_bench"]
+    common::write_file [file join $folder bench.tcl] [join [concat $lines $commands] \n]\n
     set report [exec sta -no_init -no_splash -exit [file join $folder bench.tcl] 2>@1]
     foreach line [split $report \n] {
         if {[regexp {^(Error|Warning)} $line]} {
@@ -47,6 +43,13 @@ report_dcalc -from \[get_pins driver/A\] -to \[get_pins driver/Z\] -digits 6
         }
     }
     return $report
+}
+
+# OpenSTA's report_dcalc of A to Z
+proc sta_report {lib} {
+    global slew load
+    sta_run $lib run [list "set_input_transition $slew \[get_ports a\]" "set_load $load \[get_ports z\]" \
+        "report_dcalc -from \[get_pins driver/A\] -to \[get_pins driver/Z\] -digits 6"]
 }
 
 # Rise and fall delays (ps) of a report_dcalc, the first Delay after each edge's heading
@@ -103,7 +106,7 @@ proc spice_corner {corner} {
 }
 
 # ngspice log of camux_ebufn_2 with TE_B low, driving 10 fF from a straight ramp of A
-proc spice_log {netlist {corner {process tt vdd 1.2 temp 25}}} {
+proc spice_log {netlist corner} {
     global slew load
     if {![file exists $netlist]} {
         error "no netlist: $netlist does not exist (make extract writes it)"
@@ -148,7 +151,7 @@ proc spice_delays {log} {
 }
 
 # energy (fJ) that VDD gives over the cycle of a log
-proc spice_energy {log {vdd 1.2}} {
+proc spice_energy {log vdd} {
     if {![regexp -line {^charge\s*=\s*(\S+)} $log -> value]} {
         error "ngspice gave no supply charge"
     }
@@ -161,7 +164,7 @@ proc spice_energy {log {vdd 1.2}} {
 # Energy (fJ) of one cycle of A into the port as OpenSTA adds it up: Z's rise_power and fall_power
 # from A at the input slew, each at the port's load plus Z's own capacitance for that edge, and half
 # the C*V^2 of each of those net loads.
-proc liberty_energy {lib {vdd 1.2}} {
+proc liberty_energy {lib vdd} {
     global slew load
     set library [char::liberty::library $lib]
     set pin [char::liberty::child [char::liberty::child $library cell camux_ebufn_2] pin Z]
@@ -181,31 +184,10 @@ proc liberty_energy {lib {vdd 1.2}} {
         if {[llength $found] != 1} {
             error "Z has [llength $found] ${edge}_power tables from A"
         }
-        set energy [along_load [lindex $found 0] $slew $net]
+        set energy [kit::at $library [lindex $found 0] $slew $net "camux_ebufn_2 pin Z, ${edge}_power of A"]
         set total [expr {$total + $energy * 1e3 + $net * 1e3 * $vdd * $vdd / 2}]
     }
     return $total
-}
-
-# a table's value at one of its slews, interpolated linearly in load
-proc along_load {table slew net} {
-    set slews [char::liberty::numbers $table index_1]
-    set loads [char::liberty::numbers $table index_2]
-    set values [char::liberty::numbers $table values]
-    set row [lsearch -real $slews $slew]
-    if {$row < 0 || [llength $values] != [llength $slews] * [llength $loads]} {
-        error "the table has no row at slew $slew, or its values do not fill its index"
-    }
-    for {set column 0} {$column < [llength $loads] - 1} {incr column} {
-        set low [lindex $loads $column]
-        set high [lindex $loads $column+1]
-        if {$net >= $low && $net <= $high} {
-            set at [expr {$row * [llength $loads] + $column}]
-            set share [expr {($net - $low) / ($high - $low)}]
-            return [expr {(1 - $share) * [lindex $values $at] + $share * [lindex $values $at+1]}]
-        }
-    }
-    error "the load $net pF lies outside the table's index"
 }
 
 # The energy of the Liberty must lie within the share of the supply's. Returns the figures.
@@ -293,40 +275,29 @@ test sta-fail-1.0 {a missing Liberty file fails} -body {
 } -returnCodes error -match glob -result {no Liberty file: *no_such.lib does not exist*}
 
 test sta-fail-1.1 {a missing netlist fails} -body {
-    spice_log [file join $scratch no_such.spice]
+    spice_log [file join $scratch no_such.spice] [char::cells::corner $limits tt]
 } -returnCodes error -match glob -result {no netlist: *no_such.spice does not exist*}
 
 # OpenSTA adds Z's own capacitance to the 10 fF of the port, and the tables of a three-state output
 # are indexed by that sum, so the lookup must give the delay of 10 fF on the extracted cell.
 test sta-ebufn-1.0 {OpenSTA's A to Z delays of camux_ebufn_2 into 10 fF are within 2% of ngspice} -body {
-    set found [sta_delays [sta_report [file join $root build lib camux_tt_1p20V_25C.lib]]]
-    set reference [spice_delays [spice_log [file join $root build extracted camux_ebufn_2.spice]]]
+    set corner [char::cells::corner $limits tt]
+    set found [sta_delays [sta_report [file join $root build lib [char::cells::library_name $corner].lib]]]
+    set reference [spice_delays [spice_log [file join $root build extracted camux_ebufn_2.spice] $corner]]
     puts "camux_ebufn_2, OpenSTA against ngspice: [agree $found $reference $within]"
 } -result {}
 
 # energies
-proc table_of {slews loads values} {
-    list rise_power x [list index_1 [list $slews] index_2 [list $loads] values [list $values]] {}
-}
-
-test sta-energy-1.0 {a table is read at its slew row and interpolated in load} -body {
-    along_load [table_of "0.02, 0.04" "0.005, 0.015" "1, 2, 3, 5"] 0.04 0.0125
-} -result 4.5
-
-test sta-energy-1.1 {a load past the index fails} -body {
-    along_load [table_of 0.04 "0.005, 0.015" "1, 2"] 0.04 0.016
-} -returnCodes error -result {the load 0.016 pF lies outside the table's index}
-
-test sta-energy-1.2 {a slew with no row fails} -body {
-    along_load [table_of 0.04 "0.005, 0.015" "1, 2"] 0.05 0.01
-} -returnCodes error -result {the table has no row at slew 0.05, or its values do not fill its index}
+test sta-energy-1.0 {a missing Liberty file fails the energy} -body {
+    liberty_energy [file join $scratch no_such.lib] 1.2
+} -returnCodes error -match glob -result {*no_such.lib*}
 
 test sta-energy-1.3 {an ngspice log without the supply charge fails} -body {
-    spice_energy "rise = 1e-10"
+    spice_energy "rise = 1e-10" 1.2
 } -returnCodes error -result {ngspice gave no supply charge}
 
 test sta-energy-1.4 {a garbled supply charge fails} -body {
-    spice_energy "charge              =  failed"
+    spice_energy "charge              =  failed" 1.2
 } -returnCodes error -result {ngspice gave a garbled supply charge: "failed"}
 
 # OpenSTA adds half the C*V^2 of each edge's net load, Z's own capacitance included, to the
@@ -361,35 +332,17 @@ set arcs {{A rise} {A fall} {TE_B rise} {TE_B fall}}
 
 # {delay slew} (ps) of each arc at each point of an OpenSTA run: a dict by "slew load", then arc
 proc sta_sweep {lib} {
-    global scratch sweep_slews sweep_loads
-    if {![file exists $lib]} {
-        error "no Liberty file: $lib does not exist (make liberty writes it)"
-    }
-    set folder [file join $scratch sweep_sta_[file rootname [file tail $lib]]]
-    file mkdir $folder
-    common::write_file [file join $folder bench.v] "module sta_bench (a, te_b, z);
-    input a, te_b;
-    output z;
-    camux_ebufn_2 driver (.A(a), .TE_B(te_b), .Z(z));
-endmodule
-"
-    set lines [list "read_liberty {$lib}" "read_verilog {[file join $folder bench.v]}" "link_design sta_bench"]
+    global sweep_slews sweep_loads
+    set commands {}
     foreach slew $sweep_slews {
         foreach load $sweep_loads {
-            lappend lines "set_input_transition $slew \[get_ports {a te_b}\]" "set_load $load \[get_ports z\]" \
+            lappend commands "set_input_transition $slew \[get_ports {a te_b}\]" "set_load $load \[get_ports z\]" \
                 "puts \"point $slew $load\"" \
                 "report_dcalc -from \[get_pins driver/A\] -to \[get_pins driver/Z\] -digits 6" \
                 "report_dcalc -from \[get_pins driver/TE_B\] -to \[get_pins driver/Z\] -digits 6"
         }
     }
-    common::write_file [file join $folder bench.tcl] [join $lines \n]\n
-    set report [exec sta -no_init -no_splash -exit [file join $folder bench.tcl] 2>@1]
-    foreach line [split $report \n] {
-        if {[regexp {^(Error|Warning)} $line]} {
-            error "OpenSTA: $line"
-        }
-    }
-    return [sta_sweep_read $report]
+    return [sta_sweep_read [sta_run $lib sweep_sta_[file rootname [file tail $lib]] $commands]]
 }
 
 proc sta_sweep_read {report} {
