@@ -10,6 +10,10 @@ CONFIG   := signoff/camux.toml
 LIMITS   := signoff/camux.limits.toml
 FLOW_HOME ?= /opt/orfs/flow
 
+# Cores for the characteriser's ngspice runs and the flow's NUM_CORES; make's
+# own -j does not limit them.
+JOBS ?= $(shell nproc)
+
 LOGIC_CELLS := camux_inv_1 camux_mux2_1 camux_ebufn_2
 OTHER_CELLS := camux_tap_1 camux_fill_1 camux_fill_2
 CELLS       := $(LOGIC_CELLS) $(OTHER_CELLS)
@@ -36,20 +40,27 @@ all: cells extract liberty verilog block
 cells: $(GDS) $(LEF)
 
 # One Magic run draws every cell. Its stdout, with any traceback, goes to the
-# log; an error reaches the terminal as one line on stderr.
+# log; an error reaches the terminal as one line on stderr. Two generator runs
+# on one build folder would write the same views and log, so the second is
+# refused while the first holds the lock.
+GENERATE = flock -n -E 75 $(BUILD)/generate.lock \
+    -c "magic -dnull -noconsole -rcfile $(MAGICRC) gen/generate.tcl < /dev/null > $(BUILD)/$(1)"
+LOCK_REFUSED = { [ $$? -eq 75 ] && echo "another generator run is using $(BUILD); try again when it ends"; }
+
 $(GDS) $(LEF) &: $(GENERATOR) $(CELLS:%=cells/%.spice)
 	@mkdir -p $(BUILD)
-	CAMUX_BUILD=$(BUILD) CAMUX_CELLS="$(CELLS)" \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) gen/generate.tcl < /dev/null > $(BUILD)/generate.log \
-	    || { echo "see $(BUILD)/generate.log"; exit 1; }
+	CAMUX_BUILD=$(BUILD) CAMUX_CELLS="$(CELLS)" $(call GENERATE,generate.log) \
+	    || { $(LOCK_REFUSED) || echo "see $(BUILD)/generate.log"; exit 1; }
 	@grep '^generate:' $(BUILD)/generate.log
 
 # one cell, drawn and extracted
+cell-:
+	$(error make cell-NAME needs a cell name, as in make cell-camux_mux2_1)
+
 cell-%:
 	@mkdir -p $(BUILD)
-	CAMUX_BUILD=$(BUILD) CAMUX_CELLS=$* \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) gen/generate.tcl < /dev/null > $(BUILD)/generate-$*.log \
-	    || { echo "see $(BUILD)/generate-$*.log"; exit 1; }
+	CAMUX_BUILD=$(BUILD) CAMUX_CELLS=$* $(call GENERATE,generate-$*.log) \
+	    || { $(LOCK_REFUSED) || echo "see $(BUILD)/generate-$*.log"; exit 1; }
 	signoff extract $(CONFIG) $*
 
 extract: $(EXTRACTED)
@@ -60,10 +71,10 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef cells/%.spice 
 liberty: $(LIBERTY)
 
 $(BUILD)/lib/camux_tt_1p20V_25C.lib: $(EXTRACTED) $(LEF) $(CHARACTERISER)
-	tclsh char/characterise.tcl -corner tt -cells "$(CELLS)" -out $@
+	tclsh char/characterise.tcl -corner tt -cells "$(CELLS)" -jobs $(JOBS) -out $@
 
 $(BUILD)/lib/camux_ss_1p08V_125C.lib: $(EXTRACTED) $(LEF) $(CHARACTERISER)
-	tclsh char/characterise.tcl -corner ss -cells "$(CELLS)" -out $@
+	tclsh char/characterise.tcl -corner ss -cells "$(CELLS)" -jobs $(JOBS) -out $@
 
 verilog: $(VERILOG)
 
@@ -82,20 +93,31 @@ $(PLATFORM)/config.mk: $(wildcard blocks/platform/*.mk blocks/platform/*.tcl) \
 # The readport block, placed and routed from its cell netlist. The flow's own
 # make lvs is not run; signoff's routed check takes DRC and LVS of the GDS.
 # The flow's Makefile is not safe under -j, so its steps run one at a time,
-# each on NUM_CORES threads.
+# each on NUM_CORES threads. The previous 6_final files stay until the new
+# flow run has made all three.
+FLOW_TOOLS := openroad yosys klayout
+FLOW_RESULTS = $(FLOW_RUN)/results/camux/readport/base
+
 block: $(ROUTED)
 
 $(ROUTED) &: $(PLATFORM)/config.mk $(wildcard blocks/readport/*)
-	rm -rf $(FLOW_RUN) $(ROUTED)
+	@[ -f $(FLOW_HOME)/Makefile ] || { echo "make block: no OpenROAD flow scripts in $(FLOW_HOME) (FLOW_HOME)"; exit 1; }
+	@for tool in $(FLOW_TOOLS); do \
+	    command -v $$tool > /dev/null || { echo "make block: $$tool is not on PATH"; exit 1; }; \
+	done
+	rm -rf $(FLOW_RUN)
 	@mkdir -p $(FLOW_RUN)
 	$(MAKE) -j1 -C $(FLOW_RUN) -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/blocks/readport/config.mk \
 	    PLATFORM_DIR=$(CURDIR)/$(PLATFORM) CAMUX_ROOT=$(CURDIR) \
-	    WORK_HOME=$(CURDIR)/$(FLOW_RUN) NUM_CORES=$$(nproc) \
+	    WORK_HOME=$(abspath $(FLOW_RUN)) NUM_CORES=$(JOBS) \
 	    > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; echo "see $(BLOCK)/flow.log"; exit 1; }
-	cp $(FLOW_RUN)/results/camux/readport/base/6_final.odb \
-	    $(FLOW_RUN)/results/camux/readport/base/6_final.gds \
-	    $(FLOW_RUN)/results/camux/readport/base/6_final.v $(BLOCK)/
+	for file in 6_final.odb 6_final.gds 6_final.v; do \
+	    [ -s $(FLOW_RESULTS)/$$file ] || { echo "make block: the flow made no $$file"; exit 1; }; \
+	done
+	for file in 6_final.odb 6_final.gds 6_final.v; do \
+	    cp $(FLOW_RESULTS)/$$file $(BLOCK)/$$file.new && mv $(BLOCK)/$$file.new $(BLOCK)/$$file || exit 1; \
+	done
 
 test: $(ROUTED) $(VERILOG)
 	tclsh tests/all.tcl

@@ -443,7 +443,7 @@ proc char::table_points {cell job slews loads} {
     dict for {at values} $points {
         if {![dict get $values settled]} {
             lassign $at row column
-            error "$cell: an output had not settled after [dict get $values tries] tries at slew\
+            error "$cell: an output had not settled after [expr {round([dict get $values tries])}] tries at slew\
                 [lindex $slews $row] ns, load [lindex $loads $column] pF; see [dict get $job folder]"
         }
     }

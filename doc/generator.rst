@@ -14,7 +14,20 @@ three-state outputs, then VDD and VSS, in that order. A pin that only one of
 them names, a pin named twice or another order stops the generator with one
 line on stderr that names the cell and the pin, for example
 ``generate: camux_inv_1: pin Y is in the cell list but not on the .subckt
-line``. The traceback of any generator error goes to ``build/generate.log``.
+line``. The devices are checked at the same time. A device name used twice,
+a device whose drain and source are one net, and a width a finger or a length
+outside the kit's range stop it in the same way, naming the device. The range
+is read from the kit's PCell parameters (``nmos_minW``, ``nmos_maxL`` and so
+on, 0.15 um to 10 um a finger and 0.13 um to 10 um long today). A size written
+without its unit is read in metres, so ``w=0.74`` is 740000 um and fails here
+in about half a second, where it once folded for minutes. The traceback of any
+generator error goes to ``build/generate.log``.
+
+The generator reaches VDD from the p band and VSS from the n band only, so an
+n device with its drain or source on VDD, or a p device with one on VSS, stops
+it with a line that names the device and says so. A tie cell does not need
+one: the kit's ties drive their output from a p device to VDD or an n device
+to VSS.
 
 Folding
 -------

@@ -484,6 +484,18 @@ proc draw::logic {cell devices ports} {
     variable widening
     variable tries
     load_rules
+    netlist::check_devices $cell $devices [rules::device_range]
+
+    # Supply contacts reach the rail beside their own band only.
+    foreach device $devices {
+        set other [expr {[dict get $device type] eq "n" ? "VDD" : "VSS"}]
+        foreach terminal {drain source} {
+            if {[dict get $device $terminal] eq $other} {
+                error "[dict get $device name] cannot be placed: its $terminal is on $other,\
+                    which the generator reaches from the [expr {$other eq "VDD" ? "p" : "n"}] band only"
+            }
+        }
+    }
     foreach device $devices {
         if {[dict get $device l] < [rules::get Gat.a] - 1e-6} {
             error "[dict get $device name] has l = [dict get $device l], under Gat.a"

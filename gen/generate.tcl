@@ -31,7 +31,10 @@ if {[catch {common::library [setting CAMUX_LIBRARY [file join $root cells librar
 }
 set cells [setting CAMUX_CELLS [dict keys $library]]
 
-# schematics against the cell list
+# schematics against the cell list and the kit's device ranges, before anything is drawn
+if {[catch {rules::device_range} range]} {
+    fail $range $::errorInfo
+}
 set schematic {}
 foreach cell $cells {
     if {![dict exists $library $cell]} {
@@ -43,6 +46,7 @@ foreach cell $cells {
             error "$cell: its schematic defines [dict get $read name]"
         }
         netlist::check_ports $cell [dict get $read ports] [dict get $library $cell]
+        netlist::check_devices $cell [dict get $read devices] $range
     } message]} {
         fail $message $::errorInfo
     }

@@ -32,6 +32,7 @@ proc netlist::read {file} {
     set classes {}
     set ended 0
     set number 0
+    set lines {}
     foreach line [split $text \n] {
         incr number
         set where "[file tail $file]:$number"
@@ -99,6 +100,13 @@ proc netlist::read {file} {
         if {[dict exists $device m] && [dict get $device m] != 1} {
             error "$where: device $name has m != 1; draw it with ng instead"
         }
+        if {[dict exists $lines $name]} {
+            error "$where: device $name is named twice, first on line [dict get $lines $name]"
+        }
+        dict set lines $name $number
+        if {$drain eq $source} {
+            error "$where: device $name has its drain and source both on $drain"
+        }
         lappend devices $device
     }
     if {$cell eq ""} {
@@ -119,6 +127,38 @@ proc netlist::read {file} {
         }
     }
     return [dict create name $cell ports $ports devices $devices classes $classes]
+}
+
+# Every device within the kit's range (rules::device_range): its width a
+# finger, its length and its finger count. A size written without its unit is
+# read in metres and lands far outside, so this runs before anything is folded.
+proc netlist::check_devices {cell devices range} {
+    foreach device $devices {
+        set name [dict get $device name]
+        set limits [dict get $range [dict get $device type]]
+        set ng [dict get $device ng]
+        set finger [expr {[dict get $device w] / $ng}]
+        set wmin [dict get $limits wmin]
+        set wmax [dict get $limits wmax]
+        if {$finger < $wmin - 1e-9 || $finger > $wmax + 1e-9} {
+            error "$cell: $name has w = [Um [dict get $device w]] um over $ng finger[expr {$ng > 1 ? "s" : ""}],\
+                outside the kit's [Um $wmin] to [Um $wmax] um a finger (a size without a unit is in metres)"
+        }
+        set l [dict get $device l]
+        set lmin [dict get $limits lmin]
+        set lmax [dict get $limits lmax]
+        if {$l < $lmin - 1e-9 || $l > $lmax + 1e-9} {
+            error "$cell: $name has l = [Um $l] um, outside the kit's [Um $lmin] to [Um $lmax] um\
+                (a size without a unit is in metres)"
+        }
+        if {$ng > [dict get $limits ngmax]} {
+            error "$cell: $name has ng = $ng, more than the kit's [dict get $limits ngmax]"
+        }
+    }
+}
+
+proc netlist::Um {value} {
+    return [format %.6g $value]
 }
 
 # The .subckt line must name exactly the cell list's pins, in the same order:

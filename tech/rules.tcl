@@ -8,6 +8,7 @@ namespace eval rules {
     variable layers {}
     variable files {}
     variable notes {}
+    variable devices {}
 
     # Magic rule kinds and their value field
     variable kinds {width 2 spacing 3 surround 3 overhang 3 extend 3 area 2 widespacing {}}
@@ -19,6 +20,7 @@ proc rules::KitFile {root which} {
         magic { return [file join $root libs.tech magic ihp-sg13g2-drc.tech] }
         json  { return [file join $root libs.tech klayout tech drc rule_decks sg13g2_tech_default.json] }
         lef   { return [file join $root libs.ref sg13g2_stdcell lef sg13g2_tech.lef] }
+        devices { return [file join $root libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json] }
     }
 }
 
@@ -321,6 +323,49 @@ proc rules::load {args} {
     set files $paths
     set notes [dict create magic $magic_notes json $json_notes]
     return
+}
+
+# Device ranges of the kit's transistor PCells, as a dict of type (n, p) and
+# wmin, wmax (um a finger), lmin, lmax (um) and ngmax. The parameter table is
+# read once a path and kept.
+proc rules::device_range {{path ""}} {
+    variable devices
+    if {$path eq ""} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            error "rules: PDK_ROOT is not set, so the kit's device ranges cannot be read"
+        }
+        set path [KitFile [file join $::env(PDK_ROOT) ihp-sg13g2] devices]
+    }
+    if {[dict exists $devices $path]} {
+        return [dict get $devices $path]
+    }
+    set text [common::read_file $path "device parameter table"]
+    if {[catch {json::json2dict $text} data] || [catch {dict get $data techParams} parameters]
+            || [catch {dict size $parameters}]} {
+        error "rules: device parameter table $path has no \"techParams\" object"
+    }
+    set range {}
+    foreach {type prefix} {n nmos p pmos} {
+        foreach {key name} {wmin minW wmax maxW lmin minL lmax maxL ngmax maxNG} {
+            set field ${prefix}_$name
+            if {![dict exists $parameters $field]} {
+                error "rules: device parameter table $path has no $field"
+            }
+            set raw [dict get $parameters $field]
+            if {$key eq "ngmax"} {
+                if {![string is integer -strict $raw] || $raw < 1} {
+                    error "rules: $field in $path is '$raw', not a whole number"
+                }
+                dict set range $type $key $raw
+            } elseif {[regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)u$} $raw -> number]} {
+                dict set range $type $key [expr {double($number)}]
+            } else {
+                error "rules: $field in $path is '$raw', not a length in um"
+            }
+        }
+    }
+    dict set devices $path $range
+    return $range
 }
 
 proc rules::Lookup {name} {

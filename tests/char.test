@@ -66,6 +66,16 @@ test char-fail-1.0 {an ngspice error fails the run} -body {
     characterise broken char_broken_1 -slews 0.05 -loads 0.005
 } -returnCodes error -match glob -result {*ngspice error in *char_broken_1*ngspice.log*}
 
+# The first wait at 50 ps and 1 fF is 0.41 ns, so the fifth try waits 6.5 ns and a sixth would wait 13 ns.
+test char-settle-4.0 {an output that settles after the fourth doubling of the wait is characterised} -body {
+    set lib [characterise slow4 char_slow4_1 -slews 0.05 -loads 0.001]
+    expr {[table_entry $lib char_slow4_1 A cell_fall 0 0] > 0.5}
+} -result 1
+
+test char-settle-4.1 {an output that settles only after the fifth doubling fails the run} -body {
+    characterise slow5 char_slow5_1 -slews 0.05 -loads 0.001
+} -returnCodes error -match glob -result {*char_slow5_1: an output had not settled after 5 tries at slew 0.05 ns, load 0.001 pF*}
+
 test char-fail-2.0 {a failed measurement fails the run} -body {
     characterise stuck char_stuck_1 -slews 0.05 -loads 0.005
 } -returnCodes error -match glob -result {*a measurement failed in *char_stuck_1*}

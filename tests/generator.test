@@ -122,6 +122,16 @@ test gen-order-twelve {twelve folded columns order within the step bound, with n
     list [llength $columns] [breaks $columns] [expr {$place::steps <= $place::budget}]
 } -result {12 0 1}
 
+test gen-order-keep {the order search returns as many placements as asked for, best first} -body {
+    set cell [netlist::read [file join $cases gen_nand2.spice]]
+    set score [list draw::placement_width [dict get $cell ports]]
+    set three [place::order [dict get $cell devices] $score 3]
+    set one [place::order [dict get $cell devices] $score 1]
+    set widths [lmap columns $three {{*}$score $columns}]
+    list [llength $three] [llength $one] [expr {[lindex $three 0] eq [lindex $one 0]}] \
+        [expr {$widths eq [lsort -real $widths]}]
+} -result {3 1 1 1}
+
 # routing, on the shape list
 test gen-route-nand2 {a NAND2 routes with no open and no short} -body {
     lindex [cell gen_nand2] 0

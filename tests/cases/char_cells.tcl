@@ -73,6 +73,18 @@ set library {
         function {Z "!A"}
         three_state {Z "!EN"}
     }
+    char_slow4_1 {
+        kind logic
+        inputs {A}
+        outputs {Y}
+        function {Y "!A"}
+    }
+    char_slow5_1 {
+        kind logic
+        inputs {A}
+        outputs {Y}
+        function {Y "!A"}
+    }
     char_xor2_1 {
         kind logic
         inputs {A B}
