@@ -75,7 +75,7 @@ $(VERILOG) &: $(BUILD)/lib/camux_tt_1p20V_25C.lib common/common.tcl char/verilog
 platform: $(PLATFORM)/config.mk
 
 $(PLATFORM)/config.mk: $(wildcard blocks/platform/*.mk blocks/platform/*.tcl) \
-        $(GDS) $(LEF) $(LIBERTY) tech/template.tcl tech/rules.tcl common/common.tcl
+        $(GDS) $(LEF) $(LIBERTY) tech/template.tcl tech/rules.tcl common/common.tcl char/liberty.tcl
 	tclsh blocks/platform/assemble.tcl -build $(BUILD) -out $(PLATFORM) -cells "$(CELLS)" -lib "$(LIBERTY)"
 	@touch $@
 

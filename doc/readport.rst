@@ -52,6 +52,12 @@ from ``tech/template.tcl``, so the site, rail width, track pitches and tap
 pitch are never typed twice. Another design can use the folder by setting
 ``PLATFORM = camux`` and ``PLATFORM_DIR`` to it.
 
+Each Liberty file is read whole before it is copied, and one that is cut short
+or lacks a cell of the library stops the step with its name. OpenROAD reads
+such a file with only a warning in ``flow.log``, so a Liberty cut short before
+one cell once stopped the block in the floorplan ("removed 16 of 41
+instances") with the cause out of sight.
+
 Tracks
    The horizontal layers (Metal1, Metal3, Metal5) have a track every 0.42 um
    from the core's lower edge, which are the cells' Metal1 pin tracks in both

@@ -40,13 +40,14 @@ test make-verilog {the Verilog models are rebuilt when their writer or its reade
     }
 } -result {1 1 1 1 1}
 
-test make-platform {the platform is assembled again when a view, the template or a platform file changes} -body {
+test make-platform {the platform is assembled again when a view, the template, a platform file or the Liberty reader changes} -body {
     set found [prerequisites build/platform/config.mk]
     lmap file {build/lib/camux_ss_1p08V_125C.lib build/gds/camux_tap_1.gds build/lef/camux8t_site.lef
-            tech/template.tcl blocks/platform/assemble.tcl blocks/platform/pdn.tcl blocks/platform/config.mk} {
+            tech/template.tcl blocks/platform/assemble.tcl blocks/platform/pdn.tcl blocks/platform/config.mk
+            char/liberty.tcl} {
         expr {$file in $found}
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test make-block {the block is routed again when the platform or its netlist changes} -body {
     set found [prerequisites build/block/6_final.gds]

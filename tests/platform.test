@@ -175,6 +175,33 @@ test platform-missing-gds {a cell with no GDS fails} -body {
         -lib [file join $root lib camux_tt_1p20V_25C.lib] -out [file join $work out]]
 } -returnCodes error -match glob -result {no GDS of camux_inv_1: *}
 
+# Liberty read before it is copied
+test platform-liberty-good {a Liberty that holds every cell of the platform passes} -body {
+    platform::check_liberty [file join $cases platform_liberty_good.lib] {camux_inv_1 camux_tap_1}
+} -result {}
+
+test platform-liberty-built {the committed Liberty of both corners holds every cell of the library} -body {
+    lmap corner {tt_1p20V_25C ss_1p08V_125C} {
+        platform::check_liberty [file join $root lib camux_$corner.lib] \
+            {camux_inv_1 camux_mux2_1 camux_ebufn_2 camux_tap_1 camux_fill_1 camux_fill_2}
+    }
+} -result {{} {}}
+
+test platform-liberty-cut {a Liberty cut short before its last cell stops the assembly and is named} -body {
+    platform::assemble [list -build [file join $root build] -cells {camux_inv_1 camux_tap_1} \
+        -lib [list [file join $root lib camux_tt_1p20V_25C.lib] [file join $cases platform_liberty_cut.lib]] \
+        -out [file join $work cut]]
+} -returnCodes error -match glob \
+    -result "garbled Liberty in [file join $cases platform_liberty_cut.lib]: *cut short"
+
+test platform-liberty-no-cell {a whole Liberty that lacks a cell of the platform fails and names both} -body {
+    platform::check_liberty [file join $cases platform_liberty_no_tap.lib] {camux_inv_1 camux_tap_1}
+} -returnCodes error -result "Liberty [file join $cases platform_liberty_no_tap.lib] has no cell camux_tap_1"
+
+test platform-liberty-missing {a Liberty that does not exist fails} -body {
+    platform::check_liberty [file join $cases no_such.lib] {camux_inv_1}
+} -returnCodes error -result "no Liberty file: [file join $cases no_such.lib] cannot be read"
+
 test platform-assembled {the assembled folder holds the kit's files, our views and scripts} -body {
     set out [file join $work assembled]
     platform::assemble [list -build [file join $root build] -cells {camux_inv_1 camux_tap_1} \

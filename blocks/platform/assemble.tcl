@@ -13,6 +13,7 @@ namespace eval platform {
 source [file join $platform::root common common.tcl]
 source [file join $platform::root tech rules.tcl]
 source [file join $platform::root tech template.tcl]
+source [file join $platform::root char liberty.tcl]
 
 proc platform::usage {} {
     return "usage: assemble.tcl -cells \"CELL ...\" -lib \"LIB ...\" \[-build DIR\] \[-out DIR\] \[-kit DIR\]"
@@ -45,6 +46,19 @@ proc platform::merge_lef {site cells} {
     }
     append text "\nEND LIBRARY\n"
     return $text
+}
+
+# A Liberty cut short loses its last cells, which OpenROAD only warns about,
+# and the floorplan then drops their instances as dead logic. Each file is
+# read whole and must hold every cell of the platform before it is copied.
+proc platform::check_liberty {path cells} {
+    set library [char::liberty::library $path]
+    set held [lmap group [char::liberty::children $library cell] {lindex $group 1}]
+    foreach cell $cells {
+        if {$cell ni $held} {
+            error "Liberty $path has no cell $cell"
+        }
+    }
 }
 
 # The flow looks for the layer map only among its own platforms, and the kit's
@@ -112,6 +126,13 @@ proc platform::assemble {arguments} {
     if {[llength $cells] == 0} {
         error "no cells given\n[usage]"
     }
+    set libs [dict get $options -lib]
+    if {[llength $libs] == 0} {
+        error "no Liberty files given\n[usage]"
+    }
+    foreach lib $libs {
+        check_liberty $lib $cells
+    }
     rules::load -kit $kit
 
     file delete -force $out
@@ -132,10 +153,6 @@ proc platform::assemble {arguments} {
     }
     common::write_file [file join $out lef camux.lef] \
         [merge_lef [file join $build lef [template::get site]_site.lef] $lefs]
-    set libs [dict get $options -lib]
-    if {[llength $libs] == 0} {
-        error "no Liberty files given\n[usage]"
-    }
     foreach lib $libs {
         copy $lib [file join $out lib] "Liberty file"
     }
