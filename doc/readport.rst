@@ -151,7 +151,10 @@ several, so it removed one whole bank, its drivers and the trees behind them.
 ``keep_three_state.tcl`` marks every instance of a cell with a three-state
 output in Liberty ``dont_touch`` before it, and ``release_three_state.tcl``
 clears the mark after the floorplan, because ``global_connect`` leaves the
-supply pins of a ``dont_touch`` instance unconnected. signoff's LVS found those
+supply pins of a ``dont_touch`` instance unconnected. A lone three-state driver
+needs the mark as well. With a keeper on its bit line, ``eliminate_dead_logic``
+takes the keeper's inverter as the line's driver and removes the three-state
+one, which ``tests/platform.test`` checks on a four-cell netlist. signoff's LVS found those
 floating supplies in a run that kept the mark. The release step also stops the
 flow if the floorplan lost any instance, since a cell netlist has no dead
 logic.

@@ -135,6 +135,62 @@ test platform-guard-lost {without the keep step, the lost bank stops the floorpl
     floorplan_guard 0
 } -result {{guard: release_three_state: the floorplan removed 16 of 41 instances}}
 
+# The keep and release steps around eliminate_dead_logic on a netlist of our
+# own, with the platform's scripts copied and, if asked, a planted fault
+proc netlist_guard {netlist top {fault ""}} {
+    global root here work
+    set folder [file join $work guard-$top$fault]
+    file delete -force $folder
+    set platform [file join $folder blocks platform]
+    file mkdir $platform
+    foreach name {three_state.tcl keep_three_state.tcl release_three_state.tcl} {
+        file copy [file join $root blocks platform $name] $platform
+    }
+    if {$fault ne ""} {
+        exec patch -s -d $folder -p1 -i [file join $here faults $fault.patch]
+    }
+    set lef [file join $folder camux.lef]
+    common::write_file $lef [platform::merge_lef [file join $root lef camux8t_site.lef] \
+        [lmap cell {camux_inv_1 camux_ebufn_2} {file join $root lef $cell.lef}]]
+
+    set script [file join $folder guard.tcl]
+    set text "set ::env(PLATFORM_DIR) $platform\n"
+    append text "read_lef [rules::KitFile [file join $::env(PDK_ROOT) ihp-sg13g2] lef]\n"
+    append text "read_lef $lef\n"
+    append text "read_liberty [file join $root lib camux_tt_1p20V_25C.lib]\n"
+    append text "read_verilog $netlist\nlink_design $top\n"
+    append text "source [file join $platform keep_three_state.tcl]\n"
+    append text "eliminate_dead_logic\n"
+    append text "if {\[catch {source [file join $platform release_three_state.tcl]} message\]} {\n"
+    append text "    puts \"guard: \$message\"\n} else {\n    puts {guard: passed}\n}\n"
+    append text "puts \"guard: left \[lsort \[lmap inst \[\[ord::get_db_block\] getInsts\] {\$inst getName}\]\]\"\n"
+    common::write_file $script $text
+    if {[catch {exec openroad -no_init -exit $script 2>@1} output]} {
+        error "openroad stopped: [lindex [regexp -inline -line {^(?:\[ERROR |Error: ).*} $output] 0]"
+    }
+    return [regexp -all -inline -line {^guard: .*} $output]
+}
+
+test platform-guard-one-driver {a bit line with one three-state driver and a keeper keeps the driver} -body {
+    netlist_guard [file join $cases platform_one_driver.v] one_driver
+} -result {{guard: passed} {guard: left u_drive u_keep u_keep_back u_out}}
+
+test platform-guard-one-driver-fault {keeping only when two or more drivers, the one driver is lost} -body {
+    netlist_guard [file join $cases platform_one_driver.v] one_driver keep_one_driver
+} -result {{guard: release_three_state: the floorplan removed 1 of 4 instances} {guard: left u_keep u_keep_back u_out}}
+
+test platform-guard-no-netlist {a netlist that does not exist stops openroad} -body {
+    netlist_guard [file join $cases no_such_netlist.v] one_driver
+} -returnCodes error -match glob -result {openroad stopped: *cannot read file */no_such_netlist.v.}
+
+test platform-guard-garbled-netlist {a netlist cut short stops openroad} -body {
+    file mkdir $work
+    set cut [file join $work one_driver_cut.v]
+    set text [common::read_file [file join $cases platform_one_driver.v] netlist]
+    common::write_file $cut [string range $text 0 [string first u_drive $text]]
+    netlist_guard $cut one_driver
+} -returnCodes error -match glob -result {openroad stopped: *one_driver_cut.v line *, syntax error}
+
 # assembly
 test platform-lef-merged {the merged LEF holds the site before every macro, with one header} -body {
     set text [platform::merge_lef [file join $root lef camux8t_site.lef] \
