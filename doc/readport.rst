@@ -74,6 +74,13 @@ Taps
    tap centre. signoff's ``routed`` check runs the kit's full deck, LU.a and
    LU.b included, on the final GDS.
 
+   The widest core cell among the netlist's instances must fit in one run of
+   free sites, between two tap columns or between a column and the row's end,
+   or the step stops and names the cell. This block's 72-site rows with one
+   column in the middle leave runs of 35 sites, which hold ``camux_ebufn_2``
+   (10 sites) but not the SSPD cell (40 to 58 sites), so the core must grow
+   when that cell joins the netlist.
+
 Power
    The Metal1 rails of the cells (0.26 um) are the follow-pins. A pair of
    0.30 um Metal4 straps, VDD on the left and VSS on the right, runs over each

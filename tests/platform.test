@@ -73,6 +73,27 @@ test platform-taps-current-high {at 13 uA/um a row of 72 sites takes three colum
     camux::tap_columns 0 34560 13
 } -result {5760 17280 28800}
 
+# runs between tap columns
+test platform-runs-one-column {the 72-site row with its one column leaves two runs of 35 sites} -body {
+    camux::tap_runs 4800 39360 22080 960
+} -result {16800 16800}
+
+test platform-runs-three-columns {three columns leave four runs, the middle two a pitch less a tap} -body {
+    camux::tap_runs 0 34560 {5760 17280 28800} 960
+} -result {5280 10560 10560 5280}
+
+test platform-runs-fit {a cell of exactly the longest run passes} -body {
+    camux::check_runs 4800 39360 22080 960 camux_wide_35 16800
+} -result {}
+
+test platform-runs-one-over {a cell one site wider than the longest run fails and is named} -body {
+    camux::check_runs 4800 39360 22080 960 camux_wide_36 17280
+} -returnCodes error -result {tap_columns: camux_wide_36 (36 sites) fits in no run between the tap columns of a row of 72 sites, whose longest run is 35 sites}
+
+test platform-runs-sspd {the SSPD cell at its least 40 sites fits in no run of today's readport core} -body {
+    camux::check_runs 4800 39360 [camux::tap_columns 4800 39360 4] 960 camux_sspdmux8_1 19200
+} -returnCodes error -match glob -result {tap_columns: camux_sspdmux8_1 (40 sites) fits in no run *, whose longest run is 35 sites}
+
 test platform-reach-cut {with the via cut the lower limit, it sets the reach} -body {
     set camux::cut_current 0.2
     set camux::rail_current 0.26
@@ -190,6 +211,50 @@ test platform-guard-garbled-netlist {a netlist cut short stops openroad} -body {
     common::write_file $cut [string range $text 0 [string first u_drive $text]]
     netlist_guard $cut one_driver
 } -returnCodes error -match glob -result {openroad stopped: *one_driver_cut.v line *, syntax error}
+
+# The platform's tap step on a floorplan of the given number of sites a row,
+# with the platform's tap scripts and a template written as assemble.tcl does
+proc tap_rows {netlist top sites} {
+    global root work
+    set folder [file join $work taps-$top-$sites]
+    file delete -force $folder
+    file mkdir $folder
+    foreach name {tapcell.tcl tap_columns.tcl} {
+        file copy [file join $root blocks platform $name] $folder
+    }
+    rules::load
+    common::write_file [file join $folder template.tcl] [platform::template_values]
+    set lef [file join $folder camux.lef]
+    common::write_file $lef [platform::merge_lef [file join $root lef camux8t_site.lef] \
+        [lmap cell {camux_inv_1 camux_mux2_1 camux_ebufn_2 camux_tap_1} {file join $root lef $cell.lef}]]
+
+    set width [expr {$sites * 0.48}]
+    set script [file join $folder taps.tcl]
+    set text "set ::env(PLATFORM_DIR) $folder\n"
+    append text "set ::env(TAP_CELL_NAME) camux_tap_1\nset ::env(CAMUX_ROW_CURRENT) 4\n"
+    append text "read_lef [rules::KitFile [file join $::env(PDK_ROOT) ihp-sg13g2] lef]\n"
+    append text "read_lef $lef\nread_verilog $netlist\nlink_design $top\n"
+    append text "initialize_floorplan -site camux8t -die_area {0 0 [expr {$width + 1.92}] 13.44}\
+        -core_area {0.96 3.36 [expr {$width + 0.96}] 10.08}\n"
+    append text "source [file join $folder tapcell.tcl]\n"
+    common::write_file $script $text
+    if {[catch {exec openroad -no_init -exit $script 2>@1} output]} {
+        error "openroad stopped: [lindex [regexp -inline -line {^(?:\[ERROR |Error: ).*} $output] 0]"
+    }
+    return [regexp -all -inline -line {^tapcell: .*} $output]
+}
+
+test platform-taps-widest-fits {camux_ebufn_2 of the netlist (10 sites) fits the longer run of a 21-site row} -body {
+    tap_rows [file join $cases platform_one_driver.v] one_driver 21
+} -result {{tapcell: 2 taps in 2 rows}}
+
+test platform-taps-widest-over {in a 20-site row both runs are 9 sites, and camux_ebufn_2 is named} -body {
+    tap_rows [file join $cases platform_one_driver.v] one_driver 20
+} -returnCodes error -match glob -result {openroad stopped: *tap_columns: camux_ebufn_2 (10 sites) fits in no run*longest run is 9 sites}
+
+test platform-taps-no-netlist {a netlist that does not exist stops the tap step} -body {
+    tap_rows [file join $cases no_such_netlist.v] one_driver 21
+} -returnCodes error -match glob -result {openroad stopped: *cannot read file*}
 
 # assembly
 test platform-lef-merged {the merged LEF holds the site before every macro, with one header} -body {

@@ -46,3 +46,27 @@ proc camux::tap_columns {start end current} {
     }
     error "tap_columns: no tap columns cover a row of [ord::dbu_to_microns $width] um"
 }
+
+# Free stretches of a row beside its taps, from the row's ends and between
+# columns, in database units
+proc camux::tap_runs {start end columns tap} {
+    set runs {}
+    set from $start
+    foreach centre $columns {
+        lappend runs [expr {$centre - $tap / 2 - $from}]
+        set from [expr {$centre - $tap / 2 + $tap}]
+    }
+    lappend runs [expr {$end - $from}]
+    return $runs
+}
+
+# The widest cell of the design must fit in one of those stretches, or the
+# placer has nowhere to put it.
+proc camux::check_runs {start end columns tap cell width} {
+    set site [ord::microns_to_dbu $camux::site_width]
+    set longest [tcl::mathfunc::max {*}[tap_runs $start $end $columns $tap]]
+    if {$width > $longest} {
+        error "tap_columns: $cell ([expr {$width / $site}] sites) fits in no run between the tap columns\
+            of a row of [expr {($end - $start) / $site}] sites, whose longest run is [expr {$longest / $site}] sites"
+    }
+}

@@ -17,11 +17,26 @@ if {$master eq "NULL"} {
 }
 set half [expr {[$master getWidth] / 2}]
 
+# widest core cell of the netlist
+set widest ""
+set widest_width 0
+foreach inst [$block getInsts] {
+    set cell [$inst getMaster]
+    if {[$cell isCore] && [$cell getWidth] > $widest_width} {
+        set widest [$cell getName]
+        set widest_width [$cell getWidth]
+    }
+}
+
 set count 0
 foreach row [$block getRows] {
     set box [$row getBBox]
+    set columns [camux::tap_columns [$box xMin] [$box xMax] $::env(CAMUX_ROW_CURRENT)]
+    if {$widest ne ""} {
+        camux::check_runs [$box xMin] [$box xMax] $columns [$master getWidth] $widest $widest_width
+    }
     set index 0
-    foreach centre [camux::tap_columns [$box xMin] [$box xMax] $::env(CAMUX_ROW_CURRENT)] {
+    foreach centre $columns {
         set inst [odb::dbInst_create $block $master "TAP_[$row getName]_$index"]
         $inst setOrient [$row getOrient]
         $inst setLocation [expr {$centre - $half}] [$box yMin]
