@@ -83,8 +83,8 @@ Taps
 
 Power
    The Metal1 rails of the cells (0.26 um) are the follow-pins. A pair of
-   0.30 um Metal4 straps, VDD on the left and VSS on the right, runs over each
-   tap column and drops a via stack onto every rail of its net. The straps
+   0.30 um Metal4 straps, VDD on the left and VSS on the right, is centred
+   over each tap column and drops a via stack onto every rail of its net. The straps
    stand only over taps because the tap cell is the one cell without Metal2,
    which a via stack would otherwise meet. A Metal5 mesh at a pitch of four
    rows ties the straps together and carries the block's supply pins.
@@ -93,6 +93,14 @@ RC
    ``setRC.tcl`` takes each layer's resistance and capacitance per um of a
    minimum-width wire from the kit's technology LEF. It has no coupling
    capacitance, so wire loads come out about half of a correlated extraction.
+
+OpenROAD's ``add_pdn_stripe`` takes ``-offset`` as the centre line of the
+first strap, so ``pdn.tcl`` puts the VDD strap's centre half a strap and half
+a gap left of the tap column. An earlier version passed the strap's left edge
+there, and the pair sat 0.15 um left of the column (centred at 21.93 um over
+a tap column at 22.08 um). ``tests/platform.test`` reads the straps and taps
+of the routed block and fails when a pair's centre is more than half a
+database unit off its column.
 
 Current budget
 ~~~~~~~~~~~~~~

@@ -256,6 +256,120 @@ test platform-taps-no-netlist {a netlist that does not exist stops the tap step}
     tap_rows [file join $cases no_such_netlist.v] one_driver 21
 } -returnCodes error -match glob -result {openroad stopped: *cannot read file*}
 
+# Metal4 straps of a routed block: each tap column has a VDD strap on its left
+# and a VSS strap on its right, and the pair's centre lies within half a
+# database unit of the column's. Sums of two edges keep it in whole units.
+proc read_grid {odb} {
+    global here
+    set command [list openroad -no_init -exit [file join $here power_grid.tcl]]
+    set failed [catch {exec env CAMUX_ODB=$odb CAMUX_TAP=camux_tap_1 {*}$command 2>@1} output]
+    if {$failed || ![regexp -line {^power_grid: done$} $output]} {
+        set cause [regexp -inline -line {^power_grid: .*|^\[ERROR .*} $output]
+        error "power grid not read from $odb: [expr {$cause eq "" ? [string range $output end-200 end] : [lindex $cause 0]}]"
+    }
+    set grid [dict create dbu 0 straps {VDD {} VSS {}} taps {}]
+    foreach line [split $output \n] {
+        switch -regexp -matchvar fields -- $line {
+            {^dbu (\d+)$} { dict set grid dbu [lindex $fields 1] }
+            {^strap (\S+) (-?\d+) (-?\d+) } {
+                lassign $fields -> net left right
+                set boxes [dict get $grid straps $net]
+                if {[list $left $right] ni $boxes} {
+                    dict set grid straps $net [lappend boxes [list $left $right]]
+                }
+            }
+            {^tap (-?\d+) (-?\d+) } {
+                lassign $fields -> left right
+                set taps [dict get $grid taps]
+                if {[list $left $right] ni $taps} {
+                    dict set grid taps [lappend taps [list $left $right]]
+                }
+            }
+        }
+    }
+    return $grid
+}
+
+proc strap_problems {grid} {
+    set dbu [dict get $grid dbu]
+    set columns [lsort -integer -unique [lmap tap [dict get $grid taps] {expr {[lindex $tap 0] + [lindex $tap 1]}}]]
+    set power [lsort -integer -index 0 [dict get $grid straps VDD]]
+    set ground [lsort -integer -index 0 [dict get $grid straps VSS]]
+    if {[llength $columns] == 0} {
+        return [list "no tap column"]
+    }
+    if {[llength $power] != [llength $columns] || [llength $ground] != [llength $columns]} {
+        return [list "[llength $power] VDD and [llength $ground] VSS straps for [llength $columns] tap columns"]
+    }
+    set problems {}
+    foreach twice $columns vdd $power vss $ground {
+        set at [format %.3f [expr {$twice / 2.0 / $dbu}]]
+        if {[lindex $vdd 1] > [lindex $vss 0]} {
+            lappend problems "the straps over the tap column at $at um are not VDD then VSS"
+            continue
+        }
+        set off [expr {[lindex $vdd 0] + [lindex $vss 1] - $twice}]
+        if {abs($off) > 1} {
+            set side [expr {$off < 0 ? "left" : "right"}]
+            lappend problems "the strap pair over the tap column at $at um is centred\
+                [format %.4g [expr {abs($off) / 2.0 / $dbu}]] um $side of it"
+        }
+    }
+    return $problems
+}
+
+proc grid_of {vdd vss taps} {
+    dict create dbu 1000 straps [dict create VDD $vdd VSS $vss] taps $taps
+}
+
+test platform-straps-routed {the routed block's strap pairs are centred over its tap columns} -body {
+    strap_problems [read_grid [file join $root build block 6_final.odb]]
+} -result {}
+
+test platform-straps-centred {a pair centred exactly over its column passes} -body {
+    strap_problems [grid_of {{21685 21975}} {{22185 22475}} {{21600 22560}}]
+} -result {}
+
+test platform-straps-one-unit {a pair one database unit off its column fails} -body {
+    strap_problems [grid_of {{21686 21976}} {{22186 22476}} {{21600 22560}}]
+} -result {{the strap pair over the tap column at 22.080 um is centred 0.001 um right of it}}
+
+test platform-straps-edge-offset {the pair that -offset as the VDD strap's edge gave, 0.15 um left, fails} -body {
+    strap_problems [grid_of {{21525 21825}} {{22035 22335}} {{21600 22560}}]
+} -result {{the strap pair over the tap column at 22.080 um is centred 0.15 um left of it}}
+
+test platform-straps-swapped {VSS on the left of VDD fails} -body {
+    strap_problems [grid_of {{22185 22475}} {{21685 21975}} {{21600 22560}}]
+} -result {{the straps over the tap column at 22.080 um are not VDD then VSS}}
+
+test platform-straps-missing {a column without its VSS strap fails} -body {
+    strap_problems [grid_of {{21685 21975}} {} {{21600 22560}}]
+} -result {{1 VDD and 0 VSS straps for 1 tap columns}}
+
+test platform-straps-no-taps {a block with no tap column fails} -body {
+    strap_problems [grid_of {{21685 21975}} {{22185 22475}} {}]
+} -result {{no tap column}}
+
+test platform-straps-no-odb {an odb that does not exist fails} -body {
+    read_grid [file join $cases no_such_block.odb]
+} -returnCodes error -match glob -result {power grid not read from *no_such_block.odb: *no_such_block.odb does not exist.}
+
+test platform-straps-garbled-odb {an odb cut short fails} -body {
+    file mkdir $work
+    set cut [file join $work cut.odb]
+    set channel [open [file join $root build block 6_final.odb] rb]
+    set head [read $channel 100000]
+    close $channel
+    set channel [open $cut wb]
+    puts -nonewline $channel $head
+    close $channel
+    read_grid $cut
+} -returnCodes error -match glob -result {power grid not read from *cut.odb: *cut.odb is invalid*}
+
+test platform-straps-text-odb {a text file in place of the odb fails} -body {
+    read_grid [file join $cases platform_liberty_good.lib]
+} -returnCodes error -match glob -result {power grid not read from *: power_grid: cannot read *not an OpenDB*}
+
 # assembly
 test platform-lef-merged {the merged LEF holds the site before every macro, with one header} -body {
     set text [platform::merge_lef [file join $root lef camux8t_site.lef] \

@@ -45,11 +45,13 @@ if {[llength $columns] > 1} {
 # cuts, and a strap between crossings about one stack's.
 set strap 0.30
 set gap 0.21
-set pair [expr {2 * $strap + $gap}]
+
+# OpenROAD takes -offset as the centre line of the first strap, the VDD one,
+# so that sits half a strap and half a gap left of the tap column.
 define_pdn_grid -name core -voltage_domains CORE -pins Metal5
 add_pdn_stripe -grid core -layer Metal1 -width $camux::rail_width -followpins
 add_pdn_stripe -grid core -layer Metal4 -width $strap -spacing $gap -starts_with POWER \
-    -pitch $pitch -offset [expr {$offset - $pair / 2}]
+    -pitch $pitch -offset [expr {$offset - ($strap + $gap) / 2}]
 add_pdn_stripe -grid core -layer Metal5 -width 1.2 -spacing 1.2 \
     -pitch [expr {4 * $camux::row_height}] -offset 3.36 -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal4}
