@@ -83,16 +83,52 @@ Taps
 
 Power
    The Metal1 rails of the cells (0.26 um) are the follow-pins. A pair of
-   0.30 um Metal4 straps, VDD on the left and VSS on the right, is centred
-   over each tap column and drops a via stack onto every rail of its net. The straps
+   Metal4 straps, VDD on the left and VSS on the right, is centred over each
+   tap column and drops a via stack onto every rail of its net. The straps
    stand only over taps because the tap cell is the one cell without Metal2,
    which a via stack would otherwise meet. A Metal5 mesh at a pitch of four
-   rows ties the straps together and carries the block's supply pins.
+   rows ties the straps together and carries the block's supply pins. Its
+   first pair lies one row above the core's lower edge, inside the core.
+   The widths and gaps are worked out from the kit's rules when the platform
+   is assembled (see Grid sizes below).
 
 RC
    ``setRC.tcl`` takes each layer's resistance and capacitance per um of a
    minimum-width wire from the kit's technology LEF. It has no coupling
    capacitance, so wire loads come out about half of a correlated extraction.
+
+Grid sizes
+~~~~~~~~~~
+
+``assemble.tcl`` writes these values into the platform's ``template.tcl``
+from the rules that ``tech/rules.tcl`` reads, so ``pdn.tcl`` types none of
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Worked out from
+   * - Metal4 strap width
+     - 0.29 um
+     - one cut of each via of the stack with the end enclosure across the
+       strap, V1.a + 2 V1.c1 and Vn.a + 2 Vn.c1, because the 0.26 um rail
+       leaves only 0.035 um of enclosure along it
+   * - gap between the two straps
+     - 0.21 um
+     - M4.b (M4.e if the strap were wider than Mn.e_w)
+   * - Metal5 strap width
+     - 0.70 um
+     - a column of Via4 cuts for the current of two stacks at 0.4 mA each,
+       which at 0.4 mA a cut is two cuts, 2 Vn.a + Vn.b + 2 Vn.c1
+   * - gap between the two Metal5 straps
+     - 0.24 um
+     - M5.e, since the strap is wider than Mn.e_w (0.39 um)
+   * - Metal5 pitch
+     - four rows, 13.44 um
+     - our choice, which puts two rails of each net, and so two stacks,
+       between crossings
 
 OpenROAD's ``add_pdn_stripe`` takes ``-offset`` as the centre line of the
 first strap, so ``pdn.tcl`` puts the VDD strap's centre half a strap and half
@@ -114,7 +150,7 @@ readport block stays well under the budget: even if each of its 41 logic cells
 charged 15 fF once every 2 ns period, it would draw 41 × 15 fF × 1.2 V / 2 ns =
 0.37 mA over its 346 um of row, or 1.1 uA/um.
 
-Each via stack under a strap has one cut on each of Via1 to Via3 (a 0.30 um
+Each via stack under a strap has one cut on each of Via1 to Via3 (a 0.29 um
 strap over a 0.26 um rail), and each rail serves the two rows that share it.
 A tap column that serves a stretch P of each row puts 2 J P through one cut,
 and J P through the rail on each side of the stack. The technology LEF allows
@@ -122,9 +158,12 @@ and J P through the rail on each side of the stack. The technology LEF allows
 column may serve 50 um, and the latch-up pitch of 39.84 um is the closer limit.
 ``tap_columns.tcl`` adds columns where the budget asks for more. The Metal5
 mesh is at four rows' pitch, so two rails of each net lie between crossings.
-A crossing then carries at most two stacks' current, within its three Via4
-cuts (1.2 mA), and a strap between crossings about one stack's, within
-0.30 um of Metal4 (0.6 mA).
+A crossing then carries at most two stacks' current, within its two Via4
+cuts (0.8 mA), and a strap between crossings about one stack's, within
+0.29 um of Metal4 (0.58 mA). A Metal5 strap carries at most the current of its
+four rows along the whole core, which in this block is
+4 × 4 uA/um × 34.56 um = 0.55 mA against the 1.4 mA of 0.70 um of Metal5.
+``pdn.tcl`` stops where a wider core would take more than that.
 
 The IR drop at the budget is small beside these limits. A rail of
 0.135 ohm/square and 0.26 um has r = 0.52 ohm/um, and a rail shared by two

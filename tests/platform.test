@@ -119,6 +119,24 @@ test platform-currents {the kit's technology LEF gives one cut and the rail thei
     platform::column_limits
 } -result {0.4 0.26}
 
+test platform-grid-values {the kit's rules give the straps, their gap and the Metal5 mesh} -body {
+    rules::load
+    platform::grid_values
+} -result {strap_width 0.29 strap_gap 0.21 mesh_width 0.7 mesh_gap 0.24 mesh_rows 4 mesh_current 2.0}
+
+test platform-grid-template {the platform's template carries the grid values} -body {
+    rules::load
+    regexp -all -line {^    variable (strap_width|strap_gap|mesh_width|mesh_gap|mesh_rows) } [platform::template_values]
+} -result 5
+
+test platform-mesh-cuts-at-limit {two Via4 cuts hold two stacks when a cut takes exactly a stack's current} -body {
+    platform::mesh_width_for 0.4 0.4
+} -result 0.7
+
+test platform-mesh-cuts-past-limit {a Via4 cut just under a stack's current takes a third cut} -body {
+    platform::mesh_width_for 0.4 0.399
+} -result 1.11
+
 test platform-currents-missing {a LEF with no current limit on Via2 fails} -body {
     rules::load -lef [file join $cases platform_no_via2.lef]
     platform::column_limits
@@ -212,14 +230,15 @@ test platform-guard-garbled-netlist {a netlist cut short stops openroad} -body {
     netlist_guard $cut one_driver
 } -returnCodes error -match glob -result {openroad stopped: *one_driver_cut.v line *, syntax error}
 
-# The platform's tap step on a floorplan of the given number of sites a row,
-# with the platform's tap scripts and a template written as assemble.tcl does
-proc tap_rows {netlist top sites} {
+# The platform's floorplan steps on a core of the given number of sites a row
+# and two rows, with the platform's scripts and a template written as
+# assemble.tcl does
+proc floorplan_steps {netlist top sites steps} {
     global root work
-    set folder [file join $work taps-$top-$sites]
+    set folder [file join $work steps-$top-$sites-[llength $steps]]
     file delete -force $folder
     file mkdir $folder
-    foreach name {tapcell.tcl tap_columns.tcl} {
+    foreach name {tapcell.tcl tap_columns.tcl pdn.tcl} {
         file copy [file join $root blocks platform $name] $folder
     }
     rules::load
@@ -229,28 +248,43 @@ proc tap_rows {netlist top sites} {
         [lmap cell {camux_inv_1 camux_mux2_1 camux_ebufn_2 camux_tap_1} {file join $root lef $cell.lef}]]
 
     set width [expr {$sites * 0.48}]
-    set script [file join $folder taps.tcl]
+    set script [file join $folder steps.tcl]
     set text "set ::env(PLATFORM_DIR) $folder\n"
     append text "set ::env(TAP_CELL_NAME) camux_tap_1\nset ::env(CAMUX_ROW_CURRENT) 4\n"
     append text "read_lef [rules::KitFile [file join $::env(PDK_ROOT) ihp-sg13g2] lef]\n"
     append text "read_lef $lef\nread_verilog $netlist\nlink_design $top\n"
     append text "initialize_floorplan -site camux8t -die_area {0 0 [expr {$width + 1.92}] 13.44}\
         -core_area {0.96 3.36 [expr {$width + 0.96}] 10.08}\n"
-    append text "source [file join $folder tapcell.tcl]\n"
+    foreach step $steps {
+        append text "source [file join $folder $step]\n"
+    }
+    append text "puts {steps: done}\n"
     common::write_file $script $text
     if {[catch {exec openroad -no_init -exit $script 2>@1} output]} {
         error "openroad stopped: [lindex [regexp -inline -line {^(?:\[ERROR |Error: ).*} $output] 0]"
     }
-    return [regexp -all -inline -line {^tapcell: .*} $output]
+    return [regexp -all -inline -line {^(?:tapcell|steps): .*} $output]
+}
+
+proc tap_rows {netlist top sites} {
+    floorplan_steps $netlist $top $sites tapcell.tcl
 }
 
 test platform-taps-widest-fits {camux_ebufn_2 of the netlist (10 sites) fits the longer run of a 21-site row} -body {
     tap_rows [file join $cases platform_one_driver.v] one_driver 21
-} -result {{tapcell: 2 taps in 2 rows}}
+} -result {{tapcell: 2 taps in 2 rows} {steps: done}}
 
 test platform-taps-widest-over {in a 20-site row both runs are 9 sites, and camux_ebufn_2 is named} -body {
     tap_rows [file join $cases platform_one_driver.v] one_driver 20
 } -returnCodes error -match glob -result {openroad stopped: *tap_columns: camux_ebufn_2 (10 sites) fits in no run*longest run is 9 sites}
+
+test platform-mesh-current-fits {a 182-site core, 87.36 um, loads each Metal5 strap with 1.398 mA of its 1.4} -body {
+    floorplan_steps [file join $cases platform_one_driver.v] one_driver 182 {tapcell.tcl pdn.tcl}
+} -result {{tapcell: 6 taps in 2 rows} {steps: done}}
+
+test platform-mesh-current-over {a 183-site core, 87.84 um, asks 1.405 mA of a Metal5 strap and stops} -body {
+    floorplan_steps [file join $cases platform_one_driver.v] one_driver 183 {tapcell.tcl pdn.tcl}
+} -returnCodes error -match glob -result {openroad stopped: *pdn: a Metal5 strap of 0.7 um carries 1.41 mA for 4 rows of 87.84 um, over its 1.40 mA}
 
 test platform-taps-no-netlist {a netlist that does not exist stops the tap step} -body {
     tap_rows [file join $cases no_such_netlist.v] one_driver 21

@@ -8,6 +8,7 @@ namespace eval platform {
         three_state.tcl keep_three_state.tcl release_three_state.tcl no_buffer.tcl no_clock_tree.tcl
     }
     variable klayout {sg13g2.lyt sg13g2.lyp sg13g2.map}
+    variable mesh_rows 4
 }
 
 source [file join $platform::root common common.tcl]
@@ -80,10 +81,40 @@ proc platform::column_limits {} {
     return [list $cut $rail]
 }
 
+# Power grid widths and gaps in um, from the kit's rules. A strap is the
+# narrowest Metal4 whose crossing with a rail holds one cut of each via of the
+# stack with the end enclosure across the strap, since the rail is too narrow
+# for it along the rail. The Metal5 mesh crosses a strap every mesh_rows rows,
+# so a crossing carries the current of the stacks on that many rows' rails of
+# its net, and it holds enough Via4 cuts in a column for that.
+proc platform::grid_values {} {
+    variable mesh_rows
+    set strap [expr {max([rules::get V1.a] + 2 * [rules::get V1.c1], [rules::get Vn.a] + 2 * [rules::get Vn.c1])}]
+    set strap_gap [rules::get [expr {$strap > [rules::get Mn.e_w] ? "M4.e" : "M4.b"}]]
+
+    set mesh [mesh_width_for [lindex [column_limits] 0] [rules::current Via4]]
+    set mesh_gap [rules::get [expr {$mesh > [rules::get Mn.e_w] ? "M5.e" : "M5.b"}]]
+
+    set values {}
+    foreach {name value} [list strap_width $strap strap_gap $strap_gap mesh_width $mesh mesh_gap $mesh_gap] {
+        lappend values $name [expr {round($value * 1000) / 1000.0}]
+    }
+    return [list {*}$values mesh_rows $mesh_rows mesh_current [rules::current Metal5]]
+}
+
+# Metal5 width for a column of Via4 cuts that carries the stacks' current,
+# each stack at most its one cut's limit (mA)
+proc platform::mesh_width_for {stack_cut via4_cut} {
+    variable mesh_rows
+    set cuts [expr {int(ceil($mesh_rows / 2 * $stack_cut / $via4_cut - 1e-9))}]
+    set width [expr {$cuts * [rules::get Vn.a] + ($cuts - 1) * [rules::get Vn.b] + 2 * [rules::get Vn.c1]}]
+    return [expr {round($width * 1000) / 1000.0}]
+}
+
 # Values that the platform's scripts take from the template
 proc platform::template_values {} {
-    set text "# Made by: tclsh blocks/platform/assemble.tcl, from tech/template.tcl, the kit's LU.a and LU.b\n"
-    append text "# and the current limits of its technology LEF (mA per cut and mA)\n"
+    set text "# Made by: tclsh blocks/platform/assemble.tcl, from tech/template.tcl, the kit's LU.a, LU.b,\n"
+    append text "# via and metal rules, and the current limits of its technology LEF (mA per cut, mA and mA/um)\n"
     append text "namespace eval camux {\n"
     foreach {name value} [list \
         site [template::get site] \
@@ -99,6 +130,9 @@ proc platform::template_values {} {
     lassign [column_limits] cut rail
     append text "    variable cut_current $cut\n"
     append text "    variable rail_current [format %.4g $rail]\n"
+    foreach {name value} [grid_values] {
+        append text "    variable $name $value\n"
+    }
     append text "}\n"
     return $text
 }

@@ -40,19 +40,29 @@ if {[llength $columns] > 1} {
 # only over the tap columns, because the tap cell is the one cell with no
 # Metal2 for the via stacks to meet. The tap columns are close enough for the
 # one-cut stacks at the row current budget (tap_columns.tcl). A horizontal
-# Metal5 mesh above carries the supply pins. At four rows' pitch, a Metal4 to
-# Metal5 crossing carries at most two stacks' current, within its three Via4
-# cuts, and a strap between crossings about one stack's.
-set strap 0.30
-set gap 0.21
+# Metal5 mesh above carries the supply pins, with enough Via4 cuts at each
+# crossing for the stacks between crossings. Widths and gaps come from the
+# kit's rules through the template.
+set strap $camux::strap_width
+set gap $camux::strap_gap
+set mesh $camux::mesh_width
+set mesh_pitch [expr {$camux::mesh_rows * $camux::row_height}]
+
+# A Metal5 strap feeds its mesh_rows rows along the whole core from the pins.
+set load [expr {$camux::mesh_rows * $::env(CAMUX_ROW_CURRENT) / 1000.0 * [ord::dbu_to_microns [$core dx]]}]
+if {$load > $mesh * $camux::mesh_current} {
+    error "pdn: a Metal5 strap of $mesh um carries [format %.2f $load] mA for\
+        $camux::mesh_rows rows of [ord::dbu_to_microns [$core dx]] um, over its [format %.2f [expr {$mesh * $camux::mesh_current}]] mA"
+}
 
 # OpenROAD takes -offset as the centre line of the first strap, the VDD one,
-# so that sits half a strap and half a gap left of the tap column.
+# so that sits half a strap and half a gap left of the tap column. The mesh
+# starts one row up, which keeps its first pair inside the core.
 define_pdn_grid -name core -voltage_domains CORE -pins Metal5
 add_pdn_stripe -grid core -layer Metal1 -width $camux::rail_width -followpins
 add_pdn_stripe -grid core -layer Metal4 -width $strap -spacing $gap -starts_with POWER \
     -pitch $pitch -offset [expr {$offset - ($strap + $gap) / 2}]
-add_pdn_stripe -grid core -layer Metal5 -width 1.2 -spacing 1.2 \
-    -pitch [expr {4 * $camux::row_height}] -offset 3.36 -extend_to_boundary
+add_pdn_stripe -grid core -layer Metal5 -width $mesh -spacing $camux::mesh_gap \
+    -pitch $mesh_pitch -offset $camux::row_height -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 add_pdn_connect -grid core -layers {Metal4 Metal5}
