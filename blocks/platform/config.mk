@@ -13,7 +13,9 @@ export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
 # rows, taps and fill
 # The power grid is sized for this current on each supply, in uA per um of
 # row. A row of camux_inv_1 each driving four others through a full cycle
-# every nanosecond draws about 13 uA/um; the readport block draws 0.13.
+# every nanosecond draws about 13 uA/um. The readport block draws about 1.1
+# even if each of its 41 logic cells charged 15 fF every 2 ns, which is
+# 0.37 mA over its 346 um of row (The readport block, Current budget).
 export CAMUX_ROW_CURRENT ?= 4
 export PLACE_SITE = camux8t
 export TAP_CELL_NAME = camux_tap_1
