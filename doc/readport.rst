@@ -94,8 +94,7 @@ Power
 
 RC
    ``setRC.tcl`` takes each layer's resistance and capacitance per um of a
-   minimum-width wire from the kit's technology LEF. It has no coupling
-   capacitance, so wire loads come out about half of a correlated extraction.
+   minimum-width wire from the kit's technology LEF (see Wire RC below).
 
 Grid sizes
 ~~~~~~~~~~
@@ -170,6 +169,77 @@ The IR drop at the budget is small beside these limits. A rail of
 rows draws 2J per um of its length. With the one column in the middle of this
 block's 34.56 um rows, the far end of a rail drops
 2J r L² / 2 = 8 uA/um × 0.52 ohm/um × (17.3 um)² / 2 = 0.6 mV.
+
+Wire RC
+~~~~~~~
+
+The block's wire estimates use a minimum-width wire on each layer from the
+kit's technology LEF: the sheet resistance over the width, and the area
+capacitance plus both edges. The flow's own ``ihp-sg13g2`` platform uses
+values that were fitted to OpenRCX extractions of five designs (aes, gcd,
+ibex, riscv32i and spi) routed with the kit's cells. The two sets, per um of
+wire and per via cut:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - LEF, ohm/um
+     - LEF, fF/um
+     - fitted, ohm/um
+     - fitted, fF/um
+   * - Metal1
+     - 0.844
+     - 0.069
+     - 8.55
+     - 0 (a negative fit, clamped)
+   * - Metal2
+     - 0.515
+     - 0.093
+     - 2.54
+     - 0.169
+   * - Metal3
+     - 0.515
+     - 0.092
+     - 1.54
+     - 0.183
+   * - Metal4
+     - 0.515
+     - 0.092
+     - 0.631
+     - 0.166
+   * - Metal5
+     - 0.515
+     - 0.089
+     - 0.684
+     - 0.086
+   * - signal wire
+     - as Metal2
+     - as Metal2
+     - 2.07
+     - 0.173
+   * - clock wire
+     - as Metal3
+     - as Metal3
+     - 2.49
+     - 0.145
+   * - Via1 to Via4
+     - 20 ohm
+     -
+     - 2 ohm
+     -
+
+We keep the LEF set. The fitted values are regression parameters rather than
+wire properties (Metal1 has ten times the LEF resistance and no capacitance),
+and they describe how the kit's cells were routed in those five designs. Our
+cells reach their pins differently, with Metal2 pads on dense cells and
+closed Metal2 tracks above them, so the fit does not carry over. The LEF set
+has no coupling, so its wire loads come out at about half of the fitted
+ones, and the block's reported wire delays are optimistic. Nothing
+in the block acts on them today, since timing-driven placement and every
+repair step are off and its only clock is virtual. When ``camux_buf_2``
+brings repair back, we fit our own set to extractions of our own routed
+blocks, as the flow did for its platform, rather than take its numbers.
 
 Flow steps without a buffer
 ---------------------------
