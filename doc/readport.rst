@@ -44,9 +44,10 @@ Platform
 --------
 
 ``make platform`` assembles ``build/platform`` with
-``blocks/platform/assemble.tcl``. It copies the kit's technology LEF and its
-KLayout technology, layer properties and map files, our GDS, Liberty at tt and
-ss, and one LEF that holds the ``camux8t`` site and every cell. The platform's
+``blocks/platform/assemble.tcl``. It copies the kit's technology LEF, its
+KLayout technology, layer properties and map files and its OpenRCX rules, our
+GDS, Liberty at tt and ss, and one LEF that holds the ``camux8t`` site and
+every cell. The platform's
 own scripts come from ``blocks/platform``, and ``template.tcl`` is written
 from ``tech/template.tcl``, so the site, rail width, track pitches and tap
 pitch are never typed twice. Another design can use the folder by setting
@@ -239,7 +240,50 @@ ones, and the block's reported wire delays are optimistic. Nothing
 in the block acts on them today, since timing-driven placement and every
 repair step are off and its only clock is virtual. When ``camux_buf_2``
 brings repair back, we fit our own set to extractions of our own routed
-blocks, as the flow did for its platform, rather than take its numbers.
+blocks, as the flow did for its platform, rather than take its numbers. The
+final report already makes one: it extracts the routed block with OpenRCX and
+the kit's rules into ``6_final.spef``.
+
+Flow settings left out
+~~~~~~~~~~~~~~~~~~~~~~
+
+The flow's own ``ihp-sg13g2`` platform sets five files that the steps of our
+flow can take. The platform sets ``RCX_RULES`` to the kit's OpenRCX rules
+(``libs.tech/librelane/openrcx/IHP_rcx_patterns.rules``, the same file that the
+flow's platform carries), so the final report extracts the routed block and
+runs its IR drop analysis, which found at most 0.78 mV on either supply. The
+other four are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Used by
+     - Why it is not set
+   * - ``FAST_LIB_FILES``
+     - fast-corner timing
+     - We have Liberty at tt and ss only. The ff corner is characterised
+       once tt and ss pass, and its file is set then.
+   * - ``KLAYOUT_DRC_FILE``
+     - ``make drc``
+     - signoff's ``routed`` check runs the kit's full deck on the final GDS.
+       The kit's deck reads its layout and report as ``input`` and
+       ``report``, where ``make drc`` passes ``in_gds`` and ``report_file``,
+       and the flow's own file is one of its platform files.
+   * - ``CDL_FILE``
+     - ``make lvs``, which joins it to the block's ``6_final.cdl``
+     - signoff's ``routed`` check takes LVS, and the flow's ``make lvs``
+       fails as installed. Our schematics in ``cells/`` call the kit's
+       devices as subcircuits (``XN0 ... sg13_lv_nmos``), as ngspice needs
+       with the kit's PSP models. The kit's LVS deck builds devices from
+       ``M`` lines and would take those as calls of a missing subcircuit, so
+       the schematics cannot serve as a CDL, and we have no CDL writer.
+   * - ``FILL_CONFIG``
+     - metal fill in ``6_1_fill`` and the GDS merge
+     - Metal density is not checked on this block. The kit's fill is a
+       KLayout script (``filler.py``), not a rule file for OpenROAD's
+       ``density_fill``, and fill shapes would enter signoff's DRC and LVS
+       of the routed GDS.
 
 Flow steps without a buffer
 ---------------------------

@@ -471,14 +471,15 @@ test platform-liberty-missing {a Liberty that does not exist fails} -body {
     platform::check_liberty [file join $cases no_such.lib] {camux_inv_1}
 } -returnCodes error -result "no Liberty file: [file join $cases no_such.lib] cannot be read"
 
-test platform-assembled {the assembled folder holds the kit's files, our views and scripts} -body {
+test platform-assembled {the assembled folder holds the kit's files, its OpenRCX rules among them, our views and scripts} -body {
     set out [file join $work assembled]
     platform::assemble [list -build [file join $root build] -cells {camux_inv_1 camux_tap_1} \
         -lib [file join $root lib camux_tt_1p20V_25C.lib] -out $out]
     set names [lsort [lmap path [glob -directory $out -tails * */*] {set path}]]
     set template [common::read_file [file join $out template.tcl] template]
     list [expr {"lef/sg13g2_tech.lef" in $names}] [expr {"gds/camux_tap_1.gds" in $names}] \
-        [expr {"tapcell.tcl" in $names}] [regexp {variable tap_pitch 39.84} $template]
-} -result {1 1 1 1}
+        [expr {"tapcell.tcl" in $names}] [regexp {variable tap_pitch 39.84} $template] \
+        [expr {"IHP_rcx_patterns.rules" in $names}]
+} -result {1 1 1 1 1}
 
 cleanupTests

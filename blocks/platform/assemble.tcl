@@ -178,6 +178,7 @@ proc platform::assemble {arguments} {
         copy [file join $kit libs.tech klayout tech $name] $out "KLayout technology file"
     }
     set_map_file [file join $out sg13g2.lyt] [file join [file normalize $out] sg13g2.map]
+    copy [file join $kit libs.tech librelane openrcx IHP_rcx_patterns.rules] $out "OpenRCX rules"
 
     # our views
     set lefs {}

@@ -53,8 +53,9 @@ export MIN_ROUTING_LAYER ?= Metal2
 export MAX_ROUTING_LAYER ?= Metal5
 export ROUTING_LAYER_ADJUSTMENT ?= 0.10
 
-# GDS
+# GDS and extraction
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt
+export RCX_RULES ?= $(PLATFORM_DIR)/IHP_rcx_patterns.rules
 
 export PWR_NETS_VOLTAGES ?= VDD 1.2
 export GND_NETS_VOLTAGES ?= VSS 0.0
