@@ -378,7 +378,8 @@ which gave the same figures:
      - no violation after three or four rounds
 
 The utilisation is the sum of the cells' sizes over the core area, and it
-matches the 48% that the flow's report gives. The flow's time on two and six
+matches the 48% that the flow's report gives. A rebuild on three cores with
+the centred straps and the 0.70 um Metal5 mesh gave the same figures. The flow's time on two and six
 cores is in the CI time budget.
 
 Not checked here: the block's timing and electrical limits (the cells kind of
