@@ -106,7 +106,7 @@ proc platform::grid_values {} {
 # each stack at most its one cut's limit (mA)
 proc platform::mesh_width_for {stack_cut via4_cut} {
     variable mesh_rows
-    set cuts [expr {int(ceil($mesh_rows / 2 * $stack_cut / $via4_cut - 1e-9))}]
+    set cuts [expr {int(ceil(($mesh_rows + 1) / 2 * $stack_cut / $via4_cut - 1e-9))}]
     set width [expr {$cuts * [rules::get Vn.a] + ($cuts - 1) * [rules::get Vn.b] + 2 * [rules::get Vn.c1]}]
     return [expr {round($width * 1000) / 1000.0}]
 }

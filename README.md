@@ -52,5 +52,5 @@ The machine comes with every tool the build uses, and the kit lies under `PDK_RO
 | `blocks/readport/` | the readport block: cell netlist, SDC, flow configuration, gate-level testbench and its runner |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with freshly built ones by signoff |
 | `signoff/` | `camux.toml`, the locked `camux.limits.toml`, `pending`, and `camux_nofill.toml`, the library without its fill cells, whose abutment CI also runs |
-| `tests/` | tcltest suites, `psd_edges.py` (the pSD edge check that `psd.test` runs on each GDS), `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches), and `misses.txt`, the failing cases that stay in |
+| `tests/` | tcltest suites, `psd_edges.py` (the pSD edge check that `psd.test` runs on each GDS), `power_grid.tcl` (the routed block's straps and taps, which `platform.test` reads through OpenROAD), `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches), and `misses.txt`, the failing cases that stay in |
 | `doc/` | template, generator, characterisation, the readport block, design review, budget and the kit comparison |
