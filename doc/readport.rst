@@ -44,13 +44,20 @@ Platform
 --------
 
 ``make platform`` assembles ``build/platform`` with
-``blocks/platform/assemble.tcl``. It copies the kit's technology LEF and its
-KLayout technology, layer properties and map files, our GDS, Liberty at tt and
-ss, and one LEF that holds the ``camux8t`` site and every cell. The platform's
+``blocks/platform/assemble.tcl``. It copies the kit's technology LEF, its
+KLayout technology, layer properties and map files and its OpenRCX rules, our
+GDS, Liberty at tt and ss, and one LEF that holds the ``camux8t`` site and
+every cell. The platform's
 own scripts come from ``blocks/platform``, and ``template.tcl`` is written
 from ``tech/template.tcl``, so the site, rail width, track pitches and tap
 pitch are never typed twice. Another design can use the folder by setting
 ``PLATFORM = camux`` and ``PLATFORM_DIR`` to it.
+
+Each Liberty file is read whole before it is copied, and one that is cut short
+or lacks a cell of the library stops the step with its name. OpenROAD reads
+such a file with only a warning in ``flow.log``, so a Liberty cut short before
+one cell once stopped the block in the floorplan ("removed 16 of 41
+instances") with the cause out of sight.
 
 Tracks
    The horizontal layers (Metal1, Metal3, Metal5) have a track every 0.42 um
@@ -68,18 +75,68 @@ Taps
    tap centre. signoff's ``routed`` check runs the kit's full deck, LU.a and
    LU.b included, on the final GDS.
 
+   The widest core cell among the netlist's instances must fit in one run of
+   free sites, between two tap columns or between a column and the row's end,
+   or the step stops and names the cell. This block's 72-site rows with one
+   column in the middle leave runs of 35 sites, which hold ``camux_ebufn_2``
+   (10 sites) but not the SSPD cell (40 to 58 sites), so the core must grow
+   when that cell joins the netlist.
+
 Power
    The Metal1 rails of the cells (0.26 um) are the follow-pins. A pair of
-   0.30 um Metal4 straps, VDD on the left and VSS on the right, runs over each
+   Metal4 straps, VDD on the left and VSS on the right, is centred over each
    tap column and drops a via stack onto every rail of its net. The straps
    stand only over taps because the tap cell is the one cell without Metal2,
    which a via stack would otherwise meet. A Metal5 mesh at a pitch of four
-   rows ties the straps together and carries the block's supply pins.
+   rows ties the straps together and carries the block's supply pins. Its
+   first pair lies one row above the core's lower edge, inside the core.
+   The widths and gaps are worked out from the kit's rules when the platform
+   is assembled (see Grid sizes below).
 
 RC
    ``setRC.tcl`` takes each layer's resistance and capacitance per um of a
-   minimum-width wire from the kit's technology LEF. It has no coupling
-   capacitance, so wire loads come out about half of a correlated extraction.
+   minimum-width wire from the kit's technology LEF (see Wire RC below).
+
+Grid sizes
+~~~~~~~~~~
+
+``assemble.tcl`` writes these values into the platform's ``template.tcl``
+from the rules that ``tech/rules.tcl`` reads, so ``pdn.tcl`` types none of
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Worked out from
+   * - Metal4 strap width
+     - 0.29 um
+     - one cut of each via of the stack with the end enclosure across the
+       strap, V1.a + 2 V1.c1 and Vn.a + 2 Vn.c1, because the 0.26 um rail
+       leaves only 0.035 um of enclosure along it
+   * - gap between the two straps
+     - 0.21 um
+     - M4.b (M4.e if the strap were wider than Mn.e_w)
+   * - Metal5 strap width
+     - 0.70 um
+     - a column of Via4 cuts for the current of two stacks at 0.4 mA each,
+       which at 0.4 mA a cut is two cuts, 2 Vn.a + Vn.b + 2 Vn.c1
+   * - gap between the two Metal5 straps
+     - 0.24 um
+     - M5.e, since the strap is wider than Mn.e_w (0.39 um)
+   * - Metal5 pitch
+     - four rows, 13.44 um
+     - our choice, which puts two rails of each net, and so two stacks,
+       between crossings
+
+OpenROAD's ``add_pdn_stripe`` takes ``-offset`` as the centre line of the
+first strap, so ``pdn.tcl`` puts the VDD strap's centre half a strap and half
+a gap left of the tap column. An earlier version passed the strap's left edge
+there, and the pair sat 0.15 um left of the column (centred at 21.93 um over
+a tap column at 22.08 um). ``tests/platform.test`` reads the straps and taps
+of the routed block and fails when a pair's centre is more than half a
+database unit off its column.
 
 Current budget
 ~~~~~~~~~~~~~~
@@ -93,7 +150,7 @@ readport block stays well under the budget: even if each of its 41 logic cells
 charged 15 fF once every 2 ns period, it would draw 41 × 15 fF × 1.2 V / 2 ns =
 0.37 mA over its 346 um of row, or 1.1 uA/um.
 
-Each via stack under a strap has one cut on each of Via1 to Via3 (a 0.30 um
+Each via stack under a strap has one cut on each of Via1 to Via3 (a 0.29 um
 strap over a 0.26 um rail), and each rail serves the two rows that share it.
 A tap column that serves a stretch P of each row puts 2 J P through one cut,
 and J P through the rail on each side of the stack. The technology LEF allows
@@ -101,15 +158,132 @@ and J P through the rail on each side of the stack. The technology LEF allows
 column may serve 50 um, and the latch-up pitch of 39.84 um is the closer limit.
 ``tap_columns.tcl`` adds columns where the budget asks for more. The Metal5
 mesh is at four rows' pitch, so two rails of each net lie between crossings.
-A crossing then carries at most two stacks' current, within its three Via4
-cuts (1.2 mA), and a strap between crossings about one stack's, within
-0.30 um of Metal4 (0.6 mA).
+A crossing then carries at most two stacks' current, within its two Via4
+cuts (0.8 mA), and a strap between crossings about one stack's, within
+0.29 um of Metal4 (0.58 mA). A Metal5 strap carries at most the current of its
+four rows along the whole core, which in this block is
+4 × 4 uA/um × 34.56 um = 0.55 mA against the 1.4 mA of 0.70 um of Metal5.
+``pdn.tcl`` stops where a wider core would take more than that.
 
 The IR drop at the budget is small beside these limits. A rail of
 0.135 ohm/square and 0.26 um has r = 0.52 ohm/um, and a rail shared by two
 rows draws 2J per um of its length. With the one column in the middle of this
 block's 34.56 um rows, the far end of a rail drops
 2J r L² / 2 = 8 uA/um × 0.52 ohm/um × (17.3 um)² / 2 = 0.6 mV.
+
+Wire RC
+~~~~~~~
+
+The block's wire estimates use a minimum-width wire on each layer from the
+kit's technology LEF: the sheet resistance over the width, and the area
+capacitance plus both edges. The flow's own ``ihp-sg13g2`` platform uses
+values that were fitted to OpenRCX extractions of five designs (aes, gcd,
+ibex, riscv32i and spi) routed with the kit's cells. The two sets, per um of
+wire and per via cut:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - LEF, ohm/um
+     - LEF, fF/um
+     - fitted, ohm/um
+     - fitted, fF/um
+   * - Metal1
+     - 0.844
+     - 0.069
+     - 8.55
+     - 0 (a negative fit, clamped)
+   * - Metal2
+     - 0.515
+     - 0.093
+     - 2.54
+     - 0.169
+   * - Metal3
+     - 0.515
+     - 0.092
+     - 1.54
+     - 0.183
+   * - Metal4
+     - 0.515
+     - 0.092
+     - 0.631
+     - 0.166
+   * - Metal5
+     - 0.515
+     - 0.089
+     - 0.684
+     - 0.086
+   * - signal wire
+     - as Metal2
+     - as Metal2
+     - 2.07
+     - 0.173
+   * - clock wire
+     - as Metal3
+     - as Metal3
+     - 2.49
+     - 0.145
+   * - Via1 to Via4
+     - 20 ohm
+     -
+     - 2 ohm
+     -
+
+We keep the LEF set. The fitted values are regression parameters rather than
+wire properties (Metal1 has ten times the LEF resistance and no capacitance),
+and they describe how the kit's cells were routed in those five designs. Our
+cells reach their pins differently, with Metal2 pads on dense cells and
+closed Metal2 tracks above them, so the fit does not carry over. The LEF set
+has no coupling, so its wire loads come out at about half of the fitted
+ones, and the block's reported wire delays are optimistic. Nothing
+in the block acts on them today, since timing-driven placement and every
+repair step are off and its only clock is virtual. When ``camux_buf_2``
+brings repair back, we fit our own set to extractions of our own routed
+blocks, as the flow did for its platform, rather than take its numbers. The
+final report already makes one: it extracts the routed block with OpenRCX and
+the kit's rules into ``6_final.spef``.
+
+Flow settings left out
+~~~~~~~~~~~~~~~~~~~~~~
+
+The flow's own ``ihp-sg13g2`` platform sets five files that the steps of our
+flow can take. The platform sets ``RCX_RULES`` to the kit's OpenRCX rules
+(``libs.tech/librelane/openrcx/IHP_rcx_patterns.rules``, the same file that the
+flow's platform carries), so the final report extracts the routed block and
+runs its IR drop analysis, which found at most 0.78 mV on either supply. The
+other four are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Used by
+     - Why it is not set
+   * - ``FAST_LIB_FILES``
+     - fast-corner timing
+     - We have Liberty at tt and ss only. The ff corner is characterised
+       once tt and ss pass, and its file is set then.
+   * - ``KLAYOUT_DRC_FILE``
+     - ``make drc``
+     - signoff's ``routed`` check runs the kit's full deck on the final GDS.
+       The kit's deck reads its layout and report as ``input`` and
+       ``report``, where ``make drc`` passes ``in_gds`` and ``report_file``,
+       and the flow's own file is one of its platform files.
+   * - ``CDL_FILE``
+     - ``make lvs``, which joins it to the block's ``6_final.cdl``
+     - signoff's ``routed`` check takes LVS, and the flow's ``make lvs``
+       fails as installed. Our schematics in ``cells/`` call the kit's
+       devices as subcircuits (``XN0 ... sg13_lv_nmos``), as ngspice needs
+       with the kit's PSP models. The kit's LVS deck builds devices from
+       ``M`` lines and would take those as calls of a missing subcircuit, so
+       the schematics cannot serve as a CDL, and we have no CDL writer.
+   * - ``FILL_CONFIG``
+     - metal fill in ``6_1_fill`` and the GDS merge
+     - Metal density is not checked on this block. The kit's fill is a
+       KLayout script (``filler.py``), not a rule file for OpenROAD's
+       ``density_fill``, and fill shapes would enter signoff's DRC and LVS
+       of the routed GDS.
 
 Flow steps without a buffer
 ---------------------------
@@ -145,7 +319,10 @@ several, so it removed one whole bank, its drivers and the trees behind them.
 ``keep_three_state.tcl`` marks every instance of a cell with a three-state
 output in Liberty ``dont_touch`` before it, and ``release_three_state.tcl``
 clears the mark after the floorplan, because ``global_connect`` leaves the
-supply pins of a ``dont_touch`` instance unconnected. signoff's LVS found those
+supply pins of a ``dont_touch`` instance unconnected. A lone three-state driver
+needs the mark as well. With a keeper on its bit line, ``eliminate_dead_logic``
+takes the keeper's inverter as the line's driver and removes the three-state
+one, which ``tests/platform.test`` checks on a four-cell netlist. signoff's LVS found those
 floating supplies in a run that kept the mark. The release step also stops the
 flow if the floorplan lost any instance, since a cell netlist has no dead
 logic.
@@ -201,7 +378,8 @@ which gave the same figures:
      - no violation after three or four rounds
 
 The utilisation is the sum of the cells' sizes over the core area, and it
-matches the 48% that the flow's report gives. The flow's time on two and six
+matches the 48% that the flow's report gives. A rebuild on three cores with
+the centred straps and the 0.70 um Metal5 mesh gave the same figures. The flow's time on two and six
 cores is in the CI time budget.
 
 Not checked here: the block's timing and electrical limits (the cells kind of
