@@ -490,6 +490,65 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - Not covered by a test. The figures come from a first version of the
        sweep in ``tests/sta.test`` that enabled Z a few nanoseconds after
        disabling it.
+   * - N1
+     - A schematic width written without its unit (``w=0.74``) is read in
+       metres. The generator folded it into about a million fingers and was
+       still running after 11 minutes at 1.8 GB, with nothing printed.
+     - high
+     - Width a finger, length and finger count are checked against the kit's
+       PCell ranges before anything is drawn, and the generator stops with one
+       line naming the device and its width, in about 0.5 s.
+     - ``pins-range-*`` and ``pins-generate-gen_pins_metres`` in
+       ``tests/pins.test``.
+   * - N2
+     - A device name used twice and a device with drain and source on one net
+       were drawn, and LVS passed on the broken inverter.
+     - high
+     - The schematic reader stops on either, naming the device and its line.
+     - ``pins-device-*`` and ``pins-generate-*`` in ``tests/pins.test``.
+   * - N3
+     - An n device with its drain on VDD stopped the router with "m1 of VDD
+       and A closer than its spacing", naming no device.
+     - low
+     - None in the router. Such a device stops the generator with a line
+       naming it and saying that VDD is reached from the p band only. The
+       kit's tie cells need no such device.
+     - ``pins-generate-gen_pins_n_on_vdd`` in ``tests/pins.test``.
+   * - N4
+     - ``make block`` deleted the routed block before the flow ran, so a
+       ``FLOW_HOME`` pointing nowhere left no block at all. Two ``make cells``
+       at once both wrote ``build/generate.log`` and the views.
+     - medium
+     - ``make block`` checks ``FLOW_HOME`` and its tools first and replaces
+       the ``6_final`` files only once all three are made. A second generator
+       run on one build folder is refused while the first holds its lock.
+     - ``make-block-*`` and ``make-cell*-locked`` in ``tests/make.test``.
+   * - N5
+     - A Liberty file cut short before one cell reached the flow, which read it
+       with a warning and removed 16 of 41 instances in the floorplan.
+     - medium
+     - The platform step reads every Liberty whole before copying it and
+       stops on one that is garbled or lacks a cell, naming the file.
+     - The Liberty cases in ``tests/platform.test``.
+   * - N6
+     - The Metal4 strap pair sat 0.15 um left of its tap column (centred at
+       21.93 um over a column at 22.08 um), because ``add_pdn_stripe`` takes
+       ``-offset`` as the strap's centre line, not its edge.
+     - low
+     - The offset is the VDD strap's centre, half a strap and half a gap left
+       of the column. The strap and Metal5 sizes are now worked out from the
+       kit's rules in the platform template.
+     - The strap test in ``tests/platform.test``, which reads the routed
+       block, and signoff ``routed``.
+   * - N7
+     - Finding W2 of the review of the dense-cell generator: no run between
+       tap columns of the 72-site readport core holds the SSPD cell (runs of
+       35 sites against 40 to 58).
+     - high
+     - The tap step stops and names the widest cell of the netlist when no
+       run holds it. The core grows when the SSPD cell joins the block.
+     - The tap-run cases in ``tests/platform.test``. The core is not grown
+       yet, since the cell is not drawn.
 
 For R4, the rail reasoning in the Template section of the camuxgen
 architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader
