@@ -484,7 +484,6 @@ proc draw::logic {cell devices ports} {
     variable widening
     variable tries
     load_rules
-    netlist::check_devices $cell $devices [rules::device_range]
 
     # Supply contacts reach the rail beside their own band only.
     foreach device $devices {

@@ -153,17 +153,32 @@ proc floorplan_guard {keep} {
     set text "set ::env(PLATFORM_DIR) $platform\n"
     append text "read_liberty [file join $platform lib camux_tt_1p20V_25C.lib]\n"
     append text "read_db [file join $root build block flow results camux readport base 1_synth.odb]\n"
+    append text [guard_steps $platform $keep]
+    common::write_file $script $text
+    set output [exec openroad -no_init -exit $script 2>@1]
+    return [regexp -inline -line {^guard: .*} $output]
+}
+
+# keep step, eliminate_dead_logic and release step, as the floorplan runs them
+proc guard_steps {platform keep} {
     if {$keep} {
-        append text "source [file join $platform keep_three_state.tcl]\n"
+        set text "source [file join $platform keep_three_state.tcl]\n"
     } else {
-        append text "set ::camux_instances_before \[llength \[\[ord::get_db_block\] getInsts\]\]\n"
+        set text "set ::camux_instances_before \[llength \[\[ord::get_db_block\] getInsts\]\]\n"
     }
     append text "eliminate_dead_logic\n"
     append text "if {\[catch {source [file join $platform release_three_state.tcl]} message\]} {\n"
     append text "    puts \"guard: \$message\"\n} else {\n    puts {guard: passed}\n}\n"
-    common::write_file $script $text
-    set output [exec openroad -no_init -exit $script 2>@1]
-    return [regexp -inline -line {^guard: .*} $output]
+    return $text
+}
+
+# Lines of an OpenROAD run that match the pattern. A run that stops fails
+# with its first error line.
+proc openroad_lines {script pattern} {
+    if {[catch {exec openroad -no_init -exit $script 2>@1} output]} {
+        error "openroad stopped: [lindex [regexp -inline -line {^(?:\[ERROR |Error: ).*} $output] 0]"
+    }
+    return [regexp -all -inline -line $pattern $output]
 }
 
 test platform-guard-kept {with the drivers kept, no instance is lost} -body {
@@ -198,16 +213,10 @@ proc netlist_guard {netlist top {fault ""}} {
     append text "read_lef $lef\n"
     append text "read_liberty [file join $root lib camux_tt_1p20V_25C.lib]\n"
     append text "read_verilog $netlist\nlink_design $top\n"
-    append text "source [file join $platform keep_three_state.tcl]\n"
-    append text "eliminate_dead_logic\n"
-    append text "if {\[catch {source [file join $platform release_three_state.tcl]} message\]} {\n"
-    append text "    puts \"guard: \$message\"\n} else {\n    puts {guard: passed}\n}\n"
+    append text [guard_steps $platform 1]
     append text "puts \"guard: left \[lsort \[lmap inst \[\[ord::get_db_block\] getInsts\] {\$inst getName}\]\]\"\n"
     common::write_file $script $text
-    if {[catch {exec openroad -no_init -exit $script 2>@1} output]} {
-        error "openroad stopped: [lindex [regexp -inline -line {^(?:\[ERROR |Error: ).*} $output] 0]"
-    }
-    return [regexp -all -inline -line {^guard: .*} $output]
+    return [openroad_lines $script {^guard: .*}]
 }
 
 test platform-guard-one-driver {a bit line with one three-state driver and a keeper keeps the driver} -body {
@@ -260,10 +269,7 @@ proc floorplan_steps {netlist top sites steps} {
     }
     append text "puts {steps: done}\n"
     common::write_file $script $text
-    if {[catch {exec openroad -no_init -exit $script 2>@1} output]} {
-        error "openroad stopped: [lindex [regexp -inline -line {^(?:\[ERROR |Error: ).*} $output] 0]"
-    }
-    return [regexp -all -inline -line {^(?:tapcell|steps): .*} $output]
+    return [openroad_lines $script {^(?:tapcell|steps): .*}]
 }
 
 proc tap_rows {netlist top sites} {
