@@ -549,6 +549,52 @@ severity, the fix or the reason for none, and the test or run that covers it.
        run holds it. The core grows when the SSPD cell joins the block.
      - The tap-run cases in ``tests/platform.test``. The core is not grown
        yet, since the cell is not drawn.
+   * - U1
+     - C(DYN1) may not reach 50% of C(DYN2) at sensible sizes, since DYN1
+       carries the output inverter, M1, M5 and the pulse generator's inputs.
+       A bench that summed the extracted netlist's capacitors would pass for
+       the wrong reason, because they hold the wiring only.
+     - high
+     - The ``nodes`` bench measures the total charge on each node at the S1
+       bias in ngspice. The pulse generator reads DYN1 through the hold
+       sense inverter only, which keeps three gate loads off the node. The
+       row is not eased and nothing on DYN2 is widened to meet it. The
+       schematic measures 79.8%, which stays in ``signoff/pending``.
+     - ``nodes`` at six corners, and the hand sum of the devices on DYN1 in
+       ``tests/nodes.test``.
+   * - U2
+     - Path devices of 1.0 um fold into two fingers in the 0.82 um n band,
+       so each series node needs contacts and a strap, and the chain grows
+       from 15 to 35 sites.
+     - high
+     - Path devices are 0.82 um, one finger each, and the series nodes stay
+       uncontacted.
+     - Not drawn yet: the SSPD layout's drc and lvs and the width of its
+       pull-down chain.
+   * - U3
+     - Fingers at the full band height leave no channel track for a gate
+       contact between the bands.
+     - medium
+     - The generator folds to the finger heights that leave a channel track
+       wherever a column needs one.
+     - Generator tests with a device just over each limit. The SSPD cell is
+       not drawn yet.
+   * - U4
+     - A gate contact pad beside an uncontacted gap of 0.18 um comes 0.095 um
+       from the next gate, under Gat.b.
+     - medium
+     - The gap beside a pad is at least 0.265 um, or the pads are staggered.
+     - Not drawn yet: drc of the SSPD cell.
+   * - U5
+     - A clock stopped low leaks DYN2 empty only after 0.9 us to 2 ms, which
+       no CI run can simulate 300 times.
+     - low
+     - The ``mux`` bench empties DYN2 with a D0 pulse while CLK is low, which
+       ends where the leak ends, and says that the leak is not simulated.
+       M6, a 0.15/0.50 um nMOS from DYN1 to DYN2 gated by H, refills DYN2
+       while the output is low.
+     - The S1 cycles of ``mux``, from both values of Z, at six corners and
+       50 samples.
 
 For R4, the rail reasoning in the Template section of the camuxgen
 architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader

@@ -1,0 +1,78 @@
+# Our benches run outside signoff, for the sizing study and the second measurements.
+# signoff supplies models, temperature, seed and cells to a bench; here we write them in ourselves.
+
+source [file join [file dirname [file normalize [info script]]] .. common common.tcl]
+source [file join [file dirname [file normalize [info script]]] .. char cells.tcl]
+source [file join [file dirname [file normalize [info script]]] .. char run.tcl]
+
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable limits [file join $root signoff camux.limits.toml]
+}
+
+proc bench::models {} {
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+}
+
+proc bench::corner {name} {
+    variable limits
+    return [char::cells::corner $limits $name]
+}
+
+# A deck for one corner. With a seed the mismatch section is loaded and the seed fixed, as signoff
+# does for a sample. Lines that signoff would supply are dropped from the bench.
+proc bench::deck {path corner netlists {seed ""}} {
+    set text [common::read_file $path bench]
+    set lines [split $text \n]
+    set out [list [lindex $lines 0]]
+    set section mos_[dict get $corner process]
+    if {$seed ne ""} {
+        append section _mismatch
+    }
+    lappend out ".lib \"[models]/cornerMOSlv.lib\" $section"
+    lappend out ".temp [dict get $corner temp]"
+    lappend out ".param vdd = [dict get $corner vdd]"
+    if {$seed ne ""} {
+        lappend out ".option seed=$seed"
+    }
+    foreach netlist $netlists {
+        if {![file readable $netlist]} {
+            error "bench: no netlist: $netlist cannot be read"
+        }
+        lappend out ".include \"[file normalize $netlist]\""
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.(lib|include|inc|temp)\b} $line]} continue
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# Runs decks, at most workers at a time; each job is a dict of name, folder and deck. Returns the
+# measures of each job by name, and fails on the first run that ngspice could not finish.
+proc bench::run {jobs workers} {
+    set finished [char::run::pool $jobs $workers]
+    set results {}
+    foreach job $jobs {
+        set folder [dict get $job folder]
+        if {![dict exists $finished $folder]} {
+            error "bench: [dict get $job name] was not run, after an earlier run failed"
+        }
+        if {[dict get $finished $folder] ne "ok"} {
+            error "bench: [dict get $job name]: [dict get $finished $folder]; see $folder/ngspice.log"
+        }
+        dict set results [dict get $job name] [measures [file join $folder ngspice.log]]
+    }
+    return $results
+}
+
+# name = number lines of a log
+proc bench::measures {path} {
+    set values {}
+    foreach line [split [common::read_file $path "ngspice log"] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}

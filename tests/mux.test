@@ -1,0 +1,182 @@
+# Tests of benches/mux.tcl, the judge of the SSPD mux bench, and of the bench's CLK to Z delay
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+set scratch [file join $root build tests mux]
+file delete -force $scratch
+file mkdir $scratch
+source [file join $root benches mux.tcl]
+source [file join $root study bench.tcl]
+
+set passing [common::read_file [file join $cases mux_pass.log] case]
+
+# the passing log with one measure set, or dropped where value is empty
+proc log_with {name value} {
+    global passing scratch
+    set lines {}
+    set found 0
+    foreach line [split $passing \n] {
+        if {[regexp "^$name\\s+=" $line]} {
+            set found 1
+            if {$value eq ""} continue
+            set line [format "%-20s=  %s" $name $value]
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        error "the passing log has no $name"
+    }
+    set path [file join $scratch $name.log]
+    common::write_file $path [join $lines \n]
+    return $path
+}
+
+proc judged {path} {
+    mux::figures [mux::measures $path]
+}
+
+test mux-pass {the passing log is judged correct} -body {
+    dict get [judged [file join $cases mux_pass.log]] sspd_ok
+} -result 1
+
+test mux-delays {delays, their mean and balance come from the two CLK to Z measures} -body {
+    set figures [judged [file join $cases mux_pass.log]]
+    list [dict get $figures sspd_rise_ps] [dict get $figures sspd_fall_ps] [dict get $figures sspd_delay_ps] \
+        [dict get $figures sspd_balance_pct]
+} -result {160.50 171.27 165.89 6.491}
+
+test mux-energy {Case 2 energy is the cell's supply charge times VDD} -body {
+    dict get [judged [file join $cases mux_pass.log]] sspd_case2_fj
+} -result 55.87
+
+# 10% of 1.2 V is 0.12 V
+test mux-end-high-11 {a 1 that ends 11% below VDD fails} -body {
+    dict get [judged [log_with z_end_c2 1.068]] sspd_ok
+} -result 0
+
+test mux-end-high-9 {a 1 that ends 9% below VDD passes} -body {
+    dict get [judged [log_with z_end_c2 1.092]] sspd_ok
+} -result 1
+
+test mux-end-low-11 {a 0 that ends 11% above VSS fails} -body {
+    dict get [judged [log_with z_end_c4 0.132]] sspd_ok
+} -result 0
+
+test mux-end-low-9 {a 0 that ends 9% above VSS passes} -body {
+    dict get [judged [log_with z_end_c4 0.108]] sspd_ok
+} -result 1
+
+test mux-held-high-11 {a held 1 that dips 11% fails though it ends right} -body {
+    dict get [judged [log_with z_min_c3 1.068]] sspd_ok
+} -result 0
+
+test mux-held-low-11 {a held 0 that rises 11% fails though it ends right} -body {
+    dict get [judged [log_with z_max_c6 0.132]] sspd_ok
+} -result 0
+
+test mux-held-low-9 {a held 0 that rises 9% passes} -body {
+    dict get [judged [log_with z_max_c6 0.108]] sspd_ok
+} -result 1
+
+test mux-low-phase {a 1 that sags 11% in the low phase after it rose fails} -body {
+    dict get [judged [log_with z_low_min_c7 1.068]] sspd_ok
+} -result 0
+
+test mux-unheld-cycle {the range over a switching cycle is not judged as held} -body {
+    dict get [judged [log_with held_c3 0]] sspd_ok
+} -result 1
+
+test mux-margin-least-first {the least margin is reported when it comes first} -body {
+    set path [log_with z_end_c2 1.056]
+    set text [common::read_file $path case]
+    regsub -line {^z_end_c7\s+=.*$} $text "z_end_c7            =  1.068" text
+    common::write_file $path $text
+    dict get [judged $path] sspd_margin_pct
+} -result -2.00
+
+test mux-margin-least-last {the least margin is reported when it comes last} -body {
+    set path [log_with z_end_c2 1.068]
+    set text [common::read_file $path case]
+    regsub -line {^z_end_c7\s+=.*$} $text "z_end_c7            =  1.056" text
+    common::write_file $path $text
+    dict get [judged $path] sspd_margin_pct
+} -result -2.00
+
+test mux-missing {a missing measure fails the run} -body {
+    judged [log_with z_end_c5 ""]
+} -returnCodes error -result {mux: measure z_end_c5 is missing from the log}
+
+test mux-missing-delay {a missing delay fails the run} -body {
+    judged [log_with clk_z_fall ""]
+} -returnCodes error -result {mux: measure clk_z_fall is missing from the log}
+
+test mux-garbled {a garbled value counts as missing} -body {
+    judged [log_with supply 1.2V]
+} -returnCodes error -result {mux: measure supply is missing from the log}
+
+test mux-bad-want {an expected value other than 0 or 1 fails} -body {
+    judged [log_with want_c4 2]
+} -returnCodes error -result {mux: want_c4 is 2, not 0 or 1}
+
+test mux-no-log {a log that cannot be read fails} -body {
+    mux::measures [file join $scratch nothing.log]
+} -returnCodes error -match glob -result {mux: no log: *nothing.log cannot be read}
+
+test mux-script-exit {the script exits non-zero on a missing measure} -body {
+    catch {exec [info nameofexecutable] [file join $root benches mux.tcl] [log_with z_end_c5 ""] 2>@1} output
+    set output
+} -match glob -result {mux: measure z_end_c5 is missing from the log*child process exited abnormally}
+
+# Second measurement: the bench's delays against CLK and Z crossings read from a plain transient
+# of the same stimulus at tt.
+proc crossing {rows column level after edge} {
+    set last {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$last ne "" && $time > $after} {
+            lassign $last before_time before_value
+            set up [expr {$before_value < $level && $value >= $level}]
+            set down [expr {$before_value > $level && $value <= $level}]
+            if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+                return [expr {$before_time + ($level - $before_value) * ($time - $before_time) / ($value - $before_value)}]
+            }
+        }
+        set last [list $time $value]
+    }
+    error "no $edge crossing of $level after $after"
+}
+
+test mux-delay-second {CLK to Z from a plain transient agrees with the bench within 1 ps} -body {
+    set netlists [list [file join $root cells camux_sspdmux8_1.spice] [file join $root cells camux_inv_1.spice]]
+    set corner [bench::corner tt]
+    set deck [bench::deck [file join $root benches mux.sp] $corner $netlists]
+    set plain {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\s*\.(meas|end)\b} $line]} continue
+        lappend plain $line
+    }
+    lappend plain .control run "wrdata crossings.txt v(clk) v(z)" .endc .end
+    set results [bench::run [list \
+        [dict create name bench folder [file join $scratch bench] deck $deck] \
+        [dict create name plain folder [file join $scratch plain] deck [join $plain \n]]] 2]
+    set figures [mux::figures [dict get $results bench]]
+    set rows {}
+    foreach line [split [common::read_file [file join $scratch plain crossings.txt] crossings] \n] {
+        if {[llength $line] == 4} {
+            lappend rows [list [lindex $line 0] [lindex $line 1] [lindex $line 3]]
+        }
+    }
+    set half [expr {[dict get $corner vdd] / 2.0}]
+    set rise [expr {1e12 * ([crossing $rows 2 $half 2e-9 rise] - [crossing $rows 1 $half 1.9e-9 rise])}]
+    set fall [expr {1e12 * ([crossing $rows 2 $half 4e-9 fall] - [crossing $rows 1 $half 3.9e-9 rise])}]
+    list [expr {abs($rise - [dict get $figures sspd_rise_ps]) < 1.0}] [expr {abs($fall - [dict get $figures sspd_fall_ps]) < 1.0}] \
+        [expr {abs($rise - $fall) > 2.0}]
+} -result {1 1 1}
+
+cleanupTests

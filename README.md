@@ -2,7 +2,7 @@
 
 camuxgen draws the `camux` standard-cell library for IHP SG13G2. Its first purpose is the read port of a register file: wide dynamic multiplexers (a static-switching pulse domino multiplexer and its footless domino peer) with tri-state drivers beside them. The generator runs inside Magic with the kit's tech file, takes each cell from a hand-written transistor netlist in `cells/`, reads every width, spacing and enclosure from the kit's Magic DRC tech, KLayout rule table and technology LEF, and the device ranges from its PCell parameters, and writes the layout, GDS and LEF. Each cell is then extracted, characterised with our own ngspice runs, and signed off.
 
-Today the library holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2` on the eight-track `camux8t` template (see `doc/template.rst`). How the generator places and routes a cell is described in `doc/generator.rst`, and `doc/kit_comparison.md` sets each cell beside the kit's. Every row cell is also placed and routed in `readport`, a small read-port block built with OpenROAD flow scripts on our own platform folder (`doc/readport.rst`). Everything not built yet is listed in `signoff/pending`.
+Today the library holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2` on the eight-track `camux8t` template (see `doc/template.rst`). How the generator places and routes a cell is described in `doc/generator.rst`, and `doc/kit_comparison.md` sets each cell beside the kit's. Every row cell is also placed and routed in `readport`, a small read-port block built with OpenROAD flow scripts on our own platform folder (`doc/readport.rst`). The SSPD multiplexer `camux_sspdmux8_1` exists so far as a sized schematic, which signoff simulates in its specification rows (`doc/cells/camux_sspdmux8_1.rst`); it is not drawn yet. Everything not built yet is listed in `signoff/pending`.
 
 ## Use
 
@@ -56,10 +56,11 @@ The machine comes with every tool the build uses, and the kit lies under `PDK_RO
 | `tech/` | `rules.tcl` (the rule reader) and `template.tcl` (the template numbers) |
 | `gen/` | the generator |
 | `char/` | characteriser, Liberty and Verilog writers |
-| `study/` | the comparison with the kit's cells |
+| `study/` | the comparison with the kit's cells, `sizing.tcl` (the two sizing steps of the SSPD cell, K and then M1) and `bench.tcl`, which runs our benches outside signoff |
+| `benches/` | ngspice decks that signoff runs for the specification rows: `mux` (the four DYN1 cases and the S1 case, judged by `mux.tcl`), `nodes` (C(DYN1) and C(DYN2) by charge) and `ung` (unity noise gain) |
 | `blocks/platform/` | the flow platform's own files and `assemble.tcl`, which makes `build/platform` from them, the kit's technology LEF and KLayout files, and our views |
 | `blocks/readport/` | the readport block: cell netlist, SDC, flow configuration, gate-level testbench and its runner |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with freshly built ones by signoff |
 | `signoff/` | `camux.toml`, the locked `camux.limits.toml`, `pending`, and `camux_nofill.toml`, the library without its fill cells, whose abutment CI also runs |
 | `tests/` | tcltest suites, `psd_edges.py` (the pSD edge check that `psd.test` runs on each GDS), `power_grid.tcl` (the routed block's straps and taps, which `platform.test` reads through OpenROAD), `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted patches), and `misses.txt`, the failing cases that stay in |
-| `doc/` | template, generator, characterisation, the readport block, design review, budget and the kit comparison |
+| `doc/` | template, generator, characterisation, the readport block, the clocked multiplexers and `cells/` (one page a cell), design review, budget and the kit comparison |

@@ -32,3 +32,9 @@ Magic runs on one core. The time that `generate.tcl` printed for each cell in th
 `camux_ebufn_2` takes longest because its best placement does not route with any of its twelve choices of pin crossings, and the second placement routes at its seventh choice. Each failed choice costs up to 30 rounds of the router.
 
 The rest of each share is held for the clocked multiplexers' constraint searches and the Monte Carlo rows (50 samples at six corners).
+
+## SSPD schematic rows
+
+Signoff now simulates the schematic of `camux_sspdmux8_1` in its specification rows. The `mux` bench runs 10 ns of the cell at 1 GHz, and the `sspd_cases` row runs it 300 times (50 samples at each of six corners), plus one run a corner without mismatch. Each run takes about 2.8 s of one core. `signoff sim signoff/camux.toml mux --schematic` took 9.0 minutes under `taskset -c 0,1` (so `nproc` gave 2), while other simulations shared the machine, and 2.3 minutes on eight cores. The `nodes` and `ung` benches add about 4 s a corner. The whole `signoff run signoff/camux.toml` took 2.9 minutes on eight cores, against 47 s before these rows, so the signoff step on two cores should come to about 11 minutes of its 25. These figures are from the working tree before commit, at the sizing in `cells/camux_sspdmux8_1.spice`; the first CI run of the commit gives the step's time.
+
+`study/sizing.tcl` runs three benches a step (tt, sf_hot and sf_cold) and took 22 s to 38 s for 6 to 11 steps on eight workers. The new suites took, on their own: `sizing.test` 21 s on two cores, `ung.test` 22 s on two workers, `mux.test` 7 s and `nodes.test` 3 s.
