@@ -120,7 +120,9 @@ xf8 y2 f8 vddload vss camux_inv_1
 .meas tran clk_z_rise trig v(clk) val={vdd / 2} td=1.9n rise=1 targ v(z) val={vdd / 2} td=1.9n rise=1
 .meas tran clk_z_fall trig v(clk) val={vdd / 2} td=3.9n rise=1 targ v(z) val={vdd / 2} td=3.9n fall=1
 
-* the cell's own supply over one Case 2 and one Case 4 cycle
+* the cell's own supply over one Case 2 and one Case 4 cycle, and while path 7 waits for the
+* edge of Case 1 with CLK low and Z low
+.meas tran low_phase_current avg i(vcell) from=1.7n to=1.95n
 .meas tran case2_charge integ i(vcell) from=3n to=4n
 .meas tran case4_charge integ i(vcell) from=5n to=6n
 .end

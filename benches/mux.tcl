@@ -82,7 +82,8 @@ proc mux::figures {values} {
         sspd_delay_ps [format %.2f $mean] \
         sspd_balance_pct [format %.3f [expr {100.0 * abs($rise - $fall) / $mean}]] \
         sspd_case2_fj [format %.2f [expr {-1e15 * $vdd * [value $values case2_charge]}]] \
-        sspd_case4_fj [format %.2f [expr {-1e15 * $vdd * [value $values case4_charge]}]]]
+        sspd_case4_fj [format %.2f [expr {-1e15 * $vdd * [value $values case4_charge]}]] \
+        sspd_low_phase_ua [format %.4f [expr {-1e6 * [value $values low_phase_current]}]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,7 +1,8 @@
 * camux_sspdmux8_1 node capacitance of DYN1 and DYN2 by charge, at the S1 bias
 *
-* CLK is low and every path is off; DYN1 is held at VDD and DYN2 at 0 by sources on the two nets,
-* as at the rising edge that follows a D0 pulse (the S1 case). Each node in turn is stepped by dv in
+* CLK is low, S0 is high and every D is low, as at the rising edge that follows a D0 pulse under
+* S0 (the S1 case), so the series node of path 0 hangs on DYN2. DYN1 is held at VDD and DYN2 at 0
+* by sources on the two nets. Each node in turn is stepped by dv in
 * 1 ps, and the charge that its source delivers over the step, less the source's steady current, over
 * dv is the node's capacitance: devices and wiring alike, on the schematic and the extracted netlist.
 
@@ -19,7 +20,7 @@ vd4 d4 0 0
 vd5 d5 0 0
 vd6 d6 0 0
 vd7 d7 0 0
-vs0 s0 0 0
+vs0 s0 0 {vdd}
 vs1 s1 0 0
 vs2 s2 0 0
 vs3 s3 0 0

@@ -19,10 +19,9 @@ XSEL6 DYN2 S6 P6 VSS sg13_lv_nmos w=0.82u l=0.13u ng=1
 XDAT6 P6 D6 VSS VSS sg13_lv_nmos w=0.82u l=0.13u ng=1
 XSEL7 DYN2 S7 P7 VSS sg13_lv_nmos w=0.82u l=0.13u ng=1
 XDAT7 P7 D7 VSS VSS sg13_lv_nmos w=0.82u l=0.13u ng=1
-* isolation, DYN2 keeper, pull-up, keeper, feedthrough drain
+* isolation, pull-up, keeper, feedthrough drain
 XM5 DYN1 CLK DYN2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=2
-XM6 DYN1 H DYN2 VSS sg13_lv_nmos w=0.15u l=0.50u ng=1
-XM1 DYN1 B VDD VDD sg13_lv_pmos w=0.575u l=0.13u ng=1
+XM1 DYN1 B VDD VDD sg13_lv_pmos w=0.535u l=0.13u ng=1
 XM2 DYN1 Z VDD VDD sg13_lv_pmos w=0.39u l=0.13u ng=1
 XM3 DYN1 Z FEED VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XM4 FEED CLKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1

@@ -16,14 +16,15 @@ and they may change only while CLK is low.
 
 A path that turns on and off again while CLK is low empties DYN2, because
 M5 is off and neither M1 nor M2 reaches it. At the next rising edge M5
-shares DYN1 with the empty DYN2, and with no pulse (DYN1 was high) the
-output would flip a stored 0. M6, a weak nMOS from DYN1 to DYN2 gated by H
-(DYN1 through two inverters), refills DYN2 from DYN1 while the output is
-low, so the recovery time of DYN2 is part of the setup time of a D or S
-that falls. The ``mux`` bench pulses D0 under S0 in the low phase and
-brings it back to 0 by 90 ps before the rising edge, from both values of
-Z. A probe of a 0.15/0.5 um pMOS on DYN2 gated by Z recovered only 50 mV,
-which is why M6 draws on DYN1 instead.
+shares DYN1 with the empty DYN2, and with no pulse (DYN1 was high) a stored
+0 could flip. The ``mux`` bench pulses D0 under S0 in the low phase and
+brings it back to 0 by 90 ps before the rising edge, from both values of Z.
+At the committed sizes DYN1 falls no lower than 0.78 V and Z moves by under
+6 mV at every corner. The same held with D0 reaching 0 at the edge itself, in
+a copy of the bench run once at each corner without mismatch, so the recovery
+of DYN2 sets no setup time at these sizes. The cell has no
+keeper on DYN2: one from DYN1, as first drawn, drained DYN1 into every path
+selected in the low phase.
 
 A setup search judged only on the value stored after CLK falls accepts
 data that arrives long after the rising edge, since Z still ends right.

@@ -559,7 +559,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
        bias in ngspice. The pulse generator reads DYN1 through the hold
        sense inverter only, which keeps three gate loads off the node. The
        row is not eased and nothing on DYN2 is widened to meet it. The
-       schematic measures 79.8%, which stays in ``signoff/pending``.
+       schematic measures 72% at tt, which stays in ``signoff/pending``.
      - ``nodes`` at six corners, and the hand sum of the devices on DYN1 in
        ``tests/nodes.test``.
    * - U2
@@ -591,10 +591,50 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - low
      - The ``mux`` bench empties DYN2 with a D0 pulse while CLK is low, which
        ends where the leak ends, and says that the leak is not simulated.
-       M6, a 0.15/0.50 um nMOS from DYN1 to DYN2 gated by H, refills DYN2
-       while the output is low.
+       With DYN2 empty at the edge, DYN1 stays above 0.78 V at every corner,
+       so the cell needs no keeper on DYN2 (see C1).
      - The S1 cycles of ``mux``, from both values of Z, at six corners and
        50 samples.
+   * - C1
+     - Review of the SSPD schematic. M6, a weak nMOS from DYN1 to DYN2 gated
+       by H, drained DYN1 into every path selected while CLK was low, which
+       is the state before each Case 1: 29 uA at tt, about 15 fJ a cycle and
+       170 mV off the high level of DYN1, and a steady current with the
+       clock stopped low.
+     - medium
+     - M6 is removed. The S1 case passes without it at every corner and
+       sample, so the cell needs no refill of DYN2 at these sizes.
+     - ``mux-low-phase-current`` in ``tests/mux.test``, which bounds the
+       cell's current in that wait to 1 uA and shows a copy with M6 above
+       it, and the S1 cycles of ``mux``.
+   * - C2
+     - The ``mux`` bench passes copies of the schematic without M3 and M4,
+       without G1's hold leg, or with G2's H leg not gated by CLKB, at every
+       corner.
+     - medium
+     - None found yet. Case 3 completes without the hold, because DYN1
+       passes the output inverter's trip within the pulse and M2 finishes.
+       M3 and M4 hold DYN1 low over a clock stopped low, which no bench case
+       reaches in nanoseconds. The devices stay, as the paper's structure.
+     - Three listed misses in ``tests/mux.test`` that plant each change in
+       a copy and run the bench at six corners.
+   * - C3
+     - The cell's page said that M6 keeps DYN2 from staying empty, and the
+       clocked multiplexers page that the recovery of DYN2 is part of the
+       setup time. At the S1 edge DYN2 had recovered only to 0.13 V to
+       0.40 V, and S1 passed even with D0 falling at the edge.
+     - low
+     - Both pages now give the measured S1 levels, and say that the
+       recovery sets no setup time at these sizes.
+     - The S1 cycles of ``mux``, and a copy of the bench with D0 reaching 0
+       at the edge, run once at each corner.
+   * - C4
+     - The ``nodes`` bench held every select low, while at the S1 edge S0 is
+       high and the series node of path 0 hangs on DYN2 (C(DYN2) 8.67 fF
+       against 10.06 fF).
+     - low
+     - The bench holds S0 high with D0 low.
+     - ``nodes`` at six corners.
 
 For R4, the rail reasoning in the Template section of the camuxgen
 architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader

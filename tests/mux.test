@@ -132,6 +132,38 @@ test mux-script-exit {the script exits non-zero on a missing measure} -body {
     set output
 } -match glob -result {mux: measure z_end_c5 is missing from the log*child process exited abnormally}
 
+# Runs of the bench at tt on the committed schematic, and on copies of it with deliberate changes
+set netlists [list [file join $root cells camux_sspdmux8_1.spice] [file join $root cells camux_inv_1.spice]]
+set schematic_text [common::read_file [file join $root cells camux_sspdmux8_1.spice] schematic]
+
+# a copy of the schematic with lines replaced (pattern to text) or added before .ends
+proc changed_copy {name replacements {added ""}} {
+    global schematic_text scratch
+    set text $schematic_text
+    foreach {pattern replacement} $replacements {
+        if {![regsub -line -- $pattern $text $replacement text]} {
+            error "$name: no line of the schematic matches $pattern"
+        }
+    }
+    if {$added ne ""} {
+        regsub -line {^\.ends} $text "$added\n.ends" text
+    }
+    set path [file join $scratch $name.spice]
+    common::write_file $path $text
+    return $path
+}
+
+proc bench_jobs {name netlist corners} {
+    global root scratch
+    set jobs {}
+    foreach corner $corners {
+        set deck [bench::deck [file join $root benches mux.sp] [bench::corner $corner] \
+            [list $netlist [file join $root cells camux_inv_1.spice]]]
+        lappend jobs [dict create name $name/$corner folder [file join $scratch $name $corner] deck $deck]
+    }
+    return $jobs
+}
+
 # Second measurement: the bench's delays against CLK and Z crossings read from a plain transient
 # of the same stimulus at tt.
 proc crossing {rows column level after edge} {
@@ -152,19 +184,24 @@ proc crossing {rows column level after edge} {
     error "no $edge crossing of $level after $after"
 }
 
+set corner [bench::corner tt]
+set deck [bench::deck [file join $root benches mux.sp] $corner $netlists]
+set plain {}
+foreach line [split $deck \n] {
+    if {[regexp -nocase {^\s*\.(meas|end)\b} $line]} continue
+    lappend plain $line
+}
+lappend plain .control run "wrdata crossings.txt v(clk) v(z)" .endc .end
+
+# M6 as the schematic had it before review C1: a weak nMOS from DYN1 to DYN2 gated by H
+set with_m6 [changed_copy with_m6 {} "XM6 DYN1 H DYN2 VSS sg13_lv_nmos w=0.15u l=0.50u ng=1"]
+set results [bench::run [list \
+    [dict create name bench folder [file join $scratch bench] deck $deck] \
+    [dict create name plain folder [file join $scratch plain] deck [join $plain \n]] \
+    {*}[bench_jobs with_m6 $with_m6 tt]] 2]
+
 test mux-delay-second {CLK to Z from a plain transient agrees with the bench within 1 ps} -body {
-    set netlists [list [file join $root cells camux_sspdmux8_1.spice] [file join $root cells camux_inv_1.spice]]
-    set corner [bench::corner tt]
-    set deck [bench::deck [file join $root benches mux.sp] $corner $netlists]
-    set plain {}
-    foreach line [split $deck \n] {
-        if {[regexp -nocase {^\s*\.(meas|end)\b} $line]} continue
-        lappend plain $line
-    }
-    lappend plain .control run "wrdata crossings.txt v(clk) v(z)" .endc .end
-    set results [bench::run [list \
-        [dict create name bench folder [file join $scratch bench] deck $deck] \
-        [dict create name plain folder [file join $scratch plain] deck [join $plain \n]]] 2]
+    global results corner scratch
     set figures [mux::figures [dict get $results bench]]
     set rows {}
     foreach line [split [common::read_file [file join $scratch plain crossings.txt] crossings] \n] {
@@ -176,7 +213,45 @@ test mux-delay-second {CLK to Z from a plain transient agrees with the bench wit
     set rise [expr {1e12 * ([crossing $rows 2 $half 2e-9 rise] - [crossing $rows 1 $half 1.9e-9 rise])}]
     set fall [expr {1e12 * ([crossing $rows 2 $half 4e-9 fall] - [crossing $rows 1 $half 3.9e-9 rise])}]
     list [expr {abs($rise - [dict get $figures sspd_rise_ps]) < 1.0}] [expr {abs($fall - [dict get $figures sspd_fall_ps]) < 1.0}] \
-        [expr {abs($rise - $fall) > 2.0}]
+        [expr {abs($rise - $fall) > 0.5}]
 } -result {1 1 1}
+
+# A selected path waiting in the low phase draws only leakage from the cell at tt. The copy with M6
+# drains DYN1 through M6 into that path for the whole low phase.
+test mux-low-phase-current {a path waiting for Case 1 draws under 1 uA from the cell at tt} -body {
+    global results
+    expr {[dict get [mux::figures [dict get $results bench]] sspd_low_phase_ua] < 1.0}
+} -result 1
+
+test mux-low-phase-current-m6 {with M6 from DYN1 to DYN2, the same wait draws over 1 uA} -body {
+    global results
+    expr {[dict get [mux::figures [dict get $results with_m6/tt]] sspd_low_phase_ua] > 1.0}
+} -result 1
+
+# Copies without a device of the paper's structure, each of which the bench should fail at some
+# corner. Those it passes are listed misses (see misses.txt).
+set mutants [dict create \
+    no_feedthrough_drain {{^XM3 .*$} {} {^XM4 .*$} {}} \
+    no_hold_leg {{^XG1N3 B H } {XG1N3 B VSS }} \
+    ungated_g2 {{^XG2N3 G2N CLKB } {XG2N3 G2N VDD }}]
+set corners {tt ss ff fs_hot sf_hot sf_cold}
+set jobs {}
+dict for {name replacements} $mutants {
+    lappend jobs {*}[bench_jobs $name [changed_copy $name $replacements] $corners]
+}
+set mutant_results [bench::run $jobs 2]
+
+dict for {name replacements} $mutants {
+    test mux-mutant-$name "the bench fails the schematic with $name at some corner" -body {
+        global mutant_results corners
+        set passed {}
+        foreach corner $corners {
+            if {[dict get [mux::figures [dict get $mutant_results $name/$corner]] sspd_ok]} {
+                lappend passed $corner
+            }
+        }
+        expr {[llength $passed] < [llength $corners] ? "fails at some corner" : "passes at every corner"}
+    } -result "fails at some corner"
+}
 
 cleanupTests

@@ -21,7 +21,7 @@ set vdd [dict get $corner vdd]
 set bias [dict create VDD $vdd VSS 0 CLK 0 CLKB $vdd Z 0 B $vdd H $vdd HB 0 FEED 0 DYN2 0]
 
 # One deck holds each device on DYN1 alone, its DYN1 terminal stepped by its own source and its
-# other terminals held at the bias, so the capacitances add by hand afterwards.
+# other terminals held at the bias, so the test can add the capacitances one device at a time.
 proc device_deck {devices bias vdd} {
     set lines [list "* devices on DYN1, one at a time" ".param dv = 0.05"]
     foreach {net volts} $bias {
@@ -79,7 +79,7 @@ test nodes-dyn1-hand-sum {C(DYN1) from the bench is the sum of its devices withi
     set bench [expr {1e-15 * [dict get $results bench c_dyn1_ff]}]
     puts [format "hand sum %.3f fF, bench %.3f fF" [expr {1e15 * $sum}] [expr {1e15 * $bench}]]
     list [llength $names] [expr {abs($bench - $sum) / $sum < 0.10}]
-} -result {9 1}
+} -result {8 1}
 
 test nodes-share {the share printed is C(DYN1) over C(DYN2) in percent} -body {
     set values [bench::measures [file join $scratch bench ngspice.log]]

@@ -19,9 +19,12 @@ discharge DYN2. The isolation device M5, gated by CLK, joins DYN2 to DYN1, and
 DYN1 drives the output inverter. The pull-up M1 is gated by the pulse B and the
 keeper M2 by Z, so the two are never on together by design: M1 sets the fall of
 Z and M2 the rise. M3 and M4 drain DYN1 while CLK is low and Z is high, which
-removes the charge that CLK couples through M5 at its falling edge. M6 refills
-DYN2 from DYN1 while the output is low, so a path pulsed in the low phase
-cannot leave DYN2 empty at the next edge (case S1).
+removes the charge that CLK couples through M5 at its falling edge. Nothing
+refills DYN2 while CLK is low, so a path pulsed in the low phase leaves DYN2
+empty at the next edge (case S1). DYN1 then shares its charge with DYN2
+through M5, but at these sizes it stays above 0.78 V at every corner and Z
+moves by under 6 mV. The paper's M6, a weak keeper on DYN2, is left out (see
+below).
 
 The pulse generator reads DYN1 through one node only, H, which is DYN1 through
 a pair of inverters whose first stage (HB) trips near mid-rail. That keeps the
@@ -100,14 +103,9 @@ Devices
      - 1.50
      - 0.13
      - 2
-   * - XM6
-     - DYN2 refill from DYN1, gate H
-     - 0.15
-     - 0.50
-     - 1
    * - XM1
      - pull-up, gate B
-     - 0.575
+     - 0.535
      - 0.13
      - 1
    * - XM2
@@ -178,15 +176,19 @@ as the 2FO4 load, which is what signoff simulates around the cell::
     tclsh study/sizing.tcl -netlist cells/camux_sspdmux8_1.spice -k 0.55 \
         -load build/extracted/camux_inv_1.spice -out cells/camux_sspdmux8_1.spice
 
-It gave K = 0.547 with M2 at 0.39 um, and M1 = 0.575 um, with CLK to Z at
-160.5 ps rising and 160.9 ps falling at tt (0.21% apart). K = 0.50 was
-infeasible: the M1 that balances it (0.635 um) lets Case 2 pull Z down at
-sf_hot. K = 0.60 balanced at M1 = 0.535 um, but one of 50 samples at sf_cold
-missed Case 1 (Z 2.5% of the rail short at the end of the evaluation), since
-the keeper is then too strong for a slow path. K = 0.55 with the schematic's
-first pulse (channel length 0.15 um in the NOR and the inverters) lost one
-sample at sf_hot in Case 2 by 0.5% of the rail; at 0.13 um the pulse is
-shorter and every sample passed.
+It gave K = 0.547 with M2 at 0.39 um, and M1 = 0.535 um, with CLK to Z at
+167.6 ps rising and 166.2 ps falling at tt (0.82% apart). K = 0.50 balanced
+too, at M1 = 0.575 um, and passed 50 samples at sf_hot and at sf_cold, but
+its closest sample kept only 1.2% of the rail in Case 2 at sf_hot against
+5.6% for K = 0.55. Above K = 0.6 the keeper is too strong for a slow path at
+sf_cold, where one sample of K = 0.60 missed Case 1.
+
+M6 was in the first sizing of this schematic, as a 0.15/0.50 um nMOS from
+DYN1 to DYN2 gated by H. A review showed that it drains DYN1 into a selected
+path for the whole low phase before every Case 1 (29 uA at tt, about 15 fJ a
+cycle, and 170 mV off the high level of DYN1), and that the S1 case passes
+without it at every corner. ``tests/mux.test`` keeps both facts: the same
+wait draws 0.01 uA without M6 and over 1 uA with it.
 
 How the design escapes the trip-point squeeze
 ---------------------------------------------
@@ -196,9 +198,9 @@ threshold of one nMOS had to lie both above the DYN1 level of the Case 2 fight
 and below what M1 reaches within the pulse, and at sf_cold with mismatch no
 such point was left. Here three choices make room:
 
-* M1 is kept weaker than one path with M5 (about four fifths of its current
+* M1 is kept weaker than one path with M5 (about three quarters of its current
   at tt), so in Case 2 DYN1 settles well below mid-rail at every corner
-  (0.35 V at tt).
+  (0.32 V at tt).
 * The hold leg reads H, whose trip is set by the ratio of HB alone, and which
   rises with the pMOS strength at sf just as the Case 2 level does.
 * The pulse is short, so the Case 2 fight and its energy last only the delay
@@ -213,9 +215,10 @@ without a keeper so strong that Case 1 stalls at sf_cold.
 Results on the schematic
 ------------------------
 
-Measured with ``signoff sim signoff/camux.toml mux`` and ``nodes`` on the
-committed schematic (50 samples at each of six corners for the cases), and with
-``study/bench.tcl`` for the pulse and the ss delays:
+Measured with ``signoff sim signoff/camux.toml mux``, ``nodes`` and ``ung``
+on the committed schematic, with the extracted ``camux_inv_1`` as load (50
+samples at each of six corners for the cases), and with ``study/bench.tcl``
+for the pulse and the ss delays:
 
 .. list-table::
    :header-rows: 1
@@ -224,38 +227,40 @@ committed schematic (50 samples at each of six corners for the cases), and with
      - tt
      - ss
    * - CLK to Z, rise (Case 1)
-     - 160.5 ps
-     - 260.6 ps
+     - 167.6 ps
+     - 269.1 ps
    * - CLK to Z, fall (Case 3)
-     - 160.9 ps
-     - 247.5 ps
+     - 166.2 ps
+     - 255.7 ps
    * - pulse on B in Case 2 (below VDD/2)
-     - 240.5 ps
-     - 393.2 ps
+     - 239.0 ps
+     - 390.8 ps
    * - DYN1 peak in Case 2
-     - 0.35 V
-     - 0.33 V
+     - 0.32 V
+     - 0.30 V
    * - energy of the cell per Case 2 cycle
-     - 55.6 fJ
-     - 44.8 fJ
+     - 53.9 fJ
+     - 43.3 fJ
    * - energy of the cell per Case 4 cycle
-     - 18.0 fJ
-     - 10.0 fJ
+     - 5.2 fJ
+     - 4.6 fJ
    * - C(DYN1), C(DYN2), share
-     - 6.98 fF, 8.67 fF, 80.5%
+     - 6.78 fF, 9.45 fF, 71.7%
      -
 
 All 300 samples pass the four cases and both S1 cases. The closest was sample
-50 at sf_hot, whose Case 2 output stayed 2.5% of the rail inside its 10% band.
-The spread of the delay is largest at sf_cold, where sigma over mean is 0.046
-against the specification's 0.05. At fs_hot the ``ung`` bench finds the cell
-immune to its noise pulse (100.4 ps, the rising 20% to 80% transition of
-``camux_inv_1`` driving four): a full 1.2 V pulse on D0 moves Z by 9 mV, so it
-prints 1200 mV.
+3 at ss, whose Case 1 output was still 5.0% of the rail inside its 10% band at
+the falling CLK edge. The spread of the delay is largest at sf_cold, where
+sigma over mean is 0.031 against the specification's 0.05. At fs_hot the
+``ung`` bench finds the cell immune to its noise pulse (87.8 ps, the rising 20%
+to 80% transition of ``camux_inv_1`` driving four): a full 1.2 V pulse on D0
+moves Z by 8 mV, so it prints 1200 mV.
 
-C(DYN1) is 80% of C(DYN2) at tt, against the specification's 50%. The row is
-not met and stays in ``signoff/pending``. DYN1 carries the output inverter
-(2.9 fF of the 7.5 fF that its devices add up to at tt), the hold sense inverter,
-and the drains of M1, M2, M3 and M5. Meeting the row on the schematic would
+C(DYN1) is 72% of C(DYN2) at tt (68% to 75% over the six corners), against
+the specification's 50%. The row is not met and stays in ``signoff/pending``.
+The bench holds S0 high with D0 low, as at the S1 edge, so the series node of
+path 0 counts on DYN2. DYN1 carries the output inverter (2.9 fF of the 7.3 fF
+that its devices add up to at tt), the hold sense inverter, and the drains of
+M1, M2, M3 and M5. Meeting the row on the schematic would
 take a pull-down with much more drain capacitance, which the design must not
 be given to pass it.

@@ -35,6 +35,6 @@ The rest of each share is held for the clocked multiplexers' constraint searches
 
 ## SSPD schematic rows
 
-Signoff now simulates the schematic of `camux_sspdmux8_1` in its specification rows. The `mux` bench runs 10 ns of the cell at 1 GHz, and the `sspd_cases` row runs it 300 times (50 samples at each of six corners), plus one run a corner without mismatch. Each run takes about 2.8 s of one core. `signoff sim signoff/camux.toml mux --schematic` took 9.0 minutes under `taskset -c 0,1` (so `nproc` gave 2), while other simulations shared the machine, and 2.3 minutes on eight cores. The `nodes` and `ung` benches add about 4 s a corner. The whole `signoff run signoff/camux.toml` took 2.9 minutes on eight cores, against 47 s before these rows, so the signoff step on two cores should come to about 11 minutes of its 25. These figures are from the working tree before commit, at the sizing in `cells/camux_sspdmux8_1.spice`; the first CI run of the commit gives the step's time.
+Signoff now simulates the schematic of `camux_sspdmux8_1` in its specification rows. The `mux` bench runs 10 ns of the cell at 1 GHz, and the `sspd_cases` row runs it 300 times (50 samples at each of six corners), plus one run a corner without mismatch. Each run takes about 3 s of one core. `signoff sim signoff/camux.toml mux --schematic` took 8.5 minutes under `taskset -c 0,1` (so `nproc` gave 2) with the committed sizing, while other simulations ran on the other six cores, and 2.3 minutes on eight cores. The `nodes` and `ung` benches add about 4 s a corner. The whole `signoff run signoff/camux.toml` took 2.9 minutes on eight cores, against 47 s before these rows.
 
-`study/sizing.tcl` runs three benches a step (tt, sf_hot and sf_cold) and took 22 s to 38 s for 6 to 11 steps on eight workers. The new suites took, on their own: `sizing.test` 21 s on two cores, `ung.test` 22 s on two workers, `mux.test` 7 s and `nodes.test` 3 s.
+`study/sizing.tcl` runs three benches a step (tt, sf_hot and sf_cold) and took 22 s to 38 s for 6 to 11 steps on eight workers. The new suites took, on their own: `mux.test` 35 s on two workers (it also runs the bench on three planted copies at six corners), `ung.test` 22 s, `sizing.test` 21 s and `nodes.test` 3 s.
