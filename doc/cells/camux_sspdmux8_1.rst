@@ -17,8 +17,8 @@ Circuit
 Eight paths, each a select device on DYN2 in series with a data device to VSS,
 discharge DYN2. The isolation device M5, gated by CLK, joins DYN2 to DYN1, and
 DYN1 drives the output inverter. The pull-up M1 is gated by the pulse B and the
-keeper M2 by Z, so the two are never on together by design: M1 sets the fall of
-Z and M2 the rise. M3 and M4 drain DYN1 while CLK is low and Z is high, which
+keeper M2 by Z. M1 is on only in Cases 2 and 3 and M2 only while Z is low, so
+M1 sets the fall of Z and M2 the rise, and they never pull against each other. M3 and M4 drain DYN1 while CLK is low and Z is high, which
 removes the charge that CLK couples through M5 at its falling edge. Nothing
 refills DYN2 while CLK is low, so a path pulsed in the low phase leaves DYN2
 empty at the next edge (case S1). DYN1 then shares its charge with DYN2
@@ -187,8 +187,8 @@ M6 was in the first sizing of this schematic, as a 0.15/0.50 um nMOS from
 DYN1 to DYN2 gated by H. A review showed that it drains DYN1 into a selected
 path for the whole low phase before every Case 1 (29 uA at tt, about 15 fJ a
 cycle, and 170 mV off the high level of DYN1), and that the S1 case passes
-without it at every corner. ``tests/mux.test`` keeps both facts: the same
-wait draws 0.01 uA without M6 and over 1 uA with it.
+without it at every corner. The same wait draws 0.012 uA from the cell without
+M6 and 29 uA with it, and ``tests/mux.test`` bounds it at 1 uA.
 
 How the design escapes the trip-point squeeze
 ---------------------------------------------
@@ -199,8 +199,8 @@ and below what M1 reaches within the pulse, and at sf_cold with mismatch no
 such point was left. Here three choices make room:
 
 * M1 is kept weaker than one path with M5 (about three quarters of its current
-  at tt), so in Case 2 DYN1 settles well below mid-rail at every corner
-  (0.32 V at tt).
+  at tt), so in Case 2 DYN1 settles well below mid-rail (0.32 V at tt and
+  0.30 V at ss).
 * The hold leg reads H, whose trip is set by the ratio of HB alone, and which
   rises with the pMOS strength at sf just as the Case 2 level does.
 * The pulse is short, so the Case 2 fight and its energy last only the delay

@@ -4,13 +4,13 @@ CI must end within 60 minutes on a machine that may have only two cores. The hou
 
 The library today holds `camux_inv_1`, `camux_mux2_1`, `camux_ebufn_2`, `camux_tap_1`, `camux_fill_1` and `camux_fill_2`, and the readport block places and routes them. The times below come from `CI=true bash .ci/run` in two fresh clones of commit 7c63edd, run at the same time on this eight-core machine, one held to two cores by `taskset -c 0,1` (so `nproc` gave 2) and the other to six by `taskset -c 2-7`. Each step is the time that `.ci/run` prints for it. The build now runs before the unit tests, because one suite simulates the routed block.
 
-| step | share | 6 cores | 2 cores | 2 cores, 03246fe |
-|---|---|---|---|---|
-| build of the library (`make all` up to the Verilog models) | 20 min | 222 s | 553 s | 346 s |
-| build of the block (platform and flow, inside `make all`) | 5 min | 70 s | 60 s | 59 s |
-| unit tests (`make test`) | 5 min | 260 s | 261 s | 164 s |
-| signoff (`signoff run`, with the `mux2_swap` fault and the routed block) | 25 min | 47 s | 97 s | 71 s |
-| sum of the steps | 60 min | 10.0 min | 16.2 min | 10.7 min |
+| step | share | 6 cores | 2 cores | 2 cores, 03246fe | 2 cores, 6821ccc |
+|---|---|---|---|---|---|
+| build of the library (`make all` up to the Verilog models) | 20 min | 222 s | 553 s | 346 s | 361 s, with the block |
+| build of the block (platform and flow, inside `make all`) | 5 min | 70 s | 60 s | 59 s | in the line above |
+| unit tests (`make test`) | 5 min | 260 s | 261 s | 164 s | 287 s |
+| signoff (`signoff run`, with the `mux2_swap` fault and the routed block) | 25 min | 47 s | 97 s | 71 s | 482 s |
+| sum of the steps | 60 min | 10.0 min | 16.2 min | 10.7 min | 19.1 min |
 
 The last column is one run of `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit 03246fe, which adds the pSD test of every cell's GDS (14 cases) and the OpenSTA and energy checks of `camux_ebufn_2` against ngspice (20 cases). Other work ran on the remaining six cores at the same time. The block's share is taken from the file times of the platform's `config.mk` and `6_final.gds`, and the library's is the rest of the build step. The unit tests were 100 s faster than at 7c63edd, but the suites were not timed one by one, so we do not know which of them gained.
 
@@ -36,5 +36,7 @@ The rest of each share is held for the clocked multiplexers' constraint searches
 ## SSPD schematic rows
 
 Signoff now simulates the schematic of `camux_sspdmux8_1` in its specification rows. The `mux` bench runs 10 ns of the cell at 1 GHz, and the `sspd_cases` row runs it 300 times (50 samples at each of six corners), plus one run a corner without mismatch. Each run takes about 3 s of one core. `signoff sim signoff/camux.toml mux --schematic` took 8.5 minutes under `taskset -c 0,1` (so `nproc` gave 2) with the committed sizing, while other simulations ran on the other six cores, and 2.3 minutes on eight cores. The `nodes` and `ung` benches add about 4 s a corner. The whole `signoff run signoff/camux.toml` took 2.9 minutes on eight cores, against 47 s before these rows.
+
+The last column of the table above is one run of `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit 6821ccc, with the machine otherwise quiet. The signoff step took 482 s, of which the specification rows took 465 s, almost all of it the 306 runs of `mux`. The unit tests passed 516 cases with six listed misses.
 
 `study/sizing.tcl` runs three benches a step (tt, sf_hot and sf_cold) and took 22 s to 38 s for 6 to 11 steps on eight workers. The new suites took, on their own: `mux.test` 35 s on two workers (it also runs the bench on three planted copies at six corners), `ung.test` 22 s, `sizing.test` 21 s and `nodes.test` 3 s.
