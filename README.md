@@ -20,7 +20,7 @@ make clean    # remove build/
 
 `PDK_ROOT` defaults to `/opt/pdk`, where the kit is `ihp-sg13g2`, and `FLOW_HOME` to `/opt/orfs/flow`. `make test` builds the block first if it is missing, since one of its suites simulates the routed netlist.
 
-On two cores `make` takes about 7 minutes (6 for the library, 1 for the block) and `make test` about 3, as measured in the CI time budget. Those figures are from a CI run of commit 03246fe held to two cores. `JOBS` sets the cores that the heavy steps use, and defaults to what `nproc` prints. The characteriser starts that many ngspice runs at a time and the flow gets it as `NUM_CORES`, so `make JOBS=2` keeps to about two cores. make's own `-j` does not limit them, and under `-j` the two corners are characterised side by side, each with `JOBS` runs.
+On two cores `make` takes about 6 minutes, `make test` about 5 and `make signoff` about 8, most of it the Monte Carlo runs of the SSPD schematic. Those figures are from a CI run of commit 6821ccc held to two cores (see the CI time budget). `JOBS` sets the cores that the heavy steps use, and defaults to what `nproc` prints. The characteriser starts that many ngspice runs at a time and the flow gets it as `NUM_CORES`, so `make JOBS=2` keeps to about two cores. make's own `-j` does not limit them, and under `-j` the two corners are characterised side by side, each with `JOBS` runs.
 
 A generator error is printed as one line. Its traceback is kept in `build/generate.log`, or in `build/generate-CELL.log` for a one-cell build. One build folder takes one generator run at a time, and a second `make cells` or `make cell-NAME` is refused while the first holds `build/generate.lock`. `make block` first checks that `FLOW_HOME` holds the flow scripts and that OpenROAD, Yosys and KLayout are on `PATH`, and the previous `6_final` files stay in `build/block` until a new flow run has made all three.
 
