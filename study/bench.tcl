@@ -76,3 +76,40 @@ proc bench::measures {path} {
     }
     return $values
 }
+
+# Rows of a wrdata file of vectors: time first, then each vector's value. ngspice writes a time
+# column before every vector, so a line holds twice as many numbers.
+proc bench::wrdata {path vectors} {
+    set rows {}
+    foreach line [split [string trim [common::read_file $path wrdata]] \n] {
+        set numbers [regexp -all -inline {\S+} $line]
+        set row [list [lindex $numbers 0]]
+        foreach {time value} $numbers {
+            lappend row $value
+        }
+        if {[llength $numbers] != 2 * $vectors
+                || [lsearch -exact [lmap number $numbers {string is double -strict $number}] 0] >= 0} {
+            error "bench: unparsed line in $path: \"$line\""
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Time of the first rise or fall of one column through level after a time, linear between rows
+proc bench::crossing {rows column level edge {after -1}} {
+    set last {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$last ne "" && $time > $after} {
+            lassign $last before was
+            if {($edge eq "rise" && $was < $level && $value >= $level) ||
+                    ($edge eq "fall" && $was > $level && $value <= $level)} {
+                return [expr {$before + ($level - $was) * ($time - $before) / ($value - $was)}]
+            }
+        }
+        set last [list $time $value]
+    }
+    error "bench: column $column never crosses $level on a $edge after $after"
+}

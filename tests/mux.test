@@ -166,24 +166,6 @@ proc bench_jobs {name netlist corners} {
 
 # Second measurement: the bench's delays against CLK and Z crossings read from a plain transient
 # of the same stimulus at tt.
-proc crossing {rows column level after edge} {
-    set last {}
-    foreach row $rows {
-        set time [lindex $row 0]
-        set value [lindex $row $column]
-        if {$last ne "" && $time > $after} {
-            lassign $last before_time before_value
-            set up [expr {$before_value < $level && $value >= $level}]
-            set down [expr {$before_value > $level && $value <= $level}]
-            if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
-                return [expr {$before_time + ($level - $before_value) * ($time - $before_time) / ($value - $before_value)}]
-            }
-        }
-        set last [list $time $value]
-    }
-    error "no $edge crossing of $level after $after"
-}
-
 set corner [bench::corner tt]
 set deck [bench::deck [file join $root benches mux.sp] $corner $netlists]
 set plain {}
@@ -203,15 +185,10 @@ set results [bench::run [list \
 test mux-delay-second {CLK to Z from a plain transient agrees with the bench within 1 ps} -body {
     global results corner scratch
     set figures [mux::figures [dict get $results bench]]
-    set rows {}
-    foreach line [split [common::read_file [file join $scratch plain crossings.txt] crossings] \n] {
-        if {[llength $line] == 4} {
-            lappend rows [list [lindex $line 0] [lindex $line 1] [lindex $line 3]]
-        }
-    }
+    set rows [bench::wrdata [file join $scratch plain crossings.txt] 2]
     set half [expr {[dict get $corner vdd] / 2.0}]
-    set rise [expr {1e12 * ([crossing $rows 2 $half 2e-9 rise] - [crossing $rows 1 $half 1.9e-9 rise])}]
-    set fall [expr {1e12 * ([crossing $rows 2 $half 4e-9 fall] - [crossing $rows 1 $half 3.9e-9 rise])}]
+    set rise [expr {1e12 * ([bench::crossing $rows 2 $half rise 2e-9] - [bench::crossing $rows 1 $half rise 1.9e-9])}]
+    set fall [expr {1e12 * ([bench::crossing $rows 2 $half fall 4e-9] - [bench::crossing $rows 1 $half rise 3.9e-9])}]
     list [expr {abs($rise - [dict get $figures sspd_rise_ps]) < 1.0}] [expr {abs($fall - [dict get $figures sspd_fall_ps]) < 1.0}] \
         [expr {abs($rise - $fall) > 0.5}]
 } -result {1 1 1}

@@ -124,38 +124,16 @@ proc run_figures {name} {
     figures [file join [folder $name] ngspice.log]
 }
 
-# Times of the first crossings of level (rise or fall), linear between samples
-proc crossing {samples level edge} {
-    set previous {}
-    foreach {time value} $samples {
-        if {$previous ne ""} {
-            lassign $previous before was
-            if {($edge eq "rise" && $was < $level && $value >= $level) ||
-                ($edge eq "fall" && $was > $level && $value <= $level)} {
-                return [expr {$before + ($level - $was) * ($time - $before) / ($value - $was)}]
-            }
-        }
-        set previous [list $time $value]
-    }
-    error "ung: v(y) never crosses $level V on its $edge"
-}
-
 # 20% to 80% transitions (ps) of the plain run, read from its wrdata
 proc plain_transitions {} {
     global vdd
     set path [file join [folder plain] y.txt]
-    set samples {}
-    foreach line [split [string trim [common::read_file $path "wrdata of the plain run"]] \n] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
-            error "ung: unparsed line in $path: \"$line\""
-        }
-        lappend samples {*}$line
-    }
+    set rows [bench::wrdata $path 1]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
     dict create \
-        rise [expr {1e12 * ([crossing $samples $high rise] - [crossing $samples $low rise])}] \
-        fall [expr {1e12 * ([crossing $samples $low fall] - [crossing $samples $high fall])}]
+        rise [expr {1e12 * ([bench::crossing $rows 1 $high rise] - [bench::crossing $rows 1 $low rise])}] \
+        fall [expr {1e12 * ([bench::crossing $rows 1 $low fall] - [bench::crossing $rows 1 $high fall])}]
 }
 
 proc near {value expected within} {
@@ -195,7 +173,7 @@ test ung-width-1.4 {an unparsed line in the wrdata fails} -setup {
     plain_transitions
 } -cleanup {
     common::write_file [file join [folder plain] y.txt] $saved
-} -returnCodes error -match glob -result {ung: unparsed line in *y.txt: "1.0e-9 garbled"}
+} -returnCodes error -match glob -result {bench: unparsed line in *y.txt: "1.0e-9 garbled"}
 
 # the committed cell
 test ung-cell-1.0 {the cell's run prints every figure} -body {
