@@ -635,6 +635,13 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - low
      - The bench holds S0 high with D0 low.
      - ``nodes`` at six corners.
+   * - C5
+     - Delays lacked their CLK ramp, and the cell was called immune to noise
+       tested on D0 alone.
+     - low
+     - The documents name the 50 ps ramp and D0.
+     - ``mux``, ``ung``, and a copy of ``ung`` pulsing all eight selects, run
+       once at fs_hot.
 
 For R4, the rail reasoning in the Template section of the camuxgen
 architecture gives 0.30 um as if it were the spacing of M1.e. The rule reader

@@ -216,9 +216,12 @@ Results on the schematic
 ------------------------
 
 Measured with ``signoff sim signoff/camux.toml mux``, ``nodes`` and ``ung``
-on the committed schematic, with the extracted ``camux_inv_1`` as load (50
-samples at each of six corners for the cases), and with ``study/bench.tcl``
-for the pulse and the ss delays:
+on the committed schematic, with CLK driven by a linear 50 ps ramp (an ideal
+source from 0 V to VDD in ``mux`` and ``ung``; ``nodes`` holds CLK low) and
+the extracted ``camux_inv_1`` as load (50 samples at each of six corners for
+the cases), and with ``study/bench.tcl`` for the pulse and the ss delays. CLK
+to Z grows with a slower CLK edge, so these delays and spreads hold for that
+ramp.
 
 .. list-table::
    :header-rows: 1
@@ -252,9 +255,10 @@ All 300 samples pass the four cases and both S1 cases. The closest was sample
 3 at ss, whose Case 1 output was still 5.0% of the rail inside its 10% band at
 the falling CLK edge. The spread of the delay is largest at sf_cold, where
 sigma over mean is 0.031 against the specification's 0.05. At fs_hot the
-``ung`` bench finds the cell immune to its noise pulse (87.8 ps, the rising 20%
-to 80% transition of ``camux_inv_1`` driving four): a full 1.2 V pulse on D0
-moves Z by 8 mV, so it prints 1200 mV.
+``ung`` bench pulses D0 alone under S0, and the cell is immune to that pulse
+(87.8 ps, the rising 20% to 80% transition of ``camux_inv_1`` driving four): a
+full 1.2 V pulse on D0 moves Z by 8 mV, so it prints 1200 mV. The same pulse
+on all eight selects at once, with every D high, flips Z below the supply.
 
 C(DYN1) is 72% of C(DYN2) at tt (68% to 75% over the six corners), against
 the specification's 50%. The row is not met and stays in ``signoff/pending``.
